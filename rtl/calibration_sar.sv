@@ -1,0 +1,75 @@
+// Successive-approximation trim of the front-end gain, run once after enable.
+module calibration_sar (
+    input  logic       clk,
+    input  logic       en,        // low holds the trim at mid code
+    input  logic       decision,  // 1 when the gain is high
+    output logic [4:0] code,
+    output logic       sel_cal,
+    output logic       det_en,
+    output logic       strobe,
+    output logic       done
+);
+
+    localparam int WAIT_CYCLES = 8;
+    localparam int BIT_CYCLES  = 16;
+
+    typedef enum logic [1:0] {IDLE, WAIT, TRIAL, FINISHED} state_t;
+
+    state_t     state;
+    logic [3:0] count;
+    logic [2:0] bit_index;
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            state     <= IDLE;
+            count     <= '0;
+            bit_index <= 3'd4;
+            code      <= 5'b10000;
+            sel_cal   <= 1'b0;
+            det_en    <= 1'b0;
+            strobe    <= 1'b0;
+            done      <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    state   <= WAIT;
+                    count   <= '0;
+                    sel_cal <= 1'b1;
+                    det_en  <= 1'b1;
+                end
+
+                // bias and detector settling
+                WAIT: begin
+                    if (count == 4'(WAIT_CYCLES - 1)) begin
+                        state <= TRIAL;
+                        count <= '0;
+                    end else begin
+                        count <= count + 4'd1;
+                    end
+                end
+
+                // one bit: settle, strobe in the last cycle, decide on the edge after it
+                TRIAL: begin
+                    count  <= count + 4'd1;
+                    strobe <= (count == 4'(BIT_CYCLES - 2));
+                    if (count == 4'(BIT_CYCLES - 1)) begin
+                        if (decision)
+                            code[bit_index] <= 1'b0;
+                        if (bit_index == 3'd0) begin
+                            state   <= FINISHED;
+                            sel_cal <= 1'b0;
+                            det_en  <= 1'b0;
+                            done    <= 1'b1;
+                        end else begin
+                            code[bit_index - 3'd1] <= 1'b1;
+                            bit_index <= bit_index - 3'd1;
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,112 @@
+"""Decks of the whole front end for the command benches, and their runs."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM_LIBRARY = ROOT / "build" / "cosim" / "calibration_sar_cosim.so"
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2")
+
+FREQUENCY = 2.44e9
+CLOCK_PERIOD = 20e-9
+CAL_TONE_DBM = -15.0
+ANTENNA_TONE_DBM = -40.0
+ENABLE_TIME = 105e-9
+CAL_CYCLES = 89
+MID_CODE = 16
+
+# Mismatch draws of M1 and the comparator pair, printed by every deck so
+# that two decks of one sample can be shown to hold the same circuit.
+MISMATCH_PROBES = (
+    "@m.xfe.xlna.xm1.msky130_fd_pr__nfet_01v8[delvto]",
+)
+
+
+class Corner:
+    """The corner and sample that signoff hands to a command bench."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.directory = Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError) as error:
+            raise SystemExit(f"not run by signoff: {error}")
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"missing {path}")
+
+
+def write_kit_cells(directory):
+    """Copy the kit's buffer and inverter netlists into the run folder."""
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = source.read_text()
+    pieces = []
+    for cell in KIT_CELLS:
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
+        if not match:
+            raise SystemExit(f"{cell} not found in {source}")
+        pieces.append(match.group(0))
+    path = directory / "kit_cells.spice"
+    path.write_text("\n\n".join(pieces) + "\n")
+    return path
+
+
+def circuit(corner, sources):
+    """The front end in its bench, with the sources given as netlist lines."""
+    kit = write_kit_cells(corner.directory)
+    return f"""* models and cells
+.include {corner.header}
+.include {corner.netlist}
+.include {kit}
+.include {ROOT}/tb/coil.spice
+.include {ROOT}/tb/mixer_quad.spice
+.include {ROOT}/tb/rf_loads.spice
+.include {ROOT}/cells/rx_frontend.spice
+
+* front end and its loads
+Xfe ant cal rf lg src drain mix en_logic sel_cal_logic det_en_logic strobe_logic
++ code0_logic code1_logic code2_logic code3_logic code4_logic decision vdd 0 rx_frontend
+Xloads rf lg src drain mix vdd 0 rf_loads
+Vdd vdd 0 {corner.vdd}
+
+{sources}
+"""
+
+
+def mismatch_lines():
+    return "\n".join(f"print {probe}" for probe in MISMATCH_PROBES)
+
+
+def read_mismatch(text):
+    values = []
+    for probe in MISMATCH_PROBES:
+        match = re.search(re.escape(probe) + r"\s*=\s*(\S+)", text, re.I)
+        if not match:
+            raise measure.MeasureError(f"{probe} not printed")
+        values.append(float(match.group(1)))
+    return values
+
+
+def run(deck_text, name, directory):
+    """Run one deck in batch mode; any error or failed measure stops the bench."""
+    deck = directory / f"{name}.cir"
+    log = directory / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=directory,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text() if log.is_file() else ""
+    problems = [line for line in text.splitlines()
+                if re.search(r"\berror\b|failed|singular matrix|timestep too small", line, re.I)]
+    if result.returncode != 0 or problems:
+        detail = "\n".join(problems[:10]) or result.stdout[-2000:]
+        raise SystemExit(f"ngspice run {name} failed:\n{detail}")
+    return text
