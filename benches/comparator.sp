@@ -7,6 +7,7 @@ StrongARM comparator alone: half-millivolt decisions in both orders
 vsup vdd 0 {vdd}
 
 * INPUTS
+* The level follows the detector outputs at their lowest, about 0.88 V at 1.62 V and -40 C.
 * Each input comes through the detector output filter (8 kohm, 1 pF) from a bench source.
 * The difference is +, -, -, + for the four strobes, so each sign follows the other once.
 vinn inn_src 0 {level_v}
@@ -17,6 +18,7 @@ xrinn inn_src inn 0 sky130_fd_pr__res_high_po_0p35 l=8
 xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * STROBE
+* A 100 ohm source with 100 ps edges stands in for the kit buffer that drives strobe.
 vstb strobe_src 0 pwl(0 0 100n 0 100.1n {vdd} 120.1n {vdd} 120.2n 0 200n 0 200.1n {vdd} 220.1n {vdd} 220.2n 0
 + 300n 0 300.1n {vdd} 320.1n {vdd} 320.2n 0 400n 0 400.1n {vdd} 420.1n {vdd} 420.2n 0)
 rstb strobe_src strobe 100

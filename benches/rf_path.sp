@@ -2,27 +2,30 @@ RF path from antenna pad to mixer input, antenna mode
 
 .include $ROOT/tb/coil.spice
 .include $ROOT/tb/mixer_quad.spice
+.include $ROOT/tb/rf_loads.spice
 
-.param vac=1 iport1=0 iport2=0 iload=0 rsrc=50 ibv=35u
+.param vac=1 iport1=0 iport2=0 iload=0 rsrc=50 ibv=35u ibon=1
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 
 * SOURCE AND SUPPLIES
 vdd vdd 0 {vdd}
 vs src_in 0 dc 0 ac {vac}
 rs src_in ant {rsrc}
-ibias vdd ibias {ibv}
-vlo vlo 0 1.2
-vcm vcm 0 0.3
+ibias vdd ibias dc {ibv*ibon} pwl(0 0 1n 0 1.1n {ibv})
 vselant selant 0 {vdd}
 vselcal selcal 0 0
 
 * PATH
 xsw ant pad_out rf selant selcal 0 antenna_switch
-xlg rf lg coil l=8.8n
-xls src 0 coil l=0.4n
-xld vdd drain coil l=5.5n
 xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ibias vdd 0 lna_core
-xmix mix vlo vcm 0 mixer_quad
+xloads rf lg src drain mix vdd 0 rf_loads
+
+* DETECTORS, OFF
+* Detector B hangs on mix through its coupling capacitor and tunes the drain
+* node, so it stays in the bench as the load it is in the front end.
+vdeten deten 0 0
+vnbias nbias 0 0
+xdet 0 mix deta detb nbias deten vdd 0 envelope_detectors
 
 * PORT INJECTION FOR TWO-PORT PARAMETERS
 ip1 0 ant dc 0 ac {iport1}
@@ -53,21 +56,50 @@ rb3b b3bn c3b 500
 rb4b b4bn c4b 500
 
 * LOSS PROBES
-* Copies of the switch and the input coils carry 1 mA DC, so their series
-* resistance reads directly from the operating point.
+* A copy of the switch and a second rf_loads carry 1 mA DC, so the series
+* resistance of the switch, Lg and Ls reads directly from the operating point.
 xswr antr padr 0 selant selcal 0 antenna_switch
 ir 0 antr 1m
-xlgr lgr 0 coil l=8.8n
+xloadr lgr 0 lsr vdd mixr vdd 0 rf_loads
 ilg 0 lgr 1m
-xlsr lsr 0 coil l=0.4n
 ils 0 lsr 1m
 
 .control
 set num_threads=1
 set wr_singlescale
 
-* GAIN OVER CODE
+* GATE SETTLING AND SUPPLY TRACKING
+* The transient starts from ibias = 0 and steps it on at 1 ns with a 100 ps edge.
 op
+let vnom = v(vdd)
+set vnom = "$&vnom"
+alterparam ibon=0
+reset
+save xlna.gate
+tran 0.1n 300n 0 0.2n
+let vg = v(xlna.gate)
+let vfinal = vg[length(vg)-1]
+let t63 = vecmin(time + (vg lt 0.632*vfinal))
+let t99 = vecmin(time + (vg lt 0.99*vfinal))
+let gate_tau_ns = (t63 - 1.05e-9)*1e9
+let gate_settle_ns = (t99 - 1.05e-9)*1e9
+print gate_tau_ns gate_settle_ns
+destroy all
+save all
+alterparam ibon=1
+reset
+alter vdd dc=1.62
+op
+let id_m1_ma_lo = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1000
+print id_m1_ma_lo
+alter vdd dc=1.98
+op
+let id_m1_ma_hi = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1000
+print id_m1_ma_hi
+alter vdd dc=$vnom
+destroy all
+
+* GAIN OVER CODE
 alterparam b4=0
 reset
 ac lin 1 2.44e9 2.44e9
@@ -83,7 +115,7 @@ ac lin 1 2.44e9 2.44e9
 let gain_code31_db = db(vm(mix)/0.5)
 print gain_code31_db
 
-* NOISE AT CODE 8
+* NOISE AT LOW CODES
 alterparam b0=0
 alterparam b1=0
 alterparam b2=0
@@ -93,9 +125,16 @@ noise v(mix) vs lin 1 2.44e9 2.44e9 1
 let nf_code8_db = db(onoise_spectrum/onoise_rs)
 print nf_code8_db
 destroy all
+alterparam b2=1
+alterparam b3=0
+reset
+noise v(mix) vs lin 1 2.44e9 2.44e9 1
+let nf_code4_db = db(onoise_spectrum/onoise_rs)
+print nf_code4_db
+destroy all
 
 * CODE 16
-alterparam b3=0
+alterparam b2=0
 alterparam b4=1
 reset
 ac lin 1 2.44e9 2.44e9

@@ -9,8 +9,8 @@
 * 7.5 uA tails took more than the 480 ns before the first strobe to pull them down.
 xenp det_en_b det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xenn det_en_b det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xdivsw divider_top det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 as=2.18 ad=1.45 ps=0.58 pd=0.58
-xrtop divider_top gbias vss sky130_fd_pr__res_high_po_0p35 l=3
+xdivsw divider_top det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 as=5.8 ad=4.35 ps=1.16 pd=0.87
+xrtop divider_top gbias vss sky130_fd_pr__res_high_po_0p35 l=2
 xrbot gbias vss vss sky130_fd_pr__res_high_po_0p35 l=28
 xcbias gbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -45,6 +45,6 @@ xrfiltb hold_b det_b vss sky130_fd_pr__res_high_po_0p35 l=8
 xcfiltb det_b vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * TAIL ENABLE
-xtailsw tail_foot det_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 as=1.74 ad=1.16 ps=0.58 pd=0.58
+xtailsw tail_foot det_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.16 ps=0.58 pd=0.58
 
 .ends envelope_detectors

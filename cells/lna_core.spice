@@ -3,12 +3,17 @@
 * INPUT DEVICE
 xm1 cas gate src vss sky130_fd_pr__nfet_01v8 w=210 l=0.15 nf=84 as=60.9 ad=60.9 ps=468.7 pd=468.7   ; 84 fingers of 2.5 um
 xcex gate src sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7      ; Cex 0.5 pF
-xcdc lg gate sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4       ; Cdc 2 pF
+xcdc lg gate sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7       ; Cdc 3 pF
 
 * GATE BIAS
-xrg ibias gate vss sky130_fd_pr__res_high_po_0p35 l=19.1    ; 20 kohm
-xmrep rcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58   ; one finger of M1
-xmrepc ibias vdd rcas vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* The follower supplies the charge for Cdc, Cex and Cgs from vdd, because ibias
+* alone would slew the gate for about 60 ns. Its body is tied to its source in
+* an isolated p-well to keep ibias low enough for the reference at 1.62 V.
+xmrep rcas gbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58   ; one finger of M1
+xmrepc ibias vdd rcas vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 as=0.377 ad=0.377 ps=3.18 pd=3.18   ; cascode current density
+xmfol vdd ibias gbias gbias sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 as=23.2 ad=23.2 ps=169.28 pd=169.28
+xmsink gbias gbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58  ; follower load, one finger
+xrg gbias gate vss sky130_fd_pr__res_high_po_0p35 l=2.05    ; 3 kohm
 
 * FIXED CASCODE, 24 UNITS
 xmfix drain vdd cas vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 as=13.92 ad=13.92 ps=109.92 pd=109.92

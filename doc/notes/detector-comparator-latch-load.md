@@ -10,4 +10,4 @@ Each StrongARM output sat on the gate of a NAND pull-down whose channel was on o
 
 ## Fix
 
-Each StrongARM output now drives an inverter pair before the latch. Both outputs rest high during reset, so both inverters are in the same state and the load is identical whatever the latch holds. The NAND inputs are also placed at the bottom of the pull-down stacks. With this change the comparator bench reports no wrong decision at plus and minus 0.5 mV in both orders, and the offset bench finds 0.05 mV at tt with mismatch off.
+Each StrongARM output now drives an inverter pair before the latch. Both outputs rest high during reset, so both inverters are in the same state and the load is identical whatever the latch holds. The NAND inputs are also placed at the bottom of the pull-down stacks. With this change the comparator bench reports no wrong decision at plus and minus 0.5 mV in both orders, and the offset bench finds about 0.06 mV at tt with mismatch off.

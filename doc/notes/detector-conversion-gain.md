@@ -1,8 +1,8 @@
-# Detector conversion gain below the plan
+# Detector conversion gain below the architecture estimate
 
 ## What failed
 
-The first cut of the envelope detectors (3 pF coupling, 2 pF hold, follower W*L 210 um2, 5 uA tails) gave a slope of 1.9 mV/dB at 27 C. That is a conversion gain k of about 0.35 from the amplitude at the detector input to the DC output, where the architecture expects about 0.54. The first offset run over 12 mismatch samples at tt gave a sigma of 1.38 mV against the 1.5 mV row, with the follower pair taking almost all of it.
+The first cut of the envelope detectors (3 pF coupling, 2 pF hold, follower W*L 210 um2, 5 uA tails) gave a slope of only 1.0 mV/dB at 27 C for a 56 mV tone at the source. The architecture expects a conversion gain k of about 0.54, or 3.5 mV/dB. A second cut (5 pF coupling, 4 pF hold, W*L 120 um2) reached 1.9 mV/dB, still k of about 0.35 at the detector input, and its offset over 12 mismatch samples at tt was 1.38 mV against the 1.5 mV row.
 
 ## Cause
 
@@ -18,14 +18,21 @@ The detector input also loads its source. With about 0.53 pF at 2.44 GHz, the no
 
 - The follower is W = 120 um, L = 1 um, which keeps the gate load near 0.5 pF.
 - The coupling cap is 10 pF and the hold cap 4 pF. The gate then sees about 95% of the input, and the hold ripple takes less of the gate-source swing.
-- The tails are 7.5 uA from four L = 2 um devices in series, which keeps the settling time constant near 30 ns with the extra hold capacitance.
-- The comparator input pair is W*L 400 um2 and the tail mirrors W*L 192 um2, so the follower pair is the main term.
+- The tails carry 7.5 uA each from six L = 2 um devices in series (W*L 432 um2), which keeps the settling time constant near 30 ns with the extra hold capacitance.
+- The comparator input pair is W*L 600 um2 and its latch devices W = 16 um, L = 0.5 um. Alone, with DC inputs, it showed 0.25 mV sigma over 16 scratch mismatch samples (0.32 mV with W*L 400 um2 and W = 8 um latch devices).
 
-The benches drive 56 mV at the detector inputs rather than at the sources. The slope is now 2.7 mV/dB at 27 C (k of about 0.42), and the offset sigma over the 12 samples at tt is given in the results below.
+The benches drive 56 mV at the detector inputs rather than at the sources.
 
 | Design | Slope at 27 C (mV/dB) | Offset sigma, 12 samples, tt (mV) |
 |---|---|---|
-| 3 pF coupling, 2 pF hold, W*L 210 | 1.9 | 1.38 |
-| 10 pF coupling, 4 pF hold, W*L 120 | 2.7 | see below |
+| 3 pF coupling, 2 pF hold, W*L 210, 5 uA tails, 56 mV at the source | 1.0 | not run |
+| 5 pF coupling, 4 pF hold, W*L 120, 7.5 uA tails, 56 mV at the source | 1.9 | 1.38 |
+| 10 pF coupling, 56 mV at the inputs | 2.8 | 1.21 |
+| as above, top divider switch (mismatch draws shifted) | 2.7 | 1.66 |
+| final: comparator W*L 600, tails W*L 432 | 2.7 | 1.33 |
 
-The 85 C slope is about 10% lower than at 27 C, so the offset referred to the inputs is about 10% higher when hot. The mismatch run covers tt only.
+The fourth row changed only common-mode parts, but it moved the instance list and so the mismatch draw of every sample. The spread between the third and fourth rows shows how loosely twelve samples fix a sigma (about 20%).
+
+Our estimate of the terms referred to the inputs is about 1.1 mV for the follower pair, 0.6 mV for the comparator and 0.25 mV for the tails, so the true sigma sits near 1.3 mV and the row has little margin. The 85 C slope is about 10% lower than at 27 C, and the offset referred to the inputs is about 10% higher when hot. The mismatch run covers tt only.
+
+A larger follower would cut its term but adds gate load at cal and mix. A further gain would need a detector with a slope factor near 1.

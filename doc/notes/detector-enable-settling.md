@@ -11,6 +11,7 @@ A peak detector recovers quickly when its hold node is below the gate (the follo
 ## Fix
 
 - The divider switch is a PMOS at the top, driven from det_en through an inverter in the cell. With det_en low the tap and both gates rest at vss, so on enable the followers charge the holds from below.
-- The divider is 3.5 kohm over 28.5 kohm (about 50 uA while enabled, nothing when off), and each gate is fed through 2 kohm. The gate bias then settles with a time constant of about 75 ns against the two 10 pF coupling caps.
+- The divider is about 2.5 kohm over 28.5 kohm and draws about 55 uA while enabled (the whole cell draws 69 uA at tt). Each gate is fed through 2 kohm. The gate bias then settles with a time constant of about 70 ns against the two 10 pF coupling caps.
+- Both enable switches are L = 0.5 um. With L = 0.15 um the two switches leaked 0.46 uA at ff_hot.
 
-In a 1.5 us run at tt with det_en rising at 10 ns, det_b is now 31 mV below its final level at 470 ns, and det_b less det_a is within 0.08 mV of its final value. The remaining common-mode step is harmless for the comparator. The quiescent draw with det_en low is 14 pA at tt and 0.17 nA at ff_hot (operating point).
+In a 1.5 us run at tt with det_en rising at 10 ns, det_b is 17 mV below its final level at 470 ns, and det_b less det_a is within 0.06 mV of its final value. The remaining common-mode step is harmless for the comparator. With det_en low the detectors draw 11 pA at tt and 0.13 nA at ff_hot (operating point).
