@@ -13,7 +13,7 @@ xmrep rcas gbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0
 xmrepc ibias vdd rcas vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 as=0.377 ad=0.377 ps=3.18 pd=3.18   ; cascode current density
 xmfol vdd ibias gbias gbias sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 as=23.2 ad=23.2 ps=169.28 pd=169.28
 xmsink gbias gbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58  ; follower load, one finger
-xrg gbias gate vss sky130_fd_pr__res_high_po_0p35 l=2.05    ; 3 kohm
+xrg gbias gate vss sky130_fd_pr__res_high_po_0p35 l=3.05    ; 4 kohm
 
 * FIXED CASCODE, 24 UNITS
 xmfix drain vdd cas vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 as=13.92 ad=13.92 ps=109.92 pd=109.92
