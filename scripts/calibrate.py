@@ -15,6 +15,7 @@ STEP_POWERS_DBM = np.arange(-36.0, 7.0, 2.0)
 STEP_TIME = 5e-9
 STEP_START = 20e-9
 AC_POINTS = "lin 33 2.36e9 2.52e9"
+CAL_TARGET_DB = 12.0
 
 
 def calibration_deck(corner, temp=None):
@@ -212,7 +213,8 @@ def main():
         "gain_pad_db": 20 * math.log10(small["gain_mag"] / small["pad_node_mag"]),
         "gain_untrimmed_db": 20 * math.log10(2 * small["untrimmed_mag"]),
         "pad_atten_db": 20 * math.log10(small["pad_ratio"]),
-        "cal_path_db": 20 * math.log10(small["cal_path"]),
+        "cal_balance_db": 20 * math.log10(small["cal_path"]),
+        "arm_error_db": 20 * math.log10(2 * small["gain_mag"] / small["cal_path"]) - CAL_TARGET_DB,
         "nf_db": measure.noise_figure_db(small["inoise_spectrum"]),
         "s11_db": measure.worst_in_band_db(band, s11["s11"], 2.40e9, 2.48e9),
         "mu_min": float(np.min(mu)),

@@ -21,8 +21,9 @@ MID_CODE = 16
 
 # Mismatch draws of M1 and the comparator pair, printed by every deck so
 # that two decks of one sample can be shown to hold the same circuit.
-MISMATCH_PROBES = (
-    "@m.xfe.xlna.xm1.msky130_fd_pr__nfet_01v8[delvto]",
+MISMATCH_PROBES = tuple(
+    f"@m.xfe.{device}.msky130_fd_pr__nfet_01v8[delvto]"
+    for device in ("xlna.xm1", "xdetectors.xfola", "xdetectors.xfolb", "xcomparator.xinp", "xcomparator.xinn")
 )
 
 

@@ -1,0 +1,122 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers with no part in it, working
+concrete cases by hand. A second review of the plan added five cases later. The table
+keeps each failing case, its severity, the fix (or why there is none) and the run that
+covers it. Runs named ``calibrate``, ``rf_path``, ``detector``, ``comparator``,
+``offset``, ``startup``, ``gain_tc`` and ``gg_ztc`` are benches of
+``signoff/didztc.toml``; their figures at each corner are in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A current trim of M1 moved the gain by -0.8 to +0.5 dB only and moved Zin, so the
+       loop left half of any untrimmed error.
+     - serious
+     - Gain referred to half the open-circuit source voltage. Trim by steering cascode
+       legs, f = (24 + code)/55, M1's bias untouched.
+     - ``rf_path`` gain at codes 0, 16 and 31 (about -4.2 and +3.1 dB around code 16 at
+       tt); ``calibrate`` code, gain_db, gain_pad_db, gain_untrimmed_db.
+   * - R2
+     - Cdc charged through Rg, so the gate bias was 46 to 70 mV short at the first
+       decision.
+     - serious
+     - Cdc between Lg and the gate. This alone did not work: Cdc is grounded through Lg,
+       the switch and the source at the bias time scale, and the gate slewed on the
+       replica current. The gate is now fed by a low-Vt follower with Rg at 4 kohm
+       (note on gate bias slew).
+     - ``rf_path`` gate_tau_ns (own row, at most 20 ns); ``calibrate`` gate_settle_mv,
+       the gate's move between the first strobe and done.
+   * - R3
+     - A PMOS StrongARM into a NAND latch, clocked freely, read 1 in every reset phase.
+     - serious
+     - NMOS StrongARM resetting high into a NAND latch, fired once a bit by strobe,
+       decision read on the next edge. A latch memory effect found on the way was
+       removed with symmetric output inverters (note on latch load).
+     - ``comparator`` cmp_errors at +0.5 and -0.5 mV in both orders (own row);
+       ``calibrate``.
+   * - R4
+     - Followers with their body at vss converted with k of 0.38 to 0.49, so the
+       comparator's offset alone broke the offset row.
+     - serious
+     - Body-tied followers in isolated p-wells, large NMOS pairs. The measured k is about
+       0.42, below the plan's 0.64 (note on conversion gain).
+     - ``detector`` slope at -40, 27 and 85 C; ``offset`` with 12 samples at tt and at
+       85 C.
+   * - R5
+     - A 0.4 uA tail on 2 pF settled with a 129 ns time constant.
+     - serious
+     - Tails of 7.5 uA on 4 pF hold capacitors, tau near 30 ns.
+     - ``detector`` settle_err_db (own row, within 0.01 dB after 300 ns).
+   * - R6
+     - The gain TC budget left out the input loss and claimed a cancellation without a
+       lever.
+     - serious
+     - Budget rebuilt from the gain equation. RL is mostly res_high_po.
+     - ``rf_path`` RL, Rloss and gm at -40, 27 and 85 C; ``gain_tc`` at tt, ss_hot and
+       ff_hot.
+   * - R7
+     - The match with Q = 10 coils did not close at the Gg ZTC bias, and NF reached
+       6.3 dB at ss_hot.
+     - serious
+     - Cex 0.5 pF, M1 near 3 mA. The 300 um switch made Lg 8.8 nH and NF 5.56 dB at
+       ss_hot; a 200 um switch and a 3 pF Cdc brought Lg to 7.9 nH (note on the second
+       pass).
+     - ``calibrate`` nf_db and s11_db at every corner; ``rf_path`` at every corner;
+       ``gg_ztc`` inversion level.
+   * - R8
+     - A slow ramp offset bench would take 4 to 18 us of transient a sample.
+     - serious
+     - Binary search with alterparam and reset. Both run times are measured.
+     - README, run times.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Case
+     - Fix or reason
+     - Covered by
+   * - The SAR ends up to one step below the target.
+     - A full step (0.2 dB) is booked.
+     - ``calibrate`` code and gain_db.
+   * - At 7 dB under ICP1dB the tone compresses by 0.19 dB.
+     - The design aims at -15 dBm or more.
+     - ``calibrate`` icp1db_dbm (about +1.6 dBm at tt).
+   * - M1's current followed the supply through the replica's VDS.
+     - The replica has its own cascode at the main cascode's density. M1's current still
+       moves about 9% from 1.62 to 1.98 V at tt, so this stays open.
+     - ``rf_path`` id_m1_ma_lo and id_m1_ma_hi.
+   * - Detector tails must sink current.
+     - Tails mirror nbias.
+     - By construction.
+   * - res_high_po heads need three legs an arm.
+     - Three legs an arm. The kit's heads measure about 36 ohm an end.
+     - ``calibrate`` pad_atten_db at every corner.
+   * - ngspice falls back to a transient operating point.
+     - The command benches stop on any ngspice error or failed measure. Idle current is
+       taken from a transient.
+     - ``calibrate`` power_mw.
+   * - A 20 ps step gives 16 points a period to the peak detectors.
+     - The detector balance at a 5 ps step has not been run yet.
+     - Listed in signoff/pending (crossings).
+   * - The cascode source at ss_cold sits near 0.65 to 0.75 V.
+     - No change needed.
+     - ``rf_path`` at ss_cold.
+   * - The planted logic fault is caught only if decision changes after each strobe.
+     - The logic bench is not built yet.
+     - Listed in signoff/pending.
