@@ -1,5 +1,3 @@
-* Weak-inversion beta-multiplier PTAT reference with start-up and enable.
-
 .subckt ptat_reference en ibias nbias pbias vdd vss
 
 * ENABLE INVERTER
