@@ -1,31 +1,43 @@
-envelope detectors alone: slope over temperature, ripple and settling
+envelope detectors alone: slope over temperature, ripple, settling, enable and load on mix
 
 .param freq=2.44g
-.param amp_cal=61m amp_start=66.7m amp_end=66.7m t_step=1u
+.param amp_cal=115m amp_start=96m amp_end=96m t_step=1u
+.param en_start={vdd} en_end={vdd} t_rise=50n t_fall=1650n
 
 * SUPPLY AND ENABLE
 vsup vdd 0 {vdd}
-ven det_en 0 {vdd}
+ven det_en_src 0 pwl(0 {en_start} {t_rise} {en_start} {t_rise+100p} {vdd} {t_fall} {vdd} {t_fall+100p} {en_end})
+ren det_en_src det_en 100
 
 * BIAS
 * Bench stand-in for the PTAT reference: 5 uA into a W = 4 L = 2 um diode, as in the reference.
 ibias vdd nbias 5u
 xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* TONES
-* The detectors load each input with about 0.53 pF, so the sources are set for 56 mV at cal and mix.
+* CAL FEED
+* 50 ohm source with a 50 ohm load standing in for the pad, 56 mV at cal.
 vcal cal_src 0 sin(0 {amp_cal} {freq})
 rcal cal_src cal 50
-vamp amp 0 pwl(0 {amp_start} {t_step} {amp_start} {t_step+1n} {amp_end} 10u {amp_end})
-bmix mix_src 0 v = 0.3 + v(amp)*sin(2*pi*freq*time)
-rmix mix_src mix 80
+rpad cal 0 50
 
-xdet cal mix det_a det_b nbias det_en vdd 0 envelope_detectors
+* MIX FEED
+* As in the front end: the LNA drain through Cout, the mixer bias and the mixer input capacitance.
+* The AC source on the bias feed only drives the admittance measurement. 56 mV at mix.
+vamp amp 0 pwl(0 {amp_start} {t_step} {amp_start} {t_step+1n} {amp_end} 10u {amp_end})
+bmix mix_src 0 v = v(amp)*sin(2*pi*freq*time)
+rmix mix_src mix_ser 80
+cout mix_ser mix 5p
+rbias mix mix_cm 5.1k
+vcm mix_cm 0 dc 0.3 ac 1
+cmix mix 0 0.5p
+vprobe mix mix_det 0
+
+xdet cal mix_det det_a det_b nbias det_en vdd 0 envelope_detectors
 
 .control
 set num_threads=1
 save det_b xdet.hold_b
-let amp0 = 66.7m
+let amp0 = 96m
 let half_db = 10^(0.5/20)
 let amp_hi = amp0*half_db
 let amp_lo = amp0/half_db
@@ -82,5 +94,77 @@ let settle = 1000*(mean(v(det_b)[34500,35000]) - level_final)/slopes[1]
 echo "ripple_mv = $&ripple"
 echo "settle_err_db = $&settle"
 echo hold node ripple $&hold_ripple mV, step $&step_mv mV, final level $&level_final V
+
+* ENABLE
+* det_en rises at 50 ns and falls at 1650 ns with both tones on. The first strobe comes 460 ns after
+* det_en rises. The step is sampled 20 times a carrier period, so 20 samples average one period.
+alterparam amp_start = $&amp0
+alterparam amp_end = $&amp0
+alterparam t_step = 1u
+alterparam en_start = 0
+alterparam en_end = 0
+reset
+let tick = 1/2.44g/20
+set tick_value = $&tick
+save cal mix det_a det_b
+tran $tick_value 2200n 0 20p
+linearize cal mix det_a det_b
+let tick = 1/2.44g/20
+let diff = v(det_b) - v(det_a)
+let k_strobe = floor(510n/tick)
+let k_settled = floor(1600n/tick)
+let settled = mean(diff[k_settled-2000,k_settled])
+let enable_err = 1000*(diff[k_strobe] - settled)
+echo "enable_err_mv = $&enable_err"
+
+* Node amplitudes over the last 50 periods before det_en falls, for reference.
+let phase = 2*pi*2.44g*time
+let first = k_settled - 999
+let cal_i = mean(v(cal)[first,k_settled]*sin(phase[first,k_settled]))
+let cal_q = mean(v(cal)[first,k_settled]*cos(phase[first,k_settled]))
+let mix_i = mean(v(mix)[first,k_settled]*sin(phase[first,k_settled]))
+let mix_q = mean(v(mix)[first,k_settled]*cos(phase[first,k_settled]))
+let node_cal = 2000*sqrt(cal_i^2 + cal_q^2)
+let node_mix = 2000*sqrt(mix_i^2 + mix_q^2)
+echo tone at cal $&node_cal mV, at mix $&node_mix mV, settled difference $&settled V
+
+* Mix DC is the mean over each carrier period, taken against its value before each edge.
+let k_rise = floor(50n/tick)
+let k_fall = floor(1650n/tick)
+let before_rise = mean(v(mix)[k_rise-400,k_rise-1])
+let before_fall = mean(v(mix)[k_fall-400,k_fall-1])
+let mix_step = 0
+let k = k_rise
+let k_last = length(time) - 21
+while k < k_last
+  let reference = before_rise
+  if k >= k_fall
+    let reference = before_fall
+  end
+  let excursion = 1000*abs(mean(v(mix)[k,k+19]) - reference)
+  if excursion > mix_step
+    let mix_step = excursion
+  end
+  let k = k + 20
+end
+echo "mix_step_mv = $&mix_step"
+
+* LOAD ON MIX, DET_EN HIGH AND LOW
+alterparam en_start = {vdd}
+reset
+ac lin 1 2.44g 2.44g
+let y_on = i(vprobe)/v(mix_det)
+let cin_on = 1e15*imag(y_on)/(2*pi*2.44g)
+let gin_on = 1e6*real(y_on)
+echo "cin_on_ff = $&cin_on"
+echo "gin_on_us = $&gin_on"
+alterparam en_start = 0
+reset
+ac lin 1 2.44g 2.44g
+let y_off = i(vprobe)/v(mix_det)
+let cin_off = 1e15*imag(y_off)/(2*pi*2.44g)
+let gin_off = 1e6*real(y_off)
+echo "cin_off_ff = $&cin_off"
+echo "gin_off_us = $&gin_off"
 .endc
 .end

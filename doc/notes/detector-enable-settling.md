@@ -15,3 +15,5 @@ A peak detector recovers quickly when its hold node is below the gate (the follo
 - Both enable switches are L = 0.5 um. With L = 0.15 um the two switches leaked 0.46 uA at ff_hot.
 
 In a 1.5 us run at tt with det_en rising at 10 ns, det_b is 17 mV below its final level at 470 ns, and det_b less det_a is within 0.06 mV of its final value. The remaining common-mode step is harmless for the comparator. With det_en low the detectors draw 11 pA at tt and 0.13 nA at ff_hot (operating point).
+
+This arrangement still kicked mix through detector B's coupling cap and changed the load on mix with det_en. It was replaced by an always-on gate bias, as described in the note on the detector enable transient and load on mix.
