@@ -120,3 +120,59 @@ Minor findings
    * - The planted logic fault is caught only if decision changes after each strobe.
      - The logic bench is not built yet.
      - Listed in signoff/pending.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - S1
+     - No row holds the gain window after one trim once temperature and supply move. A
+       part trimmed to 10.1 dB at -40 C can drift 18.75% to 8.5 dB at 85 C while every
+       row passes.
+     - serious
+     - Partly built. ``gain_tc`` now prints the lowest and highest gain over -40 to 85 C
+       with the code frozen at its 27 C value, held to 10 and 14 dB by own rows at tt,
+       ss_hot and ff_hot. A trim at each temperature and supply extreme, measured across
+       both ranges, is not built yet and is listed in signoff/pending.
+     - ``gain_tc`` gain_min_db and gain_max_db.
+   * - S2
+     - The follower's gate capacitance leaves about 6 mV of carrier ripple on each hold
+       capacitor, so a StrongARM decision depends on the tone phase.
+     - serious
+     - An 8 kohm and 1 pF low-pass (8 ns) sits between each hold node and its output.
+       The residual ripple at det_b is below 0.1 mV. Calibration at several tone phases
+       is not built yet and is listed.
+     - ``detector`` ripple_mv.
+   * - S3
+     - If each reset of the offset search draws new mismatch, the search tests a
+       different circuit at every step and reports too small a sigma.
+     - serious
+     - Already handled: with the header's fixed seed, ngspice keeps every mismatch draw
+       across alterparam and reset (we printed delvto of two devices before and after a
+       reset, and they were equal). The calibrate and gain_tc benches print delvto of M1,
+       both followers and both comparator inputs in each of their decks and stop if the
+       decks of one sample disagree.
+     - ``offset``; ``calibrate`` and ``gain_tc`` mismatch check.
+   * - S4
+     - Steering current lets cascode noise reach the load as gmc*f*(1-f), so NF rises at
+       low codes, past 5.5 dB for a hot part that trims low.
+     - serious
+     - Measured, not redesigned. At ss_hot NF passes 5.5 dB near code 12. The codes the
+       calibration chooses at 85 C are above that at ss_hot and ff_hot, and the noise
+       figure row is judged at the chosen code at every corner.
+     - ``rf_path`` nf_code8_db and nf_code4_db; ``calibrate`` nf_db.
+   * - S5
+     - The detector conversion omits the slope factor n, so the offset referred to the
+       inputs is larger than budgeted, worst when hot, where no sample ran.
+     - serious
+     - The measured slope factor is about 1.6 and k about 0.42. An own row runs the 12
+       offset samples at 85 C as well.
+     - ``offset`` rows detector_offset and detector_offset_hot; ``detector`` slope.
