@@ -1,5 +1,3 @@
-* Twin body-tied source-follower envelope detectors for the gain calibration.
-
 .subckt envelope_detectors cal mix det_a det_b nbias det_en vdd vss
 
 * ENABLE

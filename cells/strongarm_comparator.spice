@@ -1,5 +1,3 @@
-* NMOS-input StrongARM comparator with a NAND set-reset latch, fired by strobe.
-
 .subckt strongarm_comparator inp inn strobe decision vdd vss
 
 * TAIL AND INPUT PAIR

@@ -96,7 +96,7 @@ Minor findings
      - ``calibrate`` code and gain_db.
    * - At 7 dB under ICP1dB the tone compresses by 0.19 dB.
      - The design aims at -15 dBm or more.
-     - ``calibrate`` icp1db_dbm (about +1.6 dBm at tt).
+     - ``calibrate`` icp1db_dbm (+0.9 dBm at tt).
    * - M1's current followed the supply through the replica's VDS.
      - The replica has its own cascode at the main cascode's density. M1's current still
        moves about 9% from 1.62 to 1.98 V at tt, so this stays open.

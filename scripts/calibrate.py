@@ -10,7 +10,7 @@ import frontend
 import measure
 
 SETTLE_AFTER_DONE = 150e-9
-GAIN_WINDOW = 150e-9
+GAIN_WINDOW = 300e-9
 STEP_POWERS_DBM = np.arange(-36.0, 7.0, 2.0)
 STEP_TIME = 5e-9
 STEP_START = 20e-9

@@ -120,13 +120,15 @@ at every corner.
 
 | Run | Time |
 |---|---|
-| Calibration transient at tt, one thread, machine otherwise idle | see below |
+| Calibration transient at tt, one thread, machine otherwise idle | 6.3 min |
 | Calibration transient at tt, eight runs sharing eight cores | 11.7 min |
 | One offset sample, eight runs sharing eight cores | 86 s |
 | The whole sign-off run, eight cores | 24.4 min |
 
-The plan caps the calibration transient at 6 minutes on one thread and an offset sample
-at 1.5 minutes.
+The plan caps the calibration transient at 6 minutes on one thread, which it misses by
+about 20 s (listed in signoff/pending), and an offset sample at 1.5 minutes. The times
+were read from the file times of the sign-off run and of one rerun of the same
+calibration deck alone.
 
 ## Block benches
 
