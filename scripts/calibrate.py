@@ -78,7 +78,10 @@ def small_signal_deck(corner, code, temps=None):
     With temps, only .ac at 2.44 GHz is run at each temperature.
     """
     vdd = corner.vdd
-    lines = [f"Vcode{bit} code{bit}_logic 0 {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+    lines = [f"Vcode{bit} code{bit}_logic 0 {level}" for bit, level in enumerate(frontend.code_levels(code, vdd))]
+    set_mid_code = "\n".join(f"alter vcode{bit} dc={level}"
+                              for bit, level in enumerate(frontend.code_levels(frontend.MID_CODE, vdd)))
+    restore_code = "\n".join(f"alter vcode{bit} dc={level}" for bit, level in enumerate(frontend.code_levels(code, vdd)))
     envelope = []
     for index, power in enumerate(STEP_POWERS_DBM):
         start = STEP_START + index * STEP_TIME
@@ -126,7 +129,6 @@ let mix_mag = mag(v(mix))
 let ant_mag = mag(v(ant))
 meas ac gain_mag find mix_mag at={frontend.FREQUENCY}
 meas ac pad_node_mag find ant_mag at={frontend.FREQUENCY}
-wrdata gain_ac.txt v(mix)
 
 noise v(mix) vant lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}
 print inoise_spectrum
@@ -138,11 +140,11 @@ sp lin 17 2.4e9 2.48e9
 wrdata sp_band.txt s_1_1
 alter rport2 resistance=1e12
 
-{chr(10).join(f"alter vcode{bit} dc={vdd if 16 >> bit & 1 else 0}" for bit in range(5))}
+{set_mid_code}
 ac lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}
 let untrimmed_mag = mag(v(mix))
 print untrimmed_mag
-{chr(10).join(f"alter vcode{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5))}
+{restore_code}
 
 alter vsel dc={vdd}
 alter vdet dc={vdd}

@@ -19,8 +19,8 @@ ENABLE_TIME = 105e-9
 CAL_CYCLES = 89
 MID_CODE = 16
 
-# Mismatch draws of M1 and the comparator pair, printed by every deck so
-# that two decks of one sample can be shown to hold the same circuit.
+# Mismatch draws of M1, both followers and the comparator pair, printed by
+# every deck so that two decks of one sample can be shown to hold the same circuit.
 MISMATCH_PROBES = tuple(
     f"@m.xfe.{device}.msky130_fd_pr__nfet_01v8[delvto]"
     for device in ("xlna.xm1", "xdetectors.xfola", "xdetectors.xfolb", "xcomparator.xinp", "xcomparator.xinn")
@@ -81,6 +81,11 @@ Vdd vdd 0 {corner.vdd}
 
 {sources}
 """
+
+
+def code_levels(code, vdd):
+    """Logic level of each trim bit, LSB first."""
+    return [vdd if code >> bit & 1 else 0 for bit in range(5)]
 
 
 def mismatch_lines():
