@@ -116,20 +116,24 @@ let gain_code31_db = db(vm(mix)/0.5)
 print gain_code31_db
 
 * NOISE AT LOW CODES
+* The source noise is scaled to T0 = 290 K, as the noise figure is defined,
+* while the circuit runs at the corner's temperature.
 alterparam b0=0
 alterparam b1=0
 alterparam b2=0
 alterparam b4=0
 reset
 noise v(mix) vs lin 1 2.44e9 2.44e9 1
-let nf_code8_db = db(onoise_spectrum/onoise_rs)
+let source_share = onoise_rs^2*290/(@rs[temp] + 273.15)
+let nf_code8_db = 10*log10(1 + (onoise_spectrum^2 - onoise_rs^2)/source_share)
 print nf_code8_db
 destroy all
 alterparam b2=1
 alterparam b3=0
 reset
 noise v(mix) vs lin 1 2.44e9 2.44e9 1
-let nf_code4_db = db(onoise_spectrum/onoise_rs)
+let source_share = onoise_rs^2*290/(@rs[temp] + 273.15)
+let nf_code4_db = 10*log10(1 + (onoise_spectrum^2 - onoise_rs^2)/source_share)
 print nf_code4_db
 destroy all
 
@@ -145,7 +149,8 @@ let zin = v(ant)/(-i(vs))
 let s11_db = vecmax(db((zin-50)/(zin+50)))
 print s11_db
 noise v(mix) vs lin 1 2.44e9 2.44e9 1
-let nf_db = db(onoise_spectrum/onoise_rs)
+let source_share = onoise_rs^2*290/(@rs[temp] + 273.15)
+let nf_db = 10*log10(1 + (onoise_spectrum^2 - onoise_rs^2)/source_share)
 print nf_db
 destroy all
 

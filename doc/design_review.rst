@@ -70,9 +70,9 @@ First review
      - The match with Q = 10 coils did not close at the Gg ZTC bias, and NF reached
        6.3 dB at ss_hot.
      - serious
-     - Cex 0.5 pF, M1 near 3 mA. The 300 um switch made Lg 8.8 nH and NF 5.56 dB at
-       ss_hot; a 200 um switch and a 3 pF Cdc brought Lg to 7.9 nH (note on the second
-       pass).
+     - Cex 0.5 pF, M1 near 3 mA. A 200 um switch and a 3 pF Cdc brought Lg from 8.8 to
+       7.9 nH (note on the second pass). NF at ss_hot still misses: 5.80 dB at code 16 in
+       the RF path and 5.91 dB at the chosen code in the whole front end (listed).
      - ``calibrate`` nf_db and s11_db at every corner; ``rf_path`` at every corner;
        ``gg_ztc`` inversion level.
    * - R8
@@ -165,9 +165,9 @@ Second review
      - Steering current lets cascode noise reach the load as gmc*f*(1-f), so NF rises at
        low codes, past 5.5 dB for a hot part that trims low.
      - serious
-     - Measured, not redesigned. At ss_hot NF passes 5.5 dB near code 12. The codes the
-       calibration chooses at 85 C are above that at ss_hot and ff_hot, and the noise
-       figure row is judged at the chosen code at every corner.
+     - Measured, not redesigned, and still open. At ss_hot the RF path reads 5.80 dB at
+       code 16, 6.52 dB at code 8 and 6.95 dB at code 4, so the noise figure row misses
+       there at any code the calibration can choose. It stands in signoff/pending.
      - ``rf_path`` nf_code8_db and nf_code4_db; ``calibrate`` nf_db.
    * - S5
      - The detector conversion omits the slope factor n, so the offset referred to the

@@ -15,3 +15,5 @@ With the kit models that signoff loads, the zero-TC VGS of nfet_01v8 at L = 0.15
 ## Noise at ss_hot
 
 NF at code 16 reads 5.56 dB at ss_hot against the 5.5 dB limit. The input coil loss is the largest term, so a smaller rf node capacitance (narrower series switch) is the first lever.
+
+These first-cut NF figures took the source noise at the circuit temperature. The note on the second pass gives the figures referred to T0 = 290 K.

@@ -29,6 +29,10 @@ The RF path bench gives these at code 16 unless stated. The bench holds ibias at
 
 Rloss reads 16.5 ohm at 27 C at tt (12.7 ohm at -40 C, 19.7 ohm at 85 C).
 
+## Noise figure reference temperature
+
+The NF figures above took the source resistor's noise at the circuit temperature, so they read low when hot and high when cold. The bench now scales the source noise to T0 = 290 K, as the noise figure is defined and as the calibrate bench does. With that, code 16 reads 4.23, 5.80, 5.00 and 3.34 dB at tt, ss_hot, ff_hot and ss_cold, code 8 reads 4.87, 6.52, 5.71 and 3.91 dB, and code 4 reads 5.25, 6.95, 6.12 and 4.24 dB. The text below was written with the old figures, and its conclusion for ss_hot no longer holds: the 5.5 dB row misses there at every code.
+
 ## Noise at low codes
 
 When load and dump legs conduct together, the cascode noise reaches the load in proportion to f(1 - f), so the noise figure rises as the code falls. At ss_hot the noise figure passes 5.5 dB near code 12. With the reference cell in place of the bench current, a scratch deck of the same path at ss_hot reads 10.6 dB at code 16 and 12.3 dB at code 24, so the calibration should settle near code 22, where the noise figure is about 4.8 dB. At ff_hot the reference delivers about 49 uA, the gain reaches 12 dB near code 13, and the noise figure there is about 4.3 dB. So the 5.5 dB row holds at the lowest code we expect at 85 C.
