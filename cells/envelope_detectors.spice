@@ -2,7 +2,7 @@
 
 * ENABLE
 xenp det_en_b det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xenn det_en_b det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xenn det_en_b det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * GATE BIAS DIVIDER
 * The divider stays on with det_en low, so the gates never move and det_en does not kick mix or cal
@@ -43,16 +43,16 @@ xcompa gate_a det_en_b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xhdra drain_a det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xshta drain_a det_en hold_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdra drain_a hold_a sky130_fd_pr__cap_mim_m3_1 w=16 l=16    ; 0.5 pF
-xfola drain_a gate_a hold_a hold_a sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 as=20.3 ad=17.4 ps=4.06 pd=3.48    ; W*L 120, isolated p-well
+xfola drain_a gate_a hold_a hold_a sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 as=34.8 ad=34.8 ps=247 pd=247    ; W*L 120, isolated p-well
 xclpa hold_a det_en hold_rest vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xholda hold_a vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44    ; 4 pF
-xtswa hold_a det_en tail_a0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.16 ps=0.58 pd=0.58
-xtaila1 tail_a0 nbias tail_a1 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32    ; 7.5 uA, W*L 432 in all
-xtaila2 tail_a1 nbias tail_a2 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
-xtaila3 tail_a2 nbias tail_a3 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
-xtaila4 tail_a3 nbias tail_a4 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
-xtaila5 tail_a4 nbias tail_a5 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
-xtaila6 tail_a5 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
+xtswa hold_a det_en tail_a0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
+xtaila1 tail_a0 nbias tail_a1 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22    ; 7.5 uA, W*L 432 in all
+xtaila2 tail_a1 nbias tail_a2 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtaila3 tail_a2 nbias tail_a3 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtaila4 tail_a3 nbias tail_a4 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtaila5 tail_a4 nbias tail_a5 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtaila6 tail_a5 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xrfilta hold_a det_a vss sky130_fd_pr__res_high_po_0p35 l=8    ; 8 kohm
 xcfilta det_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22    ; 1 pF
 
@@ -63,16 +63,16 @@ xcompb gate_b det_en_b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xhdrb drain_b det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xshtb drain_b det_en hold_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdrb drain_b hold_b sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xfolb drain_b gate_b hold_b hold_b sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 as=20.3 ad=17.4 ps=4.06 pd=3.48
+xfolb drain_b gate_b hold_b hold_b sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 as=34.8 ad=34.8 ps=247 pd=247
 xclpb hold_b det_en hold_rest vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xholdb hold_b vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xtswb hold_b det_en tail_b0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.16 ps=0.58 pd=0.58
-xtailb1 tail_b0 nbias tail_b1 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
-xtailb2 tail_b1 nbias tail_b2 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
-xtailb3 tail_b2 nbias tail_b3 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
-xtailb4 tail_b3 nbias tail_b4 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
-xtailb5 tail_b4 nbias tail_b5 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
-xtailb6 tail_b5 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=13.05 ad=10.44 ps=2.9 pd=2.32
+xtswb hold_b det_en tail_b0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
+xtailb1 tail_b0 nbias tail_b1 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtailb2 tail_b1 nbias tail_b2 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtailb3 tail_b2 nbias tail_b3 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtailb4 tail_b3 nbias tail_b4 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtailb5 tail_b4 nbias tail_b5 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtailb6 tail_b5 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xrfiltb hold_b det_b vss sky130_fd_pr__res_high_po_0p35 l=8
 xcfiltb det_b vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -1,15 +1,15 @@
 .subckt strongarm_comparator inp inn strobe decision vdd vss
 
 * TAIL AND INPUT PAIR
-xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=2.9 ad=2.32 ps=1.16 pd=0.58
-xinp node_p inp tail vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 as=45 ad=43.5 ps=9.28 pd=8.7    ; W*L 600
-xinn node_n inn tail vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 as=45 ad=43.5 ps=9.28 pd=8.7
+xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
+xinp node_p inp tail vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 as=87 ad=87 ps=617.4 pd=617.4    ; W*L 600
+xinn node_n inn tail vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 as=87 ad=87 ps=617.4 pd=617.4
 
 * REGENERATIVE LATCH
-xlatnp out_p out_n node_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=2.9 ad=2.32 ps=1.16 pd=0.58
-xlatnn out_n out_p node_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=2.9 ad=2.32 ps=1.16 pd=0.58
-xlatpp out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 as=2.9 ad=2.32 ps=1.16 pd=0.58
-xlatpn out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 as=2.9 ad=2.32 ps=1.16 pd=0.58
+xlatnp out_p out_n node_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
+xlatnn out_n out_p node_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
+xlatpp out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
+xlatpn out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
 
 * RESET HIGH WHILE STROBE IS LOW
 xrstop out_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -21,13 +21,13 @@ xrstin node_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 
 * Both StrongARM outputs see identical inverter loads. Driving the NAND latch directly gave a
 * state-dependent load that favoured the previous decision by about 1 mV.
 xsnsp1 sense_p out_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsnsn1 sense_p out_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xsnsn1 sense_p out_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xsnsp2 set_b sense_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsnsn2 set_b sense_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xsnsn2 set_b sense_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xsnsp3 sense_n out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsnsn3 sense_n out_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xsnsn3 sense_n out_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xsnsp4 reset_b sense_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsnsn4 reset_b sense_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xsnsn4 reset_b sense_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * NAND SET-RESET LATCH
 * set_b falls when inp is above inn and sets hold_q.
