@@ -2,6 +2,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/calibration_sar_cosim.so
 RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cosim lint unit sim test clean
 
@@ -27,8 +28,14 @@ unit:
 sim: cosim
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
+# every configuration, the models one last so that its verdict closes the log
 test: cosim lint unit
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

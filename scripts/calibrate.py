@@ -16,6 +16,8 @@ STEP_TIME = 5e-9
 STEP_START = 20e-9
 AC_POINTS = "lin 33 2.36e9 2.52e9"
 CAL_TARGET_DB = 12.0
+LOOP_NODES = ("strobe_logic", "decision", "xfe.det_a", "xfe.det_b", "xfe.nbias", "xfe.xlna.gate")
+CAL_BITS = 5
 
 
 def calibration_deck(corner, temp=None):
@@ -54,7 +56,7 @@ Abridge_out [d_done d_strobe d_det_en d_sel_cal {codes}] [done_logic strobe_logi
 .control
 set num_threads=1
 {temperature}
-save mix en_logic done_logic strobe_logic decision xfe.xlna.gate {code_nets}
+save mix en_logic done_logic strobe_logic decision {" ".join(LOOP_NODES[2:])} {code_nets}
 tran 20p {stop:.4e} 0 20p
 meas tran t_enable when v(en_logic)={half} rise=1
 meas tran t_done when v(done_logic)={half} rise=1
@@ -65,6 +67,7 @@ meas tran code find code_final at={stop - 1e-9:.4e}
 let window_start = t_done + {SETTLE_AFTER_DONE}
 print window_start
 wrdata mix_tran.txt v(mix)
+wrdata loop_nodes.txt {" ".join(f"v({node})" for node in LOOP_NODES)}
 {frontend.mismatch_lines()}
 .endc
 .end
@@ -72,10 +75,18 @@ wrdata mix_tran.txt v(mix)
     return "calibration of the front end\n" + frontend.circuit(corner, sources) + control, stop
 
 
-def small_signal_deck(corner, code, temps=None):
+def supply_lines(code, vdd):
+    """alter lines that move the supply and every logic level held high with it."""
+    lines = [f"alter vdd dc={vdd}", f"alter ven dc={vdd}"]
+    lines += [f"alter vcode{bit} dc={level}" for bit, level in enumerate(frontend.code_levels(code, vdd))]
+    return "\n".join(lines)
+
+
+def small_signal_deck(corner, code, temps=None, supplies=None):
     """Deck at a frozen code: .ac, .noise, .sp, stepped power and idle current.
 
-    With temps, only .ac at 2.44 GHz is run at each temperature.
+    With temps, only .ac at 2.44 GHz is run at each temperature, and at each of
+    the supplies when they are given (gain_at_SUPPLY_TEMP, both indices).
     """
     vdd = corner.vdd
     lines = [f"Vcode{bit} code{bit}_logic 0 {level}" for bit, level in enumerate(frontend.code_levels(code, vdd))]
@@ -108,10 +119,14 @@ Rport2 port2 mix 1e12
 Vcal cal 0 dc 0 ac 0 portnum 3 z0 50
 """
     if temps is not None:
-        loops = "\n".join(f"""option temp={temp}
+        steps = []
+        for row, supply in enumerate(supplies or [vdd]):
+            steps.append(supply_lines(code, supply))
+            steps += [f"""option temp={temp}
 ac lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}
-let gain_at_{index} = mag(v(mix))*2
-print gain_at_{index}""" for index, temp in enumerate(temps))
+let gain_at_{row}_{index} = mag(v(mix))*2
+print gain_at_{row}_{index}""" for index, temp in enumerate(temps)]
+        loops = "\n".join(steps)
         control = f"""
 .control
 set num_threads=1
@@ -181,6 +196,25 @@ def step_gains(time, value):
     return powers, gains
 
 
+def strobe_levels(directory, vdd):
+    """Detector outputs, nbias and the decision at each strobe of the calibration."""
+    time, values = measure.read_columns(directory / "loop_nodes.txt", list(LOOP_NODES))
+    names = {"det_a": "xfe.det_a", "det_b": "xfe.det_b", "nbias": "xfe.nbias"}
+    events = measure.levels_at_rising_edges(time, values["strobe_logic"], vdd / 2,
+                                            {name: values[node] for name, node in names.items()})
+    if len(events) != CAL_BITS:
+        raise measure.MeasureError(f"{len(events)} strobes in the calibration, not {CAL_BITS}")
+    figures = {}
+    for index, event in enumerate(events, start=1):
+        figures[f"det_a_strobe{index}_v"] = event["det_a"]
+        figures[f"det_b_strobe{index}_v"] = event["det_b"]
+        figures[f"det_diff_strobe{index}_mv"] = (event["det_b"] - event["det_a"]) * 1e3
+    levels = [event["det_a"] for event in events]
+    figures["det_a_drift_mv"] = (max(levels) - min(levels)) * 1e3
+    figures["nbias_first_strobe_v"] = events[0]["nbias"]
+    return figures
+
+
 def main():
     corner = frontend.Corner()
     directory = corner.directory
@@ -194,6 +228,7 @@ def main():
     amplitude = measure.tone_amplitude(time, values["mix"], frontend.FREQUENCY, start, min(start + GAIN_WINDOW, stop))
     gain_tran = measure.gain_db(amplitude, measure.source_amplitude(frontend.ANTENNA_TONE_DBM))
     draws_calibration = frontend.read_mismatch(log)
+    loop = strobe_levels(directory, corner.vdd)
 
     log = frontend.run(small_signal_deck(corner, code), "small_signal", directory)
     small = measure.read_figures(log, ["gain_mag", "pad_node_mag", "inoise_spectrum", "untrimmed_mag",
@@ -223,6 +258,7 @@ def main():
         "icp1db_dbm": measure.input_compression_dbm(powers, gains),
         "power_mw": -small["idle_current"] * corner.vdd * 1e3,
     }
+    results.update(loop)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

@@ -18,6 +18,7 @@ ANTENNA_TONE_DBM = -40.0
 ENABLE_TIME = 105e-9
 CAL_CYCLES = 89
 MID_CODE = 16
+SUPPLY_RANGE = (1.62, 1.98)
 
 # Mismatch draws of M1, both followers and the comparator pair, printed by
 # every deck so that two decks of one sample can be shown to hold the same circuit.

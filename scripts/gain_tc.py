@@ -19,17 +19,24 @@ def main():
     code = int(round(measure.read_figures(log, ["code"])["code"]))
     draws = frontend.read_mismatch(log)
 
-    names = [f"gain_at_{index}" for index in range(len(TEMPS))]
-    log = frontend.run(calibrate.small_signal_deck(corner, code, temps=TEMPS), "temperature_sweep", corner.directory)
-    gains = measure.read_figures(log, names)
+    # the corner's own supply first, for the TC; then both ends of the range
+    supplies = [corner.vdd] + [supply for supply in frontend.SUPPLY_RANGE if supply != corner.vdd]
+    names = [[f"gain_at_{row}_{index}" for index in range(len(TEMPS))] for row in range(len(supplies))]
+    deck = calibrate.small_signal_deck(corner, code, temps=TEMPS, supplies=supplies)
+    log = frontend.run(deck, "temperature_sweep", corner.directory)
+    gains = measure.read_figures(log, [name for row in names for name in row])
     if frontend.read_mismatch(log) != draws:
         raise SystemExit("the sweep drew other mismatch than the calibration")
-    linear = [gains[name] for name in names]
+    linear = [[gains[name] for name in row] for row in names]
+    everything = [gain for row in linear for gain in row]
 
     print(f"code = {code}")
-    print(f"tc_ppm = {measure.temperature_coefficient_ppm(linear, TEMPS[-1] - TEMPS[0]):.6g}")
-    print(f"gain_min_db = {20 * math.log10(min(linear)):.6g}")
-    print(f"gain_max_db = {20 * math.log10(max(linear)):.6g}")
+    print(f"tc_ppm = {measure.temperature_coefficient_ppm(linear[0], TEMPS[-1] - TEMPS[0]):.6g}")
+    for supply, row in zip(supplies[1:], linear[1:]):
+        label = f"{supply:.2f}".replace(".", "v")
+        print(f"tc_ppm_{label} = {measure.temperature_coefficient_ppm(row, TEMPS[-1] - TEMPS[0]):.6g}")
+    print(f"gain_min_db = {20 * math.log10(min(everything)):.6g}")
+    print(f"gain_max_db = {20 * math.log10(max(everything)):.6g}")
 
 
 if __name__ == "__main__":

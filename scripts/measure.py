@@ -57,6 +57,31 @@ def read_figures(text, names):
     return found
 
 
+# EVENTS
+
+def levels_at_rising_edges(time, edge, threshold, signals):
+    """Value of each signal where edge first rises through threshold, edge by edge.
+
+    Returns one dict a rising edge, in time order, with 'time' and one entry a
+    signal, each interpolated at the crossing.
+    """
+    time = np.asarray(time, dtype=float)
+    edge = np.asarray(edge, dtype=float)
+    if time.size < 2 or edge.size != time.size or any(np.size(v) != time.size for v in signals.values()):
+        raise MeasureError("edge and signals must be sampled on the same time points")
+    above = edge > threshold
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    events = []
+    for k in rising:
+        fraction = (threshold - edge[k]) / (edge[k + 1] - edge[k])
+        event = {"time": float(time[k] + fraction * (time[k + 1] - time[k]))}
+        for name, value in signals.items():
+            value = np.asarray(value, dtype=float)
+            event[name] = float(value[k] + fraction * (value[k + 1] - value[k]))
+        events.append(event)
+    return events
+
+
 # TONES
 
 def tone_amplitude(time, value, frequency, start, stop):

@@ -49,6 +49,25 @@ class KitCells(unittest.TestCase):
         self.assertEqual(text.count(".ends"), len(frontend.KIT_CELLS))
 
 
+class SupplyStep(unittest.TestCase):
+    def test_supply_and_high_bits_move_together(self):
+        lines = calibrate.supply_lines(5, 1.98).splitlines()
+        self.assertIn("alter vdd dc=1.98", lines)
+        self.assertIn("alter ven dc=1.98", lines)
+        self.assertEqual([line for line in lines if line.startswith("alter vcode")],
+                         ["alter vcode0 dc=1.98", "alter vcode1 dc=0", "alter vcode2 dc=1.98",
+                          "alter vcode3 dc=0", "alter vcode4 dc=0"])
+
+    def test_sweep_deck_names_each_supply_and_temperature(self):
+        with tempfile.TemporaryDirectory() as directory:
+            corner = type("CornerStub", (), {"vdd": 1.8, "header": "h", "netlist": "n", "directory": Path(directory)})()
+            deck = calibrate.small_signal_deck(corner, 16, temps=(-40, 85), supplies=[1.8, 1.62])
+        for name in ("gain_at_0_0", "gain_at_0_1", "gain_at_1_0", "gain_at_1_1"):
+            self.assertIn(f"print {name}", deck)
+        self.assertLess(deck.index("alter vdd dc=1.8"), deck.index("gain_at_0_0"))
+        self.assertLess(deck.index("alter vdd dc=1.62"), deck.index("gain_at_1_0"))
+
+
 class SteppedPower(unittest.TestCase):
     def synthetic(self, compression_dbm):
         time = np.arange(0, calibrate.STEP_START + len(calibrate.STEP_POWERS_DBM) * calibrate.STEP_TIME, 10e-12)

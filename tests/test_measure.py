@@ -34,6 +34,32 @@ class ToneAmplitude(unittest.TestCase):
             measure.tone_amplitude(time, np.zeros_like(time), 2.44e9, 0, 20e-9)
 
 
+class RisingEdges(unittest.TestCase):
+    def setUp(self):
+        index = np.arange(1000)
+        self.time = index * 0.1e-9
+        # strobes high from sample 201 to 300 and 601 to 700, so they rise through 0.9 V at 20.05 and
+        # 60.05 ns and fall at 30.05 and 70.05 ns; a ramp marks the time
+        self.edge = np.where(((index > 200) & (index <= 300)) | ((index > 600) & (index <= 700)), 1.8, 0.0)
+        self.ramp = index * 0.1
+
+    def test_levels_at_each_edge_in_order(self):
+        events = measure.levels_at_rising_edges(self.time, self.edge, 0.9, {"ramp": self.ramp, "flat": 0 * self.ramp + 1.1})
+        self.assertEqual(len(events), 2)
+        self.assertAlmostEqual(events[0]["ramp"], 20.05, delta=0.01)
+        self.assertAlmostEqual(events[1]["ramp"], 60.05, delta=0.01)
+        self.assertAlmostEqual(events[1]["time"], 60.05e-9, delta=1e-12)
+        self.assertAlmostEqual(events[0]["flat"], 1.1)
+
+    def test_falling_edges_are_not_counted(self):
+        events = measure.levels_at_rising_edges(self.time, 1.8 - self.edge, 0.9, {"ramp": self.ramp})
+        self.assertEqual([round(event["ramp"], 2) for event in events], [30.05, 70.05])
+
+    def test_unequal_lengths_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.levels_at_rising_edges(self.time, self.edge, 0.9, {"ramp": self.ramp[:-3]})
+
+
 class Gain(unittest.TestCase):
     def test_half_source_reference(self):
         self.assertAlmostEqual(measure.gain_db(4.0, 2.0), 20 * math.log10(4.0), places=9)
