@@ -4,7 +4,7 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean
+.PHONY: all cosim lint unit sim test clean crossings
 
 all: cosim
 
@@ -39,3 +39,15 @@ test: cosim lint unit
 
 clean:
 	rm -rf build
+
+# CROSSINGS, OUTSIDE CI
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSING_BENCHES := rf_path detector comparator startup
+CROSSING_CORNERS := ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot_low
+
+crossings: cosim
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) > build/crossings/$$bench.log 2>&1 || exit 1; \
+	done
+	grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
