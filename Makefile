@@ -3,7 +3,7 @@ COSIM_LIB := $(COSIM_DIR)/calibration_sar_cosim.so
 RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 
-.PHONY: all cosim lint unit sim test clean
+.PHONY: all cosim lint unit sim test clean layout layout-png
 
 all: cosim
 
@@ -29,6 +29,19 @@ sim: cosim
 
 test: cosim lint unit
 	signoff run $(CONFIG)
+
+# DRAWN BLOCKS
+LAYOUT_CELLS := antenna_switch cal_pad
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# Magic waits at its prompt after a script error, so it reads from /dev/null and the
+# old GDS is removed first.
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/layout && rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	test -f $@ || (tail -20 build/layout/$*.log; exit 1)
 
 clean:
 	rm -rf build

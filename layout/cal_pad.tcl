@@ -1,0 +1,71 @@
+set shunt_l 3.14    ;# xsi*, xso*
+set series_l 3.66   ;# xse*
+set legs 3
+set leg_w 5.73
+set spacing 2.0     ;# between guard rings
+
+source [file dirname [info script]]/common.tcl
+cellname rename (UNNAMED) cal_pad
+load cal_pad
+
+# KIT RESISTOR ARRAY
+# Legs stand vertically side by side. The heads of each end are joined on metal1.
+proc legs {name l x} {
+    global legs leg_w
+    box $x 0 $x 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 $name w $leg_w l $l nx $legs guard 1
+    select cell $name
+    set x1 [expr {[lindex [box values] 2] - 0.265}]
+    select clear
+    set first [expr {$x + 0.585}]
+    set last [expr {$x1 - 0.585}]
+    set body_top [expr {2.645 + $l}]
+    set low [list 0.625 2.67]
+    set high [list [expr {$body_top - 0.025}] [expr {$body_top + 2.02}]]
+    paint_box metal1 $first [lindex $low 0] $last [lindex $low 1]
+    paint_box metal1 $first [lindex $high 0] $last [lindex $high 1]
+    return [dict create x0 $x x1 $x1 first $first last $last low $low high $high]
+}
+
+set input [legs xsi $shunt_l 0]
+set series [legs xse $series_l [expr {[dict get $input x1] + $spacing}]]
+set output [legs xso $shunt_l [expr {[dict get $series x1] + $spacing}]]
+set right_edge [dict get $output x1]
+
+# CAL
+# Upper heads of the input shunt and of the series arm.
+lassign [dict get $input high] cal_y0 -
+lassign [dict get $series high] - cal_y1
+paint_box metal1 [dict get $input first] $cal_y0 [dict get $series last] $cal_y1
+
+# PAD_OUT
+# A metal2 plate from the lower heads of the series arm over to the upper heads of the
+# output shunt, with vias along both.
+lassign [dict get $series low] low0 low1
+lassign [dict get $output high] high0 high1
+paint_box metal2 [dict get $series first] $low0 [dict get $output last] $high1
+via via1 [expr {[dict get $series first] + 0.1}] [expr {$low0 + 0.1}] \
+    [expr {[dict get $series last] - 0.1}] [expr {$low1 - 0.1}]
+via via1 [expr {[dict get $output first] + 0.1}] [expr {$high0 + 0.1}] \
+    [expr {[dict get $output last] - 0.1}] [expr {$high1 - 0.1}]
+
+# GROUND
+# A metal1 rail over the bottom sides of the guard rings, joined to the lower heads of
+# both shunt arms.
+set rail_y0 -0.25
+set rail_y1 0.2
+paint_box metal1 -1.0 $rail_y0 [expr {$right_edge + 1.0}] $rail_y1
+foreach arm [list $input $series $output] {
+    via mcon [expr {[dict get $arm x0] + 0.4}] -0.085 [expr {[dict get $arm x1] - 0.4}] 0.085
+}
+foreach arm [list $input $output] {
+    paint_box metal1 [dict get $arm first] $rail_y0 [dict get $arm last] [lindex [dict get $arm low] 1]
+}
+
+# PORTS
+port_label cal metal1 [dict get $input first] $cal_y0 [expr {[dict get $input first] + 1.0}] $cal_y1 1
+port_label pad_out metal2 [dict get $output last] $high0 [expr {[dict get $output last] - 1.0}] $high1 2
+port_label vss metal1 -1.0 $rail_y0 0 $rail_y1 3
+
+write_block cal_pad
+quit -noprompt
