@@ -13,11 +13,10 @@ proc via {type x0 y0 x1 y1} {
     paint_box $type $x0 $y0 $x1 $y1
 }
 
-# Stacked vias centred on x y, from metal1 up to metal TOP.
-proc via_stack {x y top {size 0.4}} {
+# Stacked vias centred on x y, from metal BOTTOM up to metal TOP.
+proc via_stack {x y top {bottom 1} {size 0.5}} {
     set half [expr {$size / 2.0}]
-    foreach level {1 2 3 4} {
-        if {$level >= $top} break
+    for {set level $bottom} {$level < $top} {incr level} {
         paint_box via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
@@ -66,7 +65,8 @@ proc mos_gate {dev} {
     set strap [expr {[dict get $dev x0] - 0.55}]
     lassign [dict get $dev pad_low] low0 low1
     lassign [dict get $dev pad_high] high0 high1
-    set right [expr {$last - [dict get $dev pitch] / 2.0 + 0.145}]
+    set pad_half [expr {max(0.145, ([dict get $dev l] - 0.04) / 2.0)}]
+    set right [expr {$last - [dict get $dev pitch] / 2.0 + $pad_half}]
     if {[dict get $dev interleaved] && [dict get $dev nf] % 2 == 0} {
         set right_low [expr {$right - [dict get $dev pitch]}]
     } else {
@@ -79,8 +79,9 @@ proc mos_gate {dev} {
 }
 
 # Source and drain bands on metal2: even columns to the upper band, odd columns to the
-# lower one. Returns {lower_y0 lower_y1 upper_y0 upper_y1 x0 x1}.
-proc mos_bands {dev {split 1.2}} {
+# lower one, unless the columns of the upper band are listed.
+# Returns {lower_y0 lower_y1 upper_y0 upper_y1 x0 x1}.
+proc mos_bands {dev {split 1.2} {upper {}}} {
     set bottom [dict get $dev diff_bottom]
     set top [dict get $dev diff_top]
     set middle [expr {($bottom + $top) / 2.0}]
@@ -90,7 +91,7 @@ proc mos_bands {dev {split 1.2}} {
     set x1 [expr {[lindex $columns end] + 0.13}]
     set i 0
     foreach column $columns {
-        if {$i % 2 == 0} {
+        if {($upper eq {} && $i % 2 == 0) || $i in $upper} {
             via via1 [expr {$column - 0.13}] [expr {$middle + $half}] [expr {$column + 0.13}] $top
         } else {
             via via1 [expr {$column - 0.13}] $bottom [expr {$column + 0.13}] [expr {$middle - $half}]
