@@ -56,24 +56,33 @@ proc mos {name type w l nf x y args} {
         pad_high [list [expr {$diff_top + $gap}] [expr {$diff_top + $gap + 0.23}]]]
 }
 
-# Gate bars over the poly contact pads, above and below, joined by a metal1 strap on the
-# left, outside the guard ring. Returns the strap's x centre.
-proc mos_gate {dev} {
+# Gate bars over the poly contact pads, above and below, joined by a metal1 strap outside
+# the guard ring, on the left or, for a mirrored device, on the right. Returns the strap's
+# x centre.
+proc mos_gate {dev {side left}} {
     set columns [dict get $dev columns]
+    set pitch [dict get $dev pitch]
     set first [lindex $columns 0]
     set last [lindex $columns end]
-    set strap [expr {[dict get $dev x0] - 0.55}]
     lassign [dict get $dev pad_low] low0 low1
     lassign [dict get $dev pad_high] high0 high1
     set pad_half [expr {max(0.145, ([dict get $dev l] - 0.04) / 2.0)}]
-    set right [expr {$last - [dict get $dev pitch] / 2.0 + $pad_half}]
-    if {[dict get $dev interleaved] && [dict get $dev nf] % 2 == 0} {
-        set right_low [expr {$right - [dict get $dev pitch]}]
+    if {$side eq "left"} {
+        set strap [expr {[dict get $dev x0] - 0.55}]
+        set right [expr {$last - $pitch / 2.0 + $pad_half}]
+        if {[dict get $dev interleaved] && [dict get $dev nf] % 2 == 0} {
+            set right_low [expr {$right - $pitch}]
+        } else {
+            set right_low $right
+        }
+        paint_box metal1 [expr {$strap - 0.15}] $low0 $right_low $low1
+        paint_box metal1 [expr {$strap - 0.15}] $high0 $right $high1
     } else {
-        set right_low $right
+        set strap [expr {[dict get $dev x1] + 0.55}]
+        set left [expr {$first + $pitch / 2.0 - $pad_half}]
+        paint_box metal1 $left $low0 [expr {$strap + 0.15}] $low1
+        paint_box metal1 $left $high0 [expr {$strap + 0.15}] $high1
     }
-    paint_box metal1 [expr {$strap - 0.15}] $low0 $right_low $low1
-    paint_box metal1 [expr {$strap - 0.15}] $high0 $right $high1
     paint_box metal1 [expr {$strap - 0.15}] $low0 [expr {$strap + 0.15}] $high1
     return $strap
 }

@@ -24,13 +24,13 @@ load strongarm_comparator
 # TERMINAL DROPS
 # Every terminal rises on its own metal4 column to the track of its net, a metal3 line in
 # the channel above the row. All devices sit in one row, so no two columns share an x.
-# Each differential pair sits low in the channel between vss shields, so that both of its
-# nets see the same neighbours and every other column crosses both of them. The latch
-# outputs also get a shield between them, because coupling between out_p and out_n slows
-# the regeneration without slowing their common fall.
-set tracks {vss out_p vss out_n vss node_p node_n vss inp inn vss tail strobe sense_p sense_n
-            set_b reset_b set_mid rst_mid hold_q hold_qb decision dummy_out vdd}
-set pairs {{out_p out_n} {node_p node_n} {inp inn}}
+# The core is mirrored about the tail, the inp side on the left, and the differential
+# pairs sit low in the channel between vss shields. The latch outputs get a shield between
+# them, because coupling between out_p and out_n slows the regeneration without slowing
+# their common fall, and they swap tracks at one crossing, so that each side's columns
+# are as long as the other's.
+set tracks {vdd vss out_low vss out_high vss node_p node_n vss inp inn vss tail strobe
+            sense_p sense_n set_b reset_b set_mid rst_mid hold_q hold_qb decision dummy_out}
 set drops {}
 proc drop {x y net} {
     global drops
@@ -44,41 +44,107 @@ proc gate_up {dev strap net} {
     drop $strap $y $net
 }
 
-# A multi-finger device: source and drain bands, each with a stack at one end.
-proc banded {name type w l nf x drain gate source} {
-    set dev [mos $name $type $w $l $nf $x 0]
-    gate_up $dev [mos_gate $dev] $gate
-    lassign [mos_bands $dev] low0 low1 high0 high1 x0 x1
-    via_stack [expr {$x0 + 0.2}] [expr {($low0 + $low1) / 2.0}] 4 2
-    drop [expr {$x0 + 0.2}] [expr {($low0 + $low1) / 2.0}] $source
-    via_stack [expr {$x1 - 0.2}] [expr {($high0 + $high1) / 2.0}] 4 2
-    drop [expr {$x1 - 0.2}] [expr {($high0 + $high1) / 2.0}] $drain
+# Contacts along the bottom of the guard ring, rising to the body's track at x.
+proc ring_up {dev x net} {
     ring_tie $dev
+    set y [dict get $dev y0]
+    paint_box metal1 [expr {[dict get $dev x0] + 0.3}] [expr {$y - 0.2}] [expr {[dict get $dev x1] - 0.3}] [expr {$y + 0.2}]
+    paint_box metal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via_stack $x $y 4
+    drop $x $y $net
+}
+
+proc body {type} {
+    return [expr {[string match p* $type] ? "vdd" : "vss"}]
+}
+
+# A multi-finger device: source and drain bands, each with a stack at one end. A mirrored
+# device has its strap and drain on the left.
+proc banded {name type w l nf x drain gate source {side left}} {
+    set dev [mos $name $type $w $l $nf $x 0]
+    gate_up $dev [mos_gate $dev $side] $gate
+    lassign [mos_bands $dev] low0 low1 high0 high1 x0 x1
+    set low_y [expr {($low0 + $low1) / 2.0}]
+    set high_y [expr {($high0 + $high1) / 2.0}]
+    if {$side eq "left"} {
+        set low_x [expr {$x0 + 0.2}]
+        set high_x [expr {$x1 - 0.2}]
+    } else {
+        set low_x [expr {$x1 - 0.2}]
+        set high_x [expr {$x0 + 0.2}]
+    }
+    via_stack $low_x $low_y 4 2
+    drop $low_x $low_y $source
+    via_stack $high_x $high_y 4 2
+    drop $high_x $high_y $drain
+    ring_up $dev [expr {([dict get $dev x0] + [dict get $dev x1]) / 2.0}] [body $type]
     return $dev
 }
 
-# A one-finger device: each column leaves sideways on metal2 to a stack outside the ring.
-proc single {name type w l x drain gate source} {
+# A one-finger device: each column leaves sideways on metal2 to a stack outside the ring,
+# the drain on the strap's side.
+proc single {name type w l x drain gate source {side left}} {
     set dev [mos $name $type $w $l 1 $x 0]
-    gate_up $dev [mos_gate $dev] $gate
+    gate_up $dev [mos_gate $dev $side] $gate
     lassign [dict get $dev columns] left right
     set y [expr {([dict get $dev diff_bottom] + [dict get $dev diff_top]) / 2.0}]
-    set out_left [expr {[dict get $dev x0] - 1.35}]
-    set out_right [expr {[dict get $dev x1] + 0.6}]
+    if {$side eq "left"} {
+        set out_left [expr {[dict get $dev x0] - 1.35}]
+        set out_right [expr {[dict get $dev x1] + 0.6}]
+    } else {
+        set out_left [expr {[dict get $dev x0] - 0.6}]
+        set out_right [expr {[dict get $dev x1] + 1.35}]
+    }
     via via1 [expr {$left - 0.13}] [expr {$y - 0.16}] [expr {$left + 0.13}] [expr {$y + 0.16}]
     via via1 [expr {$right - 0.13}] [expr {$y - 0.16}] [expr {$right + 0.13}] [expr {$y + 0.16}]
     paint_box metal2 [expr {$out_left - 0.25}] [expr {$y - 0.16}] [expr {$left + 0.13}] [expr {$y + 0.16}]
     paint_box metal2 [expr {$right - 0.13}] [expr {$y - 0.16}] [expr {$out_right + 0.25}] [expr {$y + 0.16}]
     via_stack $out_left $y 4 2
     via_stack $out_right $y 4 2
-    drop $out_left $y $drain
-    drop $out_right $y $source
-    ring_tie $dev
+    if {$side eq "left"} {
+        drop $out_left $y $drain
+        drop $out_right $y $source
+    } else {
+        drop $out_left $y $source
+        drop $out_right $y $drain
+    }
+    ring_up $dev [expr {([dict get $dev x0] + [dict get $dev x1]) / 2.0}] [body $type]
     return $dev
 }
 
+# A list of one-finger devices: name type width drain gate source.
+proc singles {list x side} {
+    global logic_l spacing
+    foreach {name type w drain gate source} $list {
+        set dev [single $name $type $w $logic_l $x $drain $gate $source $side]
+        set x [expr {[dict get $dev x1] + $spacing}]
+    }
+    return $x
+}
+
+# OUT_P AND OUT_N
+# out_p takes the low track left of the crossing and the high one right of it.
+proc out {net side} {
+    if {$net ni {out_p out_n}} {return $net}
+    return [expr {($net eq "out_p") == ($side eq "left") ? "out_low" : "out_high"}]
+}
+
+# INP SIDE
+set row_start -0.5
+set x 2.0
+set x [singles [list \
+    xsnsp2 pfet_01v8 $sense_pw set_b sense_p vdd  xsnsn2 nfet_01v8 $sense_nw set_b sense_p vss \
+    xsnsp1 pfet_01v8 $sense_pw sense_p [out out_p left] vdd \
+    xsnsn1 nfet_01v8 $sense_nw sense_p [out out_p left] vss \
+    xrstip pfet_01v8 $reset_w node_p strobe vdd \
+    xrstop pfet_01v8 $reset_w [out out_p left] strobe vdd] $x left]
+set dev [banded xlatpp pfet_01v8 $latch_w $latch_l $latch_nf $x [out out_p left] [out out_n left] vdd]
+set x [expr {[dict get $dev x1] + $spacing}]
+set dev [banded xlatnp nfet_01v8 $latch_w $latch_l $latch_nf $x [out out_p left] [out out_n left] node_p]
+set x [expr {[dict get $dev x1] + $spacing}]
+
 # INPUT PAIR, COMMON CENTROID
-# Four halves in the order inp inn inn inp. Each half has a dummy finger at either end.
+# Halves in the order inp inn tail inn inp. Each half has a dummy finger at either end.
 # Its gate and outer column are tied on local interconnect to the neighbouring column, so
 # the dummy is off and shorted, and netgen drops it. A dummy gated from vss would be an
 # extra device between tail or drain and vss.
@@ -88,127 +154,164 @@ set finger_w [expr {double($input_w) / $input_nf}]
 set upper {}
 for {set i 1} {$i < $unit_nf} {incr i 2} {lappend upper [expr {$i + 1}]}
 if {($unit_nf - 1) % 2 == 0} {lappend upper $unit_nf}
-set x 0
-set index 0
-foreach {side drain gate} {a node_p inp b node_n inn c node_n inn d node_p inp} {
-    set dev [mos xin$side nfet_01v8 [expr {$finger_w * $unit_nf}] $input_l $unit_nf $x 0]
+
+proc input_half {name x drain gate {side left}} {
+    global input_l unit_nf finger_w upper
+    set dev [mos $name nfet_01v8 [expr {$finger_w * $unit_nf}] $input_l $unit_nf $x 0]
     set first [lindex [dict get $dev columns] 0]
+    set last [lindex [dict get $dev columns] end]
     set pitch [dict get $dev pitch]
     set pad_half [expr {($input_l - 0.04) / 2.0}]
     set y1 [dict get $dev y1]
-    set center [expr {$first + $pitch * $unit_nf / 2.0}]
+    set center [expr {($first + $last) / 2.0}]
     paint_box metal1 [expr {$first + 1.5 * $pitch - $pad_half}] [lindex [dict get $dev pad_high] 0] \
         [expr {$first + ($unit_nf - 1.5) * $pitch + $pad_half}] [expr {$y1 + 0.8}]
     via_stack $center [expr {$y1 + 0.6}] 4
     drop $center [expr {$y1 + 0.6}] $gate
-    set last [lindex [dict get $dev columns] end]
     paint_box locali [expr {$first - 0.085}] 0.425 [expr {$first + 0.3}] 0.8
     paint_box locali [expr {$last - 0.3}] 0.425 [expr {$last + 0.085}] 0.8
-    lassign [mos_bands $dev 1.2 $upper] low0 low1 high0 high1 x0 x1
-    via_stack [expr {$x0 + 0.2}] [expr {($low0 + $low1) / 2.0}] 4 2
-    drop [expr {$x0 + 0.2}] [expr {($low0 + $low1) / 2.0}] tail
-    via_stack [expr {$x1 - 0.2}] [expr {($high0 + $high1) / 2.0}] 4 2
-    drop [expr {$x1 - 0.2}] [expr {($high0 + $high1) / 2.0}] $drain
-    ring_tie $dev
-    set x [expr {[dict get $dev x1] + $spacing}]
+    set columns $upper
+    if {$side ne "left"} {
+        set columns {}
+        foreach column $upper {lappend columns [expr {$unit_nf - $column}]}
+    }
+    lassign [mos_bands $dev 1.2 $columns] low0 low1 high0 high1 x0 x1
+    set low_y [expr {($low0 + $low1) / 2.0}]
+    set high_y [expr {($high0 + $high1) / 2.0}]
+    if {$side eq "left"} {
+        set low_x [expr {$x0 + 0.2}]
+        set high_x [expr {$x1 - 0.2}]
+        set ring_x [expr {($first + $center) / 2.0}]
+    } else {
+        set low_x [expr {$x1 - 0.2}]
+        set high_x [expr {$x0 + 0.2}]
+        set ring_x [expr {($last + $center) / 2.0}]
+    }
+    via_stack $low_x $low_y 4 2
+    drop $low_x $low_y tail
+    via_stack $high_x $high_y 4 2
+    drop $high_x $high_y $drain
+    ring_up $dev $ring_x vss
+    return $dev
 }
-set row_start [expr {-2.0}]
 
-# NMOS
-# The devices on out_p and out_n close the row on either side of the gap, which keeps
-# those two tracks short.
+set dev [input_half xina $x node_p inp]
+set crossing [expr {[dict get $dev x1] + $spacing / 2.0}]
+set x [expr {[dict get $dev x1] + $spacing}]
+set dev [input_half xinb $x node_n inn]
+set x [expr {[dict get $dev x1] + $spacing}]
 set dev [banded xtail nfet_01v8 $tail_w $tail_l $tail_nf $x tail strobe vss]
 set x [expr {[dict get $dev x1] + $spacing}]
-foreach {name w drain gate source} [list \
-        xsetn1 $nand_w hold_q hold_qb set_mid  xsetn2 $nand_w set_mid set_b vss \
-        xrstn1 $nand_w hold_qb hold_q rst_mid  xrstn2 $nand_w rst_mid reset_b vss \
-        xoutn $out_nw decision hold_qb vss  xdumn $out_nw dummy_out hold_q vss \
-        xsnsn2 $sense_nw set_b sense_p vss  xsnsn4 $sense_nw reset_b sense_n vss \
-        xsnsn1 $sense_nw sense_p out_p vss  xsnsn3 $sense_nw sense_n out_n vss] {
-    set dev [single $name nfet_01v8 $w $logic_l $x $drain $gate $source]
-    set x [expr {[dict get $dev x1] + $spacing}]
-}
-foreach {name drain gate source} {xlatnp out_p out_n node_p  xlatnn out_n out_p node_n} {
-    set dev [banded $name nfet_01v8 $latch_w $latch_l $latch_nf $x $drain $gate $source]
-    set x [expr {[dict get $dev x1] + $spacing}]
-}
-set nmos_end [expr {$x - $spacing}]
+set dev [input_half xinc $x node_n inn right]
+set x [expr {[dict get $dev x1] + $spacing}]
+set dev [input_half xind $x node_p inp right]
+set x [expr {[dict get $dev x1] + $spacing}]
 
-# PMOS
-set x [expr {$x + 2.0}]
-set pmos_start $x
-foreach {name drain gate source} {xlatpp out_p out_n vdd  xlatpn out_n out_p vdd} {
-    set dev [banded $name pfet_01v8 $latch_w $latch_l $latch_nf $x $drain $gate $source]
-    set x [expr {[dict get $dev x1] + $spacing}]
-}
-foreach {name w drain gate source} [list \
-        xrstop $reset_w out_p strobe vdd  xrston $reset_w out_n strobe vdd \
-        xsnsp1 $sense_pw sense_p out_p vdd  xsnsp3 $sense_pw sense_n out_n vdd \
-        xrstip $reset_w node_p strobe vdd  xrstin $reset_w node_n strobe vdd \
-        xsnsp2 $sense_pw set_b sense_p vdd  xsnsp4 $sense_pw reset_b sense_n vdd \
-        xsetp $nand_w hold_q set_b vdd  xsetq $nand_w hold_q hold_qb vdd \
-        xrstp $nand_w hold_qb reset_b vdd  xrstq $nand_w hold_qb hold_q vdd \
-        xoutp $out_pw decision hold_qb vdd  xdump $out_pw dummy_out hold_q vdd] {
-    set dev [single $name pfet_01v8 $w $logic_l $x $drain $gate $source]
-    set x [expr {[dict get $dev x1] + $spacing}]
-}
-set pmos_end [expr {$x - $spacing}]
+# INN SIDE, MIRRORED
+set dev [banded xlatnn nfet_01v8 $latch_w $latch_l $latch_nf $x [out out_n right] [out out_p right] node_n right]
+set x [expr {[dict get $dev x1] + $spacing}]
+set dev [banded xlatpn pfet_01v8 $latch_w $latch_l $latch_nf $x [out out_n right] [out out_p right] vdd right]
+set x [expr {[dict get $dev x1] + $spacing}]
+set x [singles [list \
+    xrston pfet_01v8 $reset_w [out out_n right] strobe vdd \
+    xrstin pfet_01v8 $reset_w node_n strobe vdd \
+    xsnsn3 nfet_01v8 $sense_nw sense_n [out out_n right] vss \
+    xsnsp3 pfet_01v8 $sense_pw sense_n [out out_n right] vdd \
+    xsnsn4 nfet_01v8 $sense_nw reset_b sense_n vss  xsnsp4 pfet_01v8 $sense_pw reset_b sense_n vdd] $x right]
 
-# SUPPLY RAILS
-# Metal1 over the bottom sides of the guard rings, each rising to its track at its left end.
-set rail_y0 -0.25
-set rail_y1 0.2
-paint_box metal1 [expr {$row_start - 0.5}] $rail_y0 [expr {$nmos_end + 1.0}] $rail_y1
-paint_box metal1 [expr {$pmos_start - 2.6}] $rail_y0 [expr {$pmos_end + 1.0}] $rail_y1
-via_stack $row_start -0.025 4
-drop $row_start -0.025 vss
-via_stack [expr {$pmos_start - 2.2}] -0.025 4
-drop [expr {$pmos_start - 2.2}] -0.025 vdd
+# NAND LATCH AND OUTPUT BUFFER
+set x [expr {$x + 1.0}]
+set x [singles [list \
+    xsetp pfet_01v8 $nand_w hold_q set_b vdd  xsetq pfet_01v8 $nand_w hold_q hold_qb vdd \
+    xsetn1 nfet_01v8 $nand_w hold_q hold_qb set_mid  xsetn2 nfet_01v8 $nand_w set_mid set_b vss \
+    xrstp pfet_01v8 $nand_w hold_qb reset_b vdd  xrstq pfet_01v8 $nand_w hold_qb hold_q vdd \
+    xrstn1 nfet_01v8 $nand_w hold_qb hold_q rst_mid  xrstn2 nfet_01v8 $nand_w rst_mid reset_b vss \
+    xoutp pfet_01v8 $out_pw decision hold_qb vdd  xoutn nfet_01v8 $out_nw decision hold_qb vss \
+    xdump pfet_01v8 $out_pw dummy_out hold_q vdd  xdumn nfet_01v8 $out_nw dummy_out hold_q vss] $x left]
+set row_end [expr {$x - $spacing + 2.0}]
 
 # CHANNEL
 set top 0
-set left 1e9
-set right -1e9
 foreach item $drops {
     set top [expr {max($top, [lindex $item 1])}]
-    set left [expr {min($left, [lindex $item 0])}]
-    set right [expr {max($right, [lindex $item 0])}]
 }
 set track_y0 [expr {$top + 1.2}]
 set i 0
 foreach net $tracks {
-    set y [expr {$track_y0 + $i * $track_pitch}]
-    lappend track($net) $y
-    set low($net) $left
-    set high($net) $right
+    lappend track($net) [expr {$track_y0 + $i * $track_pitch}]
+    set low($net) 1e9
+    set high($net) -1e9
     incr i
-}
-foreach net [array names track] {
-    if {$net ne "vss"} {
-        set low($net) 1e9
-        set high($net) -1e9
-    }
 }
 foreach item $drops {
     lassign $item x y net
     set ty [lindex $track($net) 0]
-    if {$net eq "vss" && $x == $row_start} {
-        set ty [lindex $track(vss) end]
-        foreach shield $track(vss) {
-            via via3 [expr {$x - 0.2}] [expr {$shield - 0.2}] [expr {$x + 0.2}] [expr {$shield + 0.2}]
-        }
-    }
     paint_box metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
     via via3 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
     set low($net) [expr {min($low($net), $x)}]
     set high($net) [expr {max($high($net), $x)}]
 }
-foreach pair $pairs {
+
+# Both nets of a pair span the same stretch.
+foreach pair {{out_low out_high} {node_p node_n} {inp inn}} {
     lassign $pair a b
     set low($a) [set low($b) [expr {min($low($a), $low($b))}]]
     set high($a) [set high($b) [expr {max($high($a), $high($b))}]]
 }
+set out_x0 $low(out_low)
+set out_x1 $high(out_low)
+
+# Shields and rails span the row, and the shields are tied at both ends.
+set low(vdd) $row_start
+set high(vdd) $row_end
+foreach net {vss} {
+    set low($net) $row_start
+    set high($net) $row_end
+    foreach x [list $row_start $row_end] {
+        set ty [lindex $track($net) end]
+        paint_box metal4 [expr {$x - 0.2}] [expr {[lindex $track($net) 0] - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+        foreach y $track($net) {
+            via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+# CROSSING
+# out_low to the right of the crossing becomes out_n and out_high becomes out_p. The
+# shield between them is cut there, and out_n passes under out_p's jump on metal3.
+lassign $track(out_low) y_low
+lassign $track(out_high) y_high
+set y_shield [expr {($y_low + $y_high) / 2.0}]
+set x_p [expr {$crossing}]
+set x_n0 [expr {$crossing - 1.0}]
+set x_n1 [expr {$crossing + 1.0}]
+foreach y $track(vss) {
+    if {abs($y - $y_shield) < 0.01} {
+        set cut_y $y
+    } else {
+        paint_box metal3 [expr {$low(vss) - 0.2}] [expr {$y - 0.2}] [expr {$high(vss) + 0.2}] [expr {$y + 0.2}]
+    }
+}
+paint_box metal3 [expr {$low(vss) - 0.2}] [expr {$cut_y - 0.2}] [expr {$x_n0 - 0.8}] [expr {$cut_y + 0.2}]
+paint_box metal3 [expr {$x_n1 + 0.8}] [expr {$cut_y - 0.2}] [expr {$high(vss) + 0.2}] [expr {$cut_y + 0.2}]
+
+paint_box metal3 [expr {$out_x0 - 0.2}] [expr {$y_low - 0.2}] [expr {$x_p + 0.2}] [expr {$y_low + 0.2}]
+paint_box metal4 [expr {$x_p - 0.2}] [expr {$y_low - 0.2}] [expr {$x_p + 0.2}] [expr {$y_high + 0.2}]
+via via3 [expr {$x_p - 0.2}] [expr {$y_low - 0.2}] [expr {$x_p + 0.2}] [expr {$y_low + 0.2}]
+via via3 [expr {$x_p - 0.2}] [expr {$y_high - 0.2}] [expr {$x_p + 0.2}] [expr {$y_high + 0.2}]
+paint_box metal3 [expr {$x_p - 0.2}] [expr {$y_high - 0.2}] [expr {$out_x1 + 0.2}] [expr {$y_high + 0.2}]
+
+paint_box metal3 [expr {$out_x0 - 0.2}] [expr {$y_high - 0.2}] [expr {$x_n0 + 0.2}] [expr {$y_high + 0.2}]
+paint_box metal4 [expr {$x_n0 - 0.2}] [expr {$y_shield - 0.2}] [expr {$x_n0 + 0.2}] [expr {$y_high + 0.2}]
+paint_box metal3 [expr {$x_n0 - 0.2}] [expr {$y_shield - 0.2}] [expr {$x_n1 + 0.2}] [expr {$y_shield + 0.2}]
+paint_box metal4 [expr {$x_n1 - 0.2}] [expr {$y_low - 0.2}] [expr {$x_n1 + 0.2}] [expr {$y_shield + 0.2}]
+foreach {x y} [list $x_n0 $y_high $x_n0 $y_shield $x_n1 $y_shield $x_n1 $y_low] {
+    via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+paint_box metal3 [expr {$x_n1 - 0.2}] [expr {$y_low - 0.2}] [expr {$out_x1 + 0.2}] [expr {$y_low + 0.2}]
+
 foreach net [array names track] {
+    if {$net in {vss out_low out_high}} continue
     foreach y $track($net) {
         paint_box metal3 [expr {$low($net) - 0.2}] [expr {$y - 0.2}] [expr {$high($net) + 0.2}] [expr {$y + 0.2}]
     }
