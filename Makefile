@@ -43,5 +43,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	test -f $@ || (tail -20 build/layout/$*.log; exit 1)
 
+# PICTURES FOR THE DOCS
+PYTHON_EXE ?= python3
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_CELLS)
+
 clean:
 	rm -rf build

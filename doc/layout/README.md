@@ -1,0 +1,38 @@
+# Drawn blocks
+
+Each block is drawn by one Magic Tcl script, layout/NAME.tcl, from the kit's device generators (sky130:: procedures of the sky130A Magic technology). Shared drawing steps are in layout/common.tcl. `make layout` writes build/layout/NAME.gds, and `signoff run signoff/NAME.toml` checks DRC, LVS and the block's row on the extracted netlist. Results and failures are in the notes whose names begin with layout-.
+
+The pictures below are generated from the GDS by scripts/layout_png.py (`make layout-png`) and are not edited by hand.
+
+## antenna_switch
+
+![antenna_switch](antenna_switch.png)
+
+The four devices sit in one row, shunt xhant, series xsant, series xscal and shunt xhcal, each in its own guard ring. The source and drain strips of each device join on two metal2 bands, and neighbouring bands join across the gaps, so ant, rf and pad_out are short 4.6 um wide metal2 runs. sel_ant runs on metal3 above the row and sel_cal below it. vss is a metal1 rail over the bottom sides of the guard rings.
+
+| Port | Layer |
+|---|---|
+| ant, pad_out, rf | metal2 |
+| sel_ant, sel_cal | metal3 |
+| vss | metal1 |
+
+## cal_pad
+
+![cal_pad](cal_pad.png)
+
+Input shunt, series arm and output shunt are each three res_high_po_5p73 legs side by side in one guard ring, with the heads of each end joined on metal1. A metal2 plate carries pad_out from the series arm to the output shunt. Both shunts return to a metal1 vss rail.
+
+| Port | Layer |
+|---|---|
+| cal, vss | metal1 |
+| pad_out | metal2 |
+
+## strongarm_comparator
+
+![strongarm_comparator](strongarm_comparator.png)
+
+All devices sit in one row with a channel of metal3 tracks above it, one track per net, and every terminal rises to its track on its own metal4 column. The input pair is split into four halves, inp, inn, inn, inp, with the tail in the middle, and each half has a dummy finger at either end. The sense inverters, reset devices and latch of the inn side mirror those of the inp side about the tail. The NAND latch and the output buffer close the row on the right.
+
+| Port | Layer |
+|---|---|
+| inp, inn, strobe, decision, vdd, vss | metal3 |

@@ -1,0 +1,37 @@
+# First drawn blocks
+
+The antenna switch, the calibration pad and the StrongARM comparator are drawn by layout/NAME.tcl from the kit's Magic device generators, built by `make layout` into build/layout/NAME.gds, and signed off each in its own configuration signoff/NAME.toml (kind analog, corners tt, ss_cold at 1.62 V and -40 C with res and cap high, ff_hot at 1.98 V and 85 C with res and cap low). Every device size is a variable at the top of its script.
+
+## Results
+
+Each line comes from `signoff run signoff/NAME.toml` on 2026-12-23, the switch and the pad at 03:03 UTC and the comparator at 02:57 UTC. All three end in SIGNOFF PASS, with zero errors in the KLayout deck and in Magic's full rules, and a unique LVS match.
+
+| Block | Area (um2) | Wiring (fF) | Row | tt | ss_cold | ff_hot | Run time |
+|---|---|---|---|---|---|---|---|
+| antenna_switch | 557 | 157 | arm asymmetry, within 0.1 dB | -0.0004 | -0.0004 | -0.0004 | 13 s |
+| cal_pad | 601 | 37 | attenuation, 11.4 to 12.6 dB | 12.007 | 12.027 | 12.040 | 12 s |
+| strongarm_comparator | 11064 | 924 | wrong decisions at 0.5 mV, at most 0 | 0 | 0 | 0 | 84 s |
+
+The switch's row holds the calibration arm's loss against the antenna arm's, which the gain-after-trim budget books at 0.1 dB together with the detector-off load change. The pad's row holds its attenuation within the 0.6 dB that the same budget books for the pad over resistor corners.
+
+## Switch loss
+
+The switch bench also prints the loss of the antenna arm between 50 ohm ports (`signoff sim signoff/antenna_switch.toml switch --corner C`, with and without `--schematic`):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Insertion loss, extracted (dB) | 0.652 | 0.670 | 0.663 |
+| Insertion loss, schematic (dB) | 0.818 | 0.869 | 0.787 |
+| Loss in available gain, extracted (dB) | 0.473 | 0.467 | 0.508 |
+
+The loss in available gain is the switch's own noise figure at 50 ohm. At tt it is F - 1 = 0.115, against 0.06 for the switch in the architecture's noise budget. The series switches are 200 um wide, with Ron near 3.9 ohm, where the architecture asked for 3 ohm or less, and the budget line has not been revised with them. We print these figures and hold no row on them.
+
+The extracted switch loses about 0.17 dB less than the schematic, because the drawn fingers share their source and drain strips, while the project's junction rule gives every finger its own 0.29 um strip. rf_path at tt with the drawn switch (`signoff sim signoff/didztc.toml rf_path --corner tt`) reads NF 4.09 dB, gain at code 16 12.26 dB and S11 -20.4 dB, against 4.23 dB, 12.18 dB and -22.4 dB on the schematic.
+
+## Pad impedance
+
+The pad's attenuation hardly moves over the resistor corners, because it is set by ratios, but its input resistance does: 49.99 ohm at tt, 55.0 ohm at ss_cold and 44.4 ohm at ff_hot (pad bench, rin_ohm). The pad's output impedance moves in the same way, which bears on the 0.1 dB that the gain budget books for the pad output impedance against 50 ohm.
+
+## Not yet drawn
+
+lna_core and envelope_detectors are still simulated as schematics. The wire loads of the three drawn blocks are still in rx_frontend.spice, so benches that include it count them twice.
