@@ -152,7 +152,7 @@ set half_nf [expr {$input_nf / 2}]
 set unit_nf [expr {$half_nf + 2}]
 set finger_w [expr {double($input_w) / $input_nf}]
 set upper {}
-for {set i 1} {$i < $unit_nf} {incr i 2} {lappend upper [expr {$i + 1}]}
+for {set i 2} {$i < $unit_nf} {incr i 2} {lappend upper $i}
 if {($unit_nf - 1) % 2 == 0} {lappend upper $unit_nf}
 
 proc input_half {name x drain gate {side left}} {
