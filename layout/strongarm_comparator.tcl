@@ -261,18 +261,16 @@ foreach pair {{out_low out_high} {node_p node_n} {inp inn}} {
 set out_x0 $low(out_low)
 set out_x1 $high(out_low)
 
-# Shields and rails span the row, and the shields are tied at both ends.
-set low(vdd) $row_start
-set high(vdd) $row_end
-foreach net {vss} {
+# Supply tracks span the row, and the vss shields are tied together at both ends.
+foreach net {vdd vss} {
     set low($net) $row_start
     set high($net) $row_end
-    foreach x [list $row_start $row_end] {
-        set ty [lindex $track($net) end]
-        paint_box metal4 [expr {$x - 0.2}] [expr {[lindex $track($net) 0] - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
-        foreach y $track($net) {
-            via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
+}
+foreach x [list $row_start $row_end] {
+    paint_box metal4 [expr {$x - 0.2}] [expr {[lindex $track(vss) 0] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[lindex $track(vss) end] + 0.2}]
+    foreach y $track(vss) {
+        via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
 }
 
