@@ -1,6 +1,6 @@
 # Drawn blocks
 
-Each block is drawn by one Magic Tcl script, layout/NAME.tcl, from the kit's device generators (sky130:: procedures of the sky130A Magic technology). Shared drawing steps are in layout/common.tcl. `make layout` writes build/layout/NAME.gds, and `signoff run signoff/NAME.toml` checks DRC, LVS and the block's row on the extracted netlist. Results and failures are in the notes whose names begin with layout-.
+Each block is drawn by one Magic Tcl script, layout/NAME.tcl, from the kit's device generators (sky130:: procedures of the sky130A Magic technology). Shared drawing steps are in layout/common.tcl. `make layout` writes build/layout/NAME.gds, and `signoff run signoff/NAME.toml` checks DRC, LVS and the block's row on the extracted netlist. Results are in the note "First drawn blocks", and each failure met has a layout note of its own.
 
 The pictures below are generated from the GDS by scripts/layout_png.py (`make layout-png`) and are not edited by hand.
 

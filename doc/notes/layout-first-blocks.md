@@ -12,7 +12,7 @@ Each line comes from `signoff run signoff/NAME.toml` on 2026-12-23, the switch a
 | cal_pad | 601 | 37 | attenuation, 11.4 to 12.6 dB | 12.007 | 12.027 | 12.040 | 12 s |
 | strongarm_comparator | 11064 | 924 | wrong decisions at 0.5 mV, at most 0 | 0 | 0 | 0 | 84 s |
 
-The switch's row holds the calibration arm's loss against the antenna arm's, which the gain-after-trim budget books at 0.1 dB together with the detector-off load change. The pad's row holds its attenuation within the 0.6 dB that the same budget books for the pad over resistor corners.
+The switch's row holds the calibration arm's loss against the antenna arm's, which the gain-after-trim budget (architecture, Budgets) books at 0.1 dB together with the detector-off load change. The pad's row holds its attenuation within the 0.6 dB that the same budget books for the pad over resistor corners.
 
 ## Switch loss
 
@@ -24,7 +24,7 @@ The switch bench also prints the loss of the antenna arm between 50 ohm ports (`
 | Insertion loss, schematic (dB) | 0.818 | 0.869 | 0.787 |
 | Loss in available gain, extracted (dB) | 0.473 | 0.467 | 0.508 |
 
-The loss in available gain is the switch's own noise figure at 50 ohm. At tt it is F - 1 = 0.115, against 0.06 for the switch in the architecture's noise budget. The series switches are 200 um wide, with Ron near 3.9 ohm, where the architecture asked for 3 ohm or less, and the budget line has not been revised with them. We print these figures and hold no row on them.
+The loss in available gain is the switch's own noise figure at 50 ohm. At tt it is F - 1 = 0.115, against 0.06 for the switch in the noise budget (architecture, Budgets). The series switches are 200 um wide, with Ron near 3.9 ohm, where the block table asked for 3 ohm or less (architecture, Blocks and ports), and the budget line has not been revised with them. We print these figures and hold no row on them.
 
 The extracted switch loses about 0.17 dB less than the schematic, because the drawn fingers share their source and drain strips, while the project's junction rule gives every finger its own 0.29 um strip. rf_path at tt with the drawn switch (`signoff sim signoff/didztc.toml rf_path --corner tt`) reads NF 4.09 dB, gain at code 16 12.26 dB and S11 -20.4 dB, against 4.23 dB, 12.18 dB and -22.4 dB on the schematic.
 
