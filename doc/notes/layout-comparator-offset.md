@@ -21,4 +21,4 @@ Every terminal rises on its own metal4 column to a metal3 track of its net, in o
 
 The extracted totals are then out_p 79.63 fF and out_n 79.82 fF, node_p 134.01 fF and node_n 134.36 fF, inp 134.6 fF and inn 134.7 fF, and the row is met at every corner (comparator bench, 0 wrong decisions at tt, ss_cold and ff_hot).
 
-The long channel puts about 51 fF of track on each output, where the schematic has only device capacitance. The row holds with it, but the decision comes later than in the schematic, and a shorter channel is the first change for a second layout.
+The long channel puts about 51 fF of track on each output, where the schematic has only device capacitance. The row holds with it, but at tt and 0.5 mV the decision crosses 0.9 V 4.2 and 4.8 ns after the second and fourth strobes, against 2.1 and 2.2 ns on the schematic (the comparator bench with the crossing times measured, 2026-12-23). The bench reads decision 15 ns after each strobe. A shorter channel is the first change for a second layout.
