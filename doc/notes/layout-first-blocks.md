@@ -26,7 +26,18 @@ The switch bench also prints the loss of the antenna arm between 50 ohm ports (`
 
 The loss in available gain is the switch's own noise figure at 50 ohm. At tt it is F - 1 = 0.115, against 0.06 for the switch in the noise budget (architecture, Budgets). The series switches are 200 um wide, with Ron near 3.9 ohm, where the block table asked for 3 ohm or less (architecture, Blocks and ports), and the budget line has not been revised with them. We print these figures and hold no row on them.
 
-The extracted switch loses about 0.17 dB less than the schematic, because the drawn fingers share their source and drain strips, while the project's junction rule gives every finger its own 0.29 um strip. rf_path at tt with the drawn switch (`signoff sim signoff/didztc.toml rf_path --corner tt`) reads NF 4.09 dB, gain at code 16 12.26 dB and S11 -20.4 dB, against 4.23 dB, 12.18 dB and -22.4 dB on the schematic.
+The extracted switch loses about 0.17 dB less than the schematic, because the drawn fingers share their source and drain strips, while the project's junction rule gives every finger its own 0.29 um strip. The RF path with the drawn switch (`signoff sim signoff/didztc.toml rf_path --corner C`, with and without `--schematic`, lna_core still a schematic) reads:
+
+| Figure at code 16 | Switch | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| NF (dB) | drawn | 4.09 | 3.19 | 5.59 | 4.88 |
+| NF (dB) | schematic | 4.23 | 3.34 | 5.80 | 5.00 |
+| Gain (dB) | drawn | 12.26 | 13.62 | 11.06 | 11.27 |
+| Gain (dB) | schematic | 12.18 | 13.49 | 10.92 | 11.14 |
+| S11 (dB) | drawn | -20.4 | -13.4 | -14.8 | -16.5 |
+| S11 (dB) | schematic | -22.4 | -14.9 | -16.3 | -15.8 |
+
+The drawn switch alone does not bring NF at ss_hot under 5.5 dB.
 
 ## Pad impedance
 
