@@ -1,4 +1,4 @@
-# Drawing helpers shared by the block scripts. Coordinates are in microns.
+# UNITS AND PRIMITIVES
 
 units microns
 snap internal
