@@ -4,9 +4,9 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean crossings
+.PHONY: all cosim lint unit sim test clean crossings layout layout-png
 
-all: cosim
+all: cosim layout
 
 # VERILATOR CO-SIMULATION LIBRARY
 $(COSIM_LIB): $(RTL) sim/calibration_sar_cosim.v
@@ -25,17 +25,36 @@ unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # CALIBRATION AT THE TYPICAL CORNER
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
 # every configuration, the models one last so that its verdict closes the log
-test: cosim lint unit
+test: cosim layout lint unit
 	status=0; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# DRAWN BLOCKS
+LAYOUT_CELLS := antenna_switch cal_pad strongarm_comparator
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# Magic waits at its prompt after a script error, so it reads from /dev/null and the
+# old GDS is removed first.
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/layout && rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	test -f $@ || (tail -20 build/layout/$*.log; exit 1)
+
+# PICTURES FOR THE DOCS
+PYTHON_EXE ?= python3
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_CELLS)
 
 clean:
 	rm -rf build
