@@ -20,11 +20,12 @@ CAL_CYCLES = 89
 MID_CODE = 16
 SUPPLY_RANGE = (1.62, 1.98)
 
-# Mismatch draws of M1, both followers and the comparator pair, printed by
-# every deck so that two decks of one sample can be shown to hold the same circuit.
+# Mismatch draws printed by every deck, so that two decks of one sample can be shown
+# to hold the same circuit. Only devices of blocks simulated as schematics can be
+# probed, because an extracted netlist renumbers its devices.
 MISMATCH_PROBES = tuple(
     f"@m.xfe.{device}.msky130_fd_pr__nfet_01v8[delvto]"
-    for device in ("xlna.xm1", "xdetectors.xfola", "xdetectors.xfolb", "xcomparator.xinp", "xcomparator.xinn")
+    for device in ("xlna.xm1", "xdetectors.xfola", "xdetectors.xfolb")
 )
 
 
