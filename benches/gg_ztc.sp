@@ -3,7 +3,7 @@ Gg zero-TC point of nfet_01v8 at the LNA input device size
 * M1 geometry and drain voltage
 vd d 0 0.85
 vg g 0 0.8
-xm d g 0 0 sky130_fd_pr__nfet_01v8 w=210 l=0.15 nf=84 as=60.9 ad=60.9 ps=468.7 pd=468.7
+xm d g 0 0 sky130_fd_pr__nfet_01v8 w=312.5 l=0.15 nf=125 as=90.62 ad=90.62 ps=697.5 pd=697.5
 
 .control
 set num_threads=1

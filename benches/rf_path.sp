@@ -4,27 +4,31 @@ RF path from antenna pad to mixer input, antenna mode
 .include $ROOT/tb/mixer_quad.spice
 .include $ROOT/tb/rf_loads.spice
 
-.param vac=1 iport1=0 iport2=0 iload=0 rsrc=50 ibv=35u ibon=1
+.param vsup={vdd}
+.param vac=1 iport1=0 iport2=0 iload=0 rsrc=50 enon=1
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 
 * SOURCE AND SUPPLIES
-vdd vdd 0 {vdd}
+* en steps at 20 ns with a 100 ps edge in the transient only. Every logic level
+* follows vsup, so the supply steps move the cascode gates as the buffers would.
+vdd vdd 0 {vsup}
 vs src_in 0 dc 0 ac {vac}
 rs src_in ant {rsrc}
-ibias vdd ibias dc {ibv*ibon} pwl(0 0 1n 0 1.1n {ibv})
-vselant selant 0 {vdd}
+ven en_in 0 dc {vsup*enon} pwl(0 0 20n 0 20.1n {vsup})
+ren en_in en 50
+vselant selant 0 {vsup}
 vselcal selcal 0 0
 
-* PATH
+* REFERENCE AND PATH
+xref en ibias nbias pbias vdd 0 ptat_reference
 xsw ant pad_out rf selant selcal 0 antenna_switch
 xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ibias vdd 0 lna_core
 xloads rf lg src drain mix vdd 0 rf_loads
 
 * DETECTORS, OFF
 * Detector B hangs on mix through its coupling capacitor and tunes the drain
-* node, so it stays in the bench as the load it is in the front end.
+* node, and its off-state load depends on nbias, so both come from the front end.
 vdeten deten 0 0
-vnbias nbias 0 0
 xdet 0 mix deta detb nbias deten vdd 0 envelope_detectors
 
 * PORT INJECTION FOR TWO-PORT PARAMETERS
@@ -34,16 +38,16 @@ ip3 0 drain dc 0 ac {iload}
 
 * TRIM CODE
 * The 500 ohm resistors stand in for the output of the kit buffers.
-vb0 b0n 0 {b0*vdd}
-vb1 b1n 0 {b1*vdd}
-vb2 b2n 0 {b2*vdd}
-vb3 b3n 0 {b3*vdd}
-vb4 b4n 0 {b4*vdd}
-vb0b b0bn 0 {(1-b0)*vdd}
-vb1b b1bn 0 {(1-b1)*vdd}
-vb2b b2bn 0 {(1-b2)*vdd}
-vb3b b3bn 0 {(1-b3)*vdd}
-vb4b b4bn 0 {(1-b4)*vdd}
+vb0 b0n 0 {b0*vsup}
+vb1 b1n 0 {b1*vsup}
+vb2 b2n 0 {b2*vsup}
+vb3 b3n 0 {b3*vsup}
+vb4 b4n 0 {b4*vsup}
+vb0b b0bn 0 {(1-b0)*vsup}
+vb1b b1bn 0 {(1-b1)*vsup}
+vb2b b2bn 0 {(1-b2)*vsup}
+vb3b b3bn 0 {(1-b3)*vsup}
+vb4b b4bn 0 {(1-b4)*vsup}
 rb0 b0n c0 500
 rb1 b1n c1 500
 rb2 b2n c2 500
@@ -68,35 +72,61 @@ ils 0 lsr 1m
 set num_threads=1
 set wr_singlescale
 
-* GATE SETTLING AND SUPPLY TRACKING
-* The transient starts from ibias = 0 and steps it on at 1 ns with a 100 ps edge.
+* GATE SETTLING
+* The reference starts on en. The gate time constant is counted from the moment
+* the current into the mirror reaches 63% of its final value.
 op
 let vnom = v(vdd)
 set vnom = "$&vnom"
-alterparam ibon=0
+alterparam enon=0
 reset
-save xlna.gate
-tran 0.1n 300n 0 0.2n
+save xlna.gate @m.xlna.xmin.msky130_fd_pr__nfet_01v8[id]
+tran 0.1n 400n 0 0.2n
 let vg = v(xlna.gate)
+let ib = @m.xlna.xmin.msky130_fd_pr__nfet_01v8[id]
 let vfinal = vg[length(vg)-1]
-let t63 = vecmin(time + (vg lt 0.632*vfinal))
-let t99 = vecmin(time + (vg lt 0.99*vfinal))
-let gate_tau_ns = (t63 - 1.05e-9)*1e9
-let gate_settle_ns = (t99 - 1.05e-9)*1e9
-print gate_tau_ns gate_settle_ns
+let ibfinal = ib[length(ib)-1]
+let tib = vecmin(time + 1 * (ib lt 0.632*ibfinal))
+let t63 = vecmin(time + 1 * (vg lt 0.632*vfinal))
+let t99 = vecmin(time + 1 * (vg lt 0.99*vfinal))
+let ibias_start_ns = (tib - 20.05e-9)*1e9
+let gate_tau_ns = (t63 - tib)*1e9
+let gate_settle_ns = (t99 - tib)*1e9
+print ibias_start_ns gate_tau_ns gate_settle_ns
 destroy all
+alterparam enon=1
+
+* SUPPLY TRACKING AT CODE 16
 save all
-alterparam ibon=1
+foreach v 1.62 1.98
+  if $v < 1.8
+    set vname = lo
+  else
+    set vname = hi
+  end
+  alterparam vsup=$v
+  reset
+  op
+  let id_m1 = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1000
+  let id_replica = @m.xlna.xmrep.msky130_fd_pr__nfet_01v8[id]*1e6
+  let id_ref = @m.xlna.xmin.msky130_fd_pr__nfet_01v8[id]*1e6
+  echo "id_m1_ma_$vname = $&id_m1"
+  echo "id_replica_ua_$vname = $&id_replica"
+  echo "ibias_ua_$vname = $&id_ref"
+  ac lin 1 2.44e9 2.44e9
+  let gain = db(vm(mix)/0.5)
+  echo "gain_code16_db_$vname = $&gain"
+  destroy all
+end
+alterparam vsup=$vnom
 reset
-alter vdd dc=1.62
 op
-let id_m1_ma_lo = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1000
-print id_m1_ma_lo
-alter vdd dc=1.98
-op
-let id_m1_ma_hi = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1000
-print id_m1_ma_hi
-alter vdd dc=$vnom
+let id_m1_ma = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1000
+let ibias_ua = @m.xlna.xmin.msky130_fd_pr__nfet_01v8[id]*1e6
+let vds_m1_v = v(xlna.cas)
+let vds_replica_v = v(xlna.rcas)
+let lna_power_mw = -i(vdd)*v(vdd)*1000
+print id_m1_ma ibias_ua vds_m1_v vds_replica_v lna_power_mw
 destroy all
 
 * GAIN OVER CODE
@@ -150,8 +180,77 @@ let s11_db = vecmax(db((zin-50)/(zin+50)))
 print s11_db
 noise v(mix) vs lin 1 2.44e9 2.44e9 1
 let source_share = onoise_rs^2*290/(@rs[temp] + 273.15)
-let nf_db = 10*log10(1 + (onoise_spectrum^2 - onoise_rs^2)/source_share)
+let added = onoise_spectrum^2 - onoise_rs^2
+let nf_db = 10*log10(1 + added/source_share)
 print nf_db
+
+* NOISE CONTRIBUTORS AT CODE 16
+* Each group sums ngspice's device contributions at the output. Its share of the
+* added noise is its share of F - 1, whatever the reference temperature.
+let n_m1 = onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8^2
+let n_lg_loss = onoise_r.xloads.xlg.r1^2
+let n_ls_loss = onoise_r.xloads.xls.r1^2
+let n_ld_loss = onoise_r.xloads.xld.r1^2
+let n_load_resistor = onoise_r.xlna.xrl1.x0.rbody^2 + onoise_r.xlna.xrl1.x0.rhead^2
+let n_rg = onoise_r.xlna.xrg.x0.rbody^2 + onoise_r.xlna.xrg.x0.rhead^2
+let n_switches = onoise.m.xsw.xsant.msky130_fd_pr__nfet_01v8^2 + onoise.m.xsw.xscal.msky130_fd_pr__nfet_01v8^2
+let n_switches = n_switches + onoise.m.xsw.xhant.msky130_fd_pr__nfet_01v8^2 + onoise.m.xsw.xhcal.msky130_fd_pr__nfet_01v8^2
+let n_fixed_cascode = onoise.m.xlna.xmfix.msky130_fd_pr__nfet_01v8^2
+let n_steering_legs = onoise.m.xlna.xml0.msky130_fd_pr__nfet_01v8^2
+let n_steering_legs = n_steering_legs + onoise.m.xlna.xml1.msky130_fd_pr__nfet_01v8^2
+let n_steering_legs = n_steering_legs + onoise.m.xlna.xml2.msky130_fd_pr__nfet_01v8^2
+let n_steering_legs = n_steering_legs + onoise.m.xlna.xml3.msky130_fd_pr__nfet_01v8^2
+let n_steering_legs = n_steering_legs + onoise.m.xlna.xml4.msky130_fd_pr__nfet_01v8^2
+let n_steering_legs = n_steering_legs + onoise.m.xlna.xmd0.msky130_fd_pr__nfet_01v8^2
+let n_steering_legs = n_steering_legs + onoise.m.xlna.xmd1.msky130_fd_pr__nfet_01v8^2
+let n_steering_legs = n_steering_legs + onoise.m.xlna.xmd2.msky130_fd_pr__nfet_01v8^2
+let n_steering_legs = n_steering_legs + onoise.m.xlna.xmd3.msky130_fd_pr__nfet_01v8^2
+let n_steering_legs = n_steering_legs + onoise.m.xlna.xmd4.msky130_fd_pr__nfet_01v8^2
+let n_gate_bias = onoise.m.xlna.xmfol.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xlna.xmsink.msky130_fd_pr__nfet_01v8^2
+let n_gate_bias = n_gate_bias + onoise.m.xlna.xmrep.msky130_fd_pr__nfet_01v8^2 + onoise.m.xlna.xmrepc.msky130_fd_pr__nfet_01v8^2
+let n_mixer = onoise.m.xloads.xmixer.xm1.msky130_fd_pr__nfet_01v8^2
+let n_mixer = n_mixer + onoise.m.xloads.xmixer.xm2.msky130_fd_pr__nfet_01v8^2
+let n_mixer = n_mixer + onoise.m.xloads.xmixer.xm3.msky130_fd_pr__nfet_01v8^2
+let n_mixer = n_mixer + onoise.m.xloads.xmixer.xm4.msky130_fd_pr__nfet_01v8^2
+let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrrf.x0.rbody^2 + onoise_r.xloads.xmixer.xrrf.x0.rhead^2
+let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrrfb.x0.rbody^2 + onoise_r.xloads.xmixer.xrrfb.x0.rhead^2
+let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrifp.x0.rbody^2 + onoise_r.xloads.xmixer.xrifp.x0.rhead^2
+let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrifn.x0.rbody^2 + onoise_r.xloads.xmixer.xrifn.x0.rhead^2
+let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrlop.x0.rbody^2 + onoise_r.xloads.xmixer.xrlop.x0.rhead^2
+let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrlon.x0.rbody^2 + onoise_r.xloads.xmixer.xrlon.x0.rhead^2
+let n_code_drivers = 0
+foreach res rb0 rb1 rb2 rb3 rb4 rb0b rb1b rb2b rb3b rb4b
+  let n_code_drivers = n_code_drivers + onoise_$res^2
+end
+let n_detector = onoise.m.xdet.xfolb.msky130_fd_pr__nfet_01v8^2
+set groups = ( m1 lg_loss ls_loss ld_loss load_resistor rg switches fixed_cascode steering_legs gate_bias mixer code_drivers detector )
+let n_other = added
+foreach group $groups
+  let n_other = n_other - n_$group
+end
+set groups = ( $groups other )
+let f_minus_1 = added/source_share
+foreach group $groups
+  let share = n_$group/added
+  echo "noise_share_$group = $&share"
+end
+
+* Five largest, by repeated search for the largest remaining share
+let rank = 1
+repeat 5
+  let best = -1
+  foreach group $groups
+    if n_$group > best
+      let best = n_$group
+      set bestname = $group
+    end
+  end
+  let share = best/added
+  let part = best/source_share
+  echo "noise contributor $&rank: $bestname, $&share of F - 1, $&part referred to the 290 K source"
+  let n_$bestname = -1
+  let rank = rank + 1
+end
 destroy all
 
 * STABILITY FROM Z-PARAMETERS
@@ -183,29 +282,64 @@ let mu_min = vecmin(mu)
 print mu_min
 destroy all
 
-* LOAD, LOSS AND GM OVER TEMPERATURE
-* The bench current follows T here, as the reference does.
+* GAIN TC BUDGET AT CODE 16
+* The reference sets ibias at each temperature. With Rin = Rs at the match the
+* gain goes as f*gm*|Zd|/(Rs + Rloss + wT*Ls), so gm acts with the weight
+* (Rs + Rloss)/(Rs + Rloss + wT*Ls), |Zd| fully and Rloss through the denominator.
+* Each term is its swing from -40 to 85 C over 125 C. The rest is what the three
+* terms leave of the gain's own swing (match, Cgs and the mixer's capacitance).
 alterparam iport2=0
 alterparam rsrc=50
-alterparam iload=1
 foreach t -40 27 85
   if $t < 0
     set tname = m40
   else
     set tname = $t
   end
-  let ptat = 35e-6*($t + 273.15)/300.15
-  alterparam ibv = $&ptat
+  alterparam iload=1
+  alterparam vac=0
   reset
   option temp=$t
   op
   let rloss = v(antr)/1m + v(lgr)/1m + v(lsr)/1m
   let gm = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[gm]*1000
+  set rloss_$tname = "$&rloss"
+  set gm_$tname = "$&gm"
   echo "rloss_ohm_$tname = $&rloss"
   echo "gm_ms_$tname = $&gm"
   ac lin 1 2.44e9 2.44e9
   let rl = 1/real(1/v(drain))
+  let zd = mag(v(drain))
+  set zd_$tname = "$&zd"
   echo "rl_ohm_$tname = $&rl"
+  echo "zd_ohm_$tname = $&zd"
+  alterparam iload=0
+  alterparam vac=1
+  reset
+  option temp=$t
+  ac lin 1 2.44e9 2.44e9
+  let gain = vm(mix)/0.5
+  set gain_$tname = "$&gain"
+  let gain_db = db(gain)
+  echo "gain_db_$tname = $&gain_db"
 end
+let gains = vector(3)
+let gains[0] = $gain_m40
+let gains[1] = $gain_27
+let gains[2] = $gain_85
+let tc_ppm = 1e6*(vecmax(gains) - vecmin(gains))/(125*mean(gains))
+let wt_ls = 50 - $rloss_27
+let weight_gm = (50 + $rloss_27)/(50 + $rloss_27 + wt_ls)
+let swing_gm = weight_gm*($gm_85 - $gm_m40)/$gm_27
+let swing_zd = ($zd_85 - $zd_m40)/$zd_27
+let swing_rloss = -($rloss_85 - $rloss_m40)/(50 + $rloss_27 + wt_ls)
+let swing_gain = ($gain_85 - $gain_m40)/$gain_27
+let swing_rest = swing_gain - swing_gm - swing_zd - swing_rloss
+let tc_gm_ppm = 1e6*swing_gm/125
+let tc_zd_ppm = 1e6*swing_zd/125
+let tc_rloss_ppm = 1e6*swing_rloss/125
+let tc_rest_ppm = 1e6*swing_rest/125
+let tc_slope_ppm = 1e6*swing_gain/125
+print weight_gm tc_gm_ppm tc_zd_ppm tc_rloss_ppm tc_rest_ppm tc_slope_ppm tc_ppm
 .endc
 .end

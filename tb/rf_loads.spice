@@ -1,11 +1,12 @@
 .subckt rf_loads rf lg src drain mix vdd vss
 
 * COILS
-* Ld sits below resonance with the drain and detector load on purpose, which
-* brings the gain at code 16 near 12 dB without adding load conductance.
-XLg rf lg coil l=7.9n
+* Ld resonates the drain well above 2.44 GHz on purpose. Detuning sets the gain
+* at code 16 just under 12 dB without adding load conductance, so the load noise
+* referred to the input does not grow.
+XLg rf lg coil l=7.5n
 XLs src vss coil l=0.4n
-XLd vdd drain coil l=4.5n
+XLd vdd drain coil l=2.8n
 
 * MIXER QUAD AND ITS BIAS
 Xmixer mix vlo vcm vss mixer_quad
