@@ -123,10 +123,11 @@ reset
 op
 let id_m1_ma = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1000
 let ibias_ua = @m.xlna.xmin.msky130_fd_pr__nfet_01v8[id]*1e6
-let vds_m1_v = v(xlna.cas)
+let vgs_m1_v = v(xlna.gate) - v(src)
+let vds_m1_v = v(xlna.cas) - v(src)
 let vds_replica_v = v(xlna.rcas)
 let lna_power_mw = -i(vdd)*v(vdd)*1000
-print id_m1_ma ibias_ua vds_m1_v vds_replica_v lna_power_mw
+print id_m1_ma ibias_ua vgs_m1_v vds_m1_v vds_replica_v lna_power_mw
 destroy all
 
 * GAIN OVER CODE

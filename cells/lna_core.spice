@@ -45,7 +45,7 @@ xmd4 vdd c4b cas vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=16 as=11.6 ad=11.6 p
 
 * GATE DECOUPLING
 * 1 pF holds each steering gate near AC ground against the buffer's output
-* resistance. At 0.2 pF the gate noise of the dump legs was 4% of F - 1.
+* resistance. At 0.2 pF the noise of the gate drivers was about 4% of F - 1.
 xdc0 c0 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xdc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xdc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
