@@ -23,7 +23,7 @@ xprep5 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 as=13.92 ad=13
 * replica current alone would slew the gate for tens of ns. Its body is tied to
 * its source in an isolated p-well.
 xmrep rcas gbias vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=5 as=3.625 ad=3.625 ps=27.9 pd=27.9   ; five fingers of M1
-xmrepc rdrain vdd rcas vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=3 as=2.175 ad=2.175 ps=16.74 pd=16.74   ; holds rcas within 25 mV of cas
+xmrepc rdrain vdd rcas vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=3 as=2.175 ad=2.175 ps=16.74 pd=16.74   ; holds rcas near cas
 xmfol vdd rdrain gbias gbias sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 as=23.2 ad=23.2 ps=169.28 pd=169.28
 xmsink gbias gbias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 as=0.3625 ad=0.3625 ps=3.08 pd=3.08   ; follower load, half a finger
 xrg gbias gate vss sky130_fd_pr__res_high_po_0p35 l=2.05    ; 3 kohm
