@@ -22,4 +22,4 @@ The RF path bench printed M1's current falling 9% from 1.62 to 1.98 V at tt (3.1
 
 ## Status
 
-Open. A few percent needs either a reference with a lower line sensitivity or a cascoded mirror, and at ss_cold and 1.62 V the PMOS outputs have only about 0.23 V above the replica's drain. The gain at code 16 moves 0.6 to 0.9 dB over the supply range at each corner (rf_path gain_code16_db_lo and _hi), inside the gain window with the code frozen.
+Open. A few percent needs either a reference with a lower line sensitivity or a cascoded mirror, and at ss_cold and 1.62 V the PMOS outputs have only about 0.23 V above the replica's drain. The gain at code 16 moves 0.6 to 0.9 dB over the supply range at each corner and stays between 10.1 and 12.0 dB (rf_path gain_code16_db_lo and _hi, at the corner temperature).
