@@ -248,7 +248,7 @@ repeat 5
   end
   let share = best/added
   let part = best/source_share
-  echo "noise contributor $&rank: $bestname, $&share of F - 1, $&part referred to the 290 K source"
+  echo "noise contributor $&rank: $bestname, $&share of F - 1, $&part of the source noise at 290 K"
   let n_$bestname = -1
   let rank = rank + 1
 end

@@ -28,8 +28,8 @@ xmfol vdd rdrain gbias gbias sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 as=23
 xmsink gbias gbias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 as=0.3625 ad=0.3625 ps=3.08 pd=3.08   ; follower load, half a finger
 xrg gbias gate vss sky130_fd_pr__res_high_po_0p35 l=2.05    ; 3 kohm
 
-* FIXED CASCODE, 32 UNITS
-xmfix drain vdd cas vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=32 as=23.2 ad=23.2 ps=178.56 pd=178.56
+* FIXED CASCODE, 24 UNITS
+xmfix drain vdd cas vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 as=17.4 ad=17.4 ps=133.92 pd=133.92
 
 * STEERING PAIRS
 xml0 drain c0 cas vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
