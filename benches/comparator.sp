@@ -1,21 +1,21 @@
 StrongARM comparator alone: half-millivolt decisions in both orders
 
-.param level_v={0.9*vdd-0.58}
+.param level_v={vdd-0.29}
 .param step=0.5m
 
 * SUPPLY
 vsup vdd 0 {vdd}
 
 * INPUTS
-* The level follows the detector outputs at their lowest, about 0.88 V at 1.62 V and -40 C.
-* Each input comes through the detector output filter (8 kohm, 1 pF) from a bench source.
+* The level follows the detector preamplifier outputs, about 0.29 V below vdd. Each input comes
+* through the preamplifier load (29 kohm poly, 0.25 pF) from a bench source.
 * The difference is +, -, -, + for the four strobes, so each sign follows the other once.
 vinn inn_src 0 {level_v}
 vinp inp_src 0 pwl(0 {level_v+step} 150n {level_v+step} 151n {level_v-step} 350n {level_v-step} 351n {level_v+step} 600n {level_v+step})
-xrinp inp_src inp 0 sky130_fd_pr__res_high_po_0p35 l=8
-xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrinn inn_src inn 0 sky130_fd_pr__res_high_po_0p35 l=8
-xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrinp inp_src inp 0 sky130_fd_pr__res_high_po_1p41 l=120
+xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xrinn inn_src inn 0 sky130_fd_pr__res_high_po_1p41 l=120
+xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * STROBE
 * A 100 ohm source with 100 ps edges stands in for the kit buffer that drives strobe.

@@ -2,17 +2,20 @@ envelope detectors alone: slope over temperature, ripple, settling, enable and l
 
 .param freq=2.44g
 .param amp_cal=115m amp_start=96m amp_end=96m t_step=1u
-.param en_start={vdd} en_end={vdd} t_rise=50n t_fall=1650n
+.param en_start={vdd} en_end={vdd} t_rise=50n t_fall=1650n ref_start={vdd}
 
 * SUPPLY AND ENABLE
 vsup vdd 0 {vdd}
 ven det_en_src 0 pwl(0 {en_start} {t_rise} {en_start} {t_rise+100p} {vdd} {t_fall} {vdd} {t_fall+100p} {en_end})
 ren det_en_src det_en 100
 
-* BIAS
-* Bench stand-in for the PTAT reference: 5 uA into a W = 4 L = 2 um diode, as in the reference.
-ibias vdd nbias 5u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* REFERENCE
+* en rises 5 ns before det_en, as the state machine raises det_en on the first edge after en. In the
+* slope and settling runs both start high and the reference starts from its transient.
+vref en_src 0 pwl(0 {ref_start} {t_rise-5n} {ref_start} {t_rise-4.9n} {vdd})
+rref en_src en 100
+xref en ibias nbias pbias vdd 0 ptat_reference
+xreplica ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * CAL FEED
 * 50 ohm source with a 50 ohm load standing in for the pad, 56 mV at cal.
@@ -36,7 +39,7 @@ xdet cal mix_det det_a det_b nbias det_en vdd 0 envelope_detectors
 
 .control
 set num_threads=1
-save det_b xdet.hold_b
+save xdet.filt_b xdet.hold_b
 let amp0 = 96m
 let half_db = 10^(0.5/20)
 let amp_hi = amp0*half_db
@@ -57,16 +60,16 @@ while k < 3
   alterparam amp_end = $&amp_hi
   reset
   option temp=$&temp_now
-  tran 20p 400n 0 20p
-  linearize det_b
-  let level_hi = mean(v(det_b)[17500,20000])
+  tran 20p 600n 0 20p
+  linearize xdet.filt_b
+  let level_hi = mean(v(xdet.filt_b)[27500,30000])
   alterparam amp_start = $&amp_lo
   alterparam amp_end = $&amp_lo
   reset
   option temp=$&temp_now
-  tran 20p 400n 0 20p
-  linearize det_b
-  let slopes[k] = 1000*(level_hi - mean(v(det_b)[17500,20000]))
+  tran 20p 600n 0 20p
+  linearize xdet.filt_b
+  let slopes[k] = 1000*(level_hi - mean(v(xdet.filt_b)[27500,30000]))
   let k = k + 1
 end
 let slope_m40 = slopes[0]
@@ -77,41 +80,44 @@ echo "slope_mv_db_27 = $&slope_27"
 echo "slope_mv_db_85 = $&slope_85"
 
 * RIPPLE AND SETTLING AT THE CORNER TEMPERATURE
-* The amplitude falls by 1.7 dB at 400 ns, the slow direction for a peak detector. The error 300 ns
-* later is averaged over 24 carrier periods and referred through the 27 C slope.
+* The amplitude falls by 1.7 dB at 700 ns, the slow direction for a peak detector. The error 260 ns
+* later, where the next strobe comes with BIT_CYCLES = 14, is averaged over 24 carrier periods and
+* referred through the 27 C slope.
 let amp_up = amp0*10^(1.7/20)
 alterparam amp_start = $&amp_up
 alterparam amp_end = $&amp0
-alterparam t_step = 400n
+alterparam t_step = 700n
 reset
-tran 20p 1500n 0 20p
-linearize det_b xdet.hold_b
-let ripple = 500*(vecmax(v(det_b)[18000,20000]) - vecmin(v(det_b)[18000,20000]))
-let hold_ripple = 500*(vecmax(v(xdet.hold_b)[18000,20000]) - vecmin(v(xdet.hold_b)[18000,20000]))
-let level_final = mean(v(det_b)[72500,75000])
-let step_mv = 1000*(mean(v(det_b)[19000,20000]) - level_final)
-let settle = 1000*(mean(v(det_b)[34500,35000]) - level_final)/slopes[1]
+tran 20p 1800n 0 20p
+linearize xdet.filt_b xdet.hold_b
+let ripple = 500*(vecmax(v(xdet.filt_b)[33000,35000]) - vecmin(v(xdet.filt_b)[33000,35000]))
+let hold_ripple = 500*(vecmax(v(xdet.hold_b)[33000,35000]) - vecmin(v(xdet.hold_b)[33000,35000]))
+let level_final = mean(v(xdet.filt_b)[87500,90000])
+let step_mv = 1000*(mean(v(xdet.filt_b)[34000,35000]) - level_final)
+let settle = 1000*(mean(v(xdet.filt_b)[47500,48000]) - level_final)/slopes[1]
 echo "ripple_mv = $&ripple"
 echo "settle_err_db = $&settle"
 echo hold node ripple $&hold_ripple mV, step $&step_mv mV, final level $&level_final V
 
 * ENABLE
-* det_en rises at 50 ns and falls at 1650 ns with both tones on. The first strobe comes 460 ns after
-* det_en rises. The step is sampled 20 times a carrier period, so 20 samples average one period.
+* en rises at 45 ns, det_en at 50 ns, and det_en falls at 1650 ns with both tones on. The first strobe
+* comes 580 ns after det_en rises. The step is sampled 20 times a carrier period, so 20 samples
+* average one period. The pair is read at the detector outputs, ahead of the preamplifier.
 alterparam amp_start = $&amp0
 alterparam amp_end = $&amp0
 alterparam t_step = 1u
 alterparam en_start = 0
 alterparam en_end = 0
+alterparam ref_start = 0
 reset
 let tick = 1/2.44g/20
 set tick_value = $&tick
-save cal mix det_a det_b
+save cal mix xdet.filt_a xdet.filt_b
 tran $tick_value 2200n 0 20p
-linearize cal mix det_a det_b
+linearize cal mix xdet.filt_a xdet.filt_b
 let tick = 1/2.44g/20
-let diff = v(det_b) - v(det_a)
-let k_strobe = floor(510n/tick)
+let diff = v(xdet.filt_b) - v(xdet.filt_a)
+let k_strobe = floor(630n/tick)
 let k_settled = floor(1600n/tick)
 let settled = mean(diff[k_settled-2000,k_settled])
 let enable_err = 1000*(diff[k_strobe] - settled)
@@ -151,7 +157,11 @@ echo "mix_step_mv = $&mix_step"
 
 * LOAD ON MIX, DET_EN HIGH AND LOW
 alterparam en_start = {vdd}
+alterparam ref_start = {vdd}
 reset
+op
+let nbias_op = v(nbias)
+echo operating point with det_en high: nbias $&nbias_op V
 ac lin 1 2.44g 2.44g
 let y_on = i(vprobe)/v(mix_det)
 let cin_on = 1e15*imag(y_on)/(2*pi*2.44g)

@@ -6,32 +6,40 @@ xenn det_en_b det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.
 
 * GATE BIAS DIVIDER
 * The divider stays on with det_en low, so the gates never move and det_en does not kick mix or cal
-* through the coupling caps. It draws about 0.36 uA. Its 5 Mohm against the coupling caps gives a
-* time constant near 10 us, so vdd must be up for about 50 us before the first calibration.
-xdiv0 vdd gbias vss sky130_fd_pr__res_high_po_0p35 l=500    ; 0.5 Mohm each
-xdiv1 gbias div1 vss sky130_fd_pr__res_high_po_0p35 l=500
-xdiv2 div1 div2 vss sky130_fd_pr__res_high_po_0p35 l=500
-xdiv3 div2 div3 vss sky130_fd_pr__res_high_po_0p35 l=500
-xdiv4 div3 div4 vss sky130_fd_pr__res_high_po_0p35 l=500
-xdiv5 div4 div5 vss sky130_fd_pr__res_high_po_0p35 l=500
-xdiv6 div5 div6 vss sky130_fd_pr__res_high_po_0p35 l=500
-xdiv7 div6 div7 vss sky130_fd_pr__res_high_po_0p35 l=500
-xdiv8 div7 div8 vss sky130_fd_pr__res_high_po_0p35 l=500
-xdiv9 div8 vss vss sky130_fd_pr__res_high_po_0p35 l=500
+* through the coupling caps. At 0.5 Mohm it draws about 3.6 uA, and each gate settles through its
+* 100 kohm with a time constant near 1.5 us after vdd comes up.
+xdiv0 vdd gbias vss sky130_fd_pr__res_high_po_0p35 l=50    ; 50 kohm each
+xdiv1 gbias div1 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdiv2 div1 div2 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdiv3 div2 div3 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdiv4 div3 div4 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdiv5 div4 div5 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdiv6 div5 div6 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdiv7 div6 div7 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdiv8 div7 div8 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdiv9 div8 vss vss sky130_fd_pr__res_high_po_0p35 l=50
 xcbias gbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * REST LEVEL REPLICA
 * With det_en low each follower has its drain shorted to its source and its source held at hold_rest.
-* The replica runs near the follower current density, which puts hold_rest where the follower gate
-* capacitance with zero drain-source voltage equals its value when biased. Detector B then loads mix
-* the same way on and off. The replica width was tuned against .ac runs at tt, ss_cold and ff_hot.
-xrep vdd gbias hold_rest hold_rest sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xrept1 hold_rest nbias rep1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58    ; 0.21 uA
-xrept2 rep1 nbias rep2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrept3 rep2 nbias rep3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrept4 rep3 nbias rep4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrept5 rep4 nbias rep5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrept6 rep5 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The replica runs near the follower current density, which puts hold_rest near the working level of
+* the holds, so the follower gate-body voltage and charge barely change on enable and the holds start
+* where they will settle. Its load is a 6 Mohm poly chain, not a mirror from nbias, so hold_rest is
+* already in place while the reference is still off. Detector B then loads mix about the same way on
+* and off.
+xrep vdd gbias hold_rest hold_rest sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58    ; about 0.19 uA
+xrrest0 hold_rest rest1 vss sky130_fd_pr__res_high_po_0p35 l=500    ; 0.5 Mohm each
+xrrest1 rest1 rest2 vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest2 rest2 rest3 vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest3 rest3 rest4 vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest4 rest4 rest5 vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest5 rest5 rest6 vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest6 rest6 rest7 vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest7 rest7 rest8 vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest8 rest8 rest9 vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest9 rest9 rest10 vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest10 rest10 rest11 vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest11 rest11 vss vss sky130_fd_pr__res_high_po_0p35 l=500
 
 * DETECTOR A
 * The drain cap goes to the hold node, not to vss. It keeps the drain at AC ground in both states,
@@ -39,41 +47,57 @@ xrept6 rep5 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.5
 * The small cap to det_en_b cancels part of the gate charge that the follower releases on enable.
 xcina cal gate_a sky130_fd_pr__cap_mim_m3_1 w=70 l=70    ; 10 pF
 xrisoa gbias gate_a vss sky130_fd_pr__res_high_po_0p35 l=100    ; 100 kohm
-xcompa gate_a det_en_b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcompa gate_a det_en_b sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xhdra drain_a det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xshta drain_a det_en hold_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdra drain_a hold_a sky130_fd_pr__cap_mim_m3_1 w=16 l=16    ; 0.5 pF
-xfola drain_a gate_a hold_a hold_a sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 as=34.8 ad=34.8 ps=247 pd=247    ; W*L 120, isolated p-well
+* W*L 240 sets the pair's share of the offset near 0.8 mV at 85 C. Its 24 fingers interleave with
+* the other detector's, common-centroid in one isolated p-well row with dummies at both ends.
+xfola drain_a gate_a hold_a hold_a sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 as=69.6 ad=69.6 ps=493.92 pd=493.92
 xclpa hold_a det_en hold_rest vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xholda hold_a vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44    ; 4 pF
+* Four tail units at 1.5 times the nbias density give 11 uA, so the hold slews 2 V/us on enable.
 xtswa hold_a det_en tail_a0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
-xtaila1 tail_a0 nbias tail_a1 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22    ; 7.5 uA, W*L 432 in all
+xtaila1 tail_a0 nbias tail_a1 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22    ; W*L 288 in all
 xtaila2 tail_a1 nbias tail_a2 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xtaila3 tail_a2 nbias tail_a3 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xtaila4 tail_a3 nbias tail_a4 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xtaila5 tail_a4 nbias tail_a5 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xtaila6 tail_a5 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xrfilta hold_a det_a vss sky130_fd_pr__res_high_po_0p35 l=8    ; 8 kohm
-xcfilta det_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22    ; 1 pF
+xtaila4 tail_a3 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xrfilta hold_a filt_a vss sky130_fd_pr__res_high_po_0p35 l=8    ; 8 kohm
+xcfilta filt_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22    ; 1 pF
 
 * DETECTOR B
 xcinb mix gate_b sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xrisob gbias gate_b vss sky130_fd_pr__res_high_po_0p35 l=100
-xcompb gate_b det_en_b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcompb gate_b det_en_b sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xhdrb drain_b det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xshtb drain_b det_en hold_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdrb drain_b hold_b sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xfolb drain_b gate_b hold_b hold_b sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 as=34.8 ad=34.8 ps=247 pd=247
+xfolb drain_b gate_b hold_b hold_b sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 as=69.6 ad=69.6 ps=493.92 pd=493.92
 xclpb hold_b det_en hold_rest vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xholdb hold_b vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xtswb hold_b det_en tail_b0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
 xtailb1 tail_b0 nbias tail_b1 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xtailb2 tail_b1 nbias tail_b2 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xtailb3 tail_b2 nbias tail_b3 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xtailb4 tail_b3 nbias tail_b4 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xtailb5 tail_b4 nbias tail_b5 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xtailb6 tail_b5 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xrfiltb hold_b det_b vss sky130_fd_pr__res_high_po_0p35 l=8
-xcfiltb det_b vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xtailb4 tail_b3 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xrfiltb hold_b filt_b vss sky130_fd_pr__res_high_po_0p35 l=8
+xcfiltb filt_b vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* PREAMPLIFIER
+* A static NMOS pair with poly loads sits between the filters and the comparator. Its gate charge
+* never changes, so the StrongARM's kickback stays on det_a and det_b, whose 29 kohm loads restore
+* them linearly within a few ns, and never reaches the hold nodes. The pair is cross-wired so that
+* det_b rises with filt_b. Gain about 7 (10 uA a side into 29 kohm, weak inversion).
+* Each side is two W*L 400 units, four in a common-centroid quad, for a share near 0.45 mV at 85 C.
+xpsw ptail det_en ptail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
+xptail ptail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32    ; 20 uA
+xprea1 det_b filt_a ptail vss sky130_fd_pr__nfet_01v8 w=100 l=4 nf=10 as=29 ad=29 ps=205.8 pd=205.8
+xprea2 det_b filt_a ptail vss sky130_fd_pr__nfet_01v8 w=100 l=4 nf=10 as=29 ad=29 ps=205.8 pd=205.8
+xpreb1 det_a filt_b ptail vss sky130_fd_pr__nfet_01v8 w=100 l=4 nf=10 as=29 ad=29 ps=205.8 pd=205.8
+xpreb2 det_a filt_b ptail vss sky130_fd_pr__nfet_01v8 w=100 l=4 nf=10 as=29 ad=29 ps=205.8 pd=205.8
+xrloada vdd det_a vss sky130_fd_pr__res_high_po_1p41 l=120    ; 29 kohm, wide poly for matching
+xrloadb vdd det_b vss sky130_fd_pr__res_high_po_1p41 l=120
+xcouta det_a vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11    ; 0.25 pF against kickback
+xcoutb det_b vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 .ends envelope_detectors

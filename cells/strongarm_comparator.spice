@@ -2,8 +2,10 @@
 
 * TAIL AND INPUT PAIR
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
-xinp node_p inp tail vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 as=87 ad=87 ps=617.4 pd=617.4    ; W*L 600
-xinn node_n inn tail vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 as=87 ad=87 ps=617.4 pd=617.4
+* The detector preamplifier ahead of this pair has a gain near 7, so W*L 32 is enough and its gate
+* charge (about 0.15 pC a strobe) only dents the preamplifier outputs. Fingers interleave ABBA.
+xinp node_p inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
+xinn node_n inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
 
 * REGENERATIVE LATCH
 xlatnp out_p out_n node_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
