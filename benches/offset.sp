@@ -4,13 +4,16 @@ detector pair and comparator offset referred to the detector inputs
 .param amp_cal=61m amp_mix=66.7m
 
 * SUPPLY AND ENABLE
+* en starts the reference at 5 ns and det_en follows 5 ns later, as on the first clock edge.
 vsup vdd 0 {vdd}
-ven det_en 0 {vdd}
+ven en_src 0 pwl(0 0 5n 0 5.1n {vdd})
+ren en_src en 100
+vdet det_en_src 0 pwl(0 0 10n 0 10.1n {vdd})
+rdet det_en_src det_en 100
 
-* BIAS
-* The PTAT reference is not ready, so a 5 uA bench current into a W = 4 L = 2 um diode stands in for nbias.
-ibias vdd nbias 5u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* REFERENCE
+xref en ibias nbias pbias vdd 0 ptat_reference
+xreplica ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * TONES
 * The detectors load each input with about 0.53 pF, so the sources are set for 56 mV at cal and mix.

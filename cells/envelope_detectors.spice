@@ -24,10 +24,10 @@ xcbias gbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * With det_en low each follower has its drain shorted to its source and its source held at hold_rest.
 * The replica runs near the follower current density, which puts hold_rest near the working level of
 * the holds, so the follower gate-body voltage and charge barely change on enable and the holds start
-* where they will settle. Its load is a 6 Mohm poly chain, not a mirror from nbias, so hold_rest is
+* where they will settle. Its load is a 5.5 Mohm poly chain, not a mirror from nbias, so hold_rest is
 * already in place while the reference is still off. Detector B then loads mix about the same way on
 * and off.
-xrep vdd gbias hold_rest hold_rest sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58    ; about 0.19 uA
+xrep vdd gbias hold_rest hold_rest sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58    ; about 0.2 uA
 xrrest0 hold_rest rest1 vss sky130_fd_pr__res_high_po_0p35 l=500    ; 0.5 Mohm each
 xrrest1 rest1 rest2 vss sky130_fd_pr__res_high_po_0p35 l=500
 xrrest2 rest2 rest3 vss sky130_fd_pr__res_high_po_0p35 l=500
@@ -38,8 +38,7 @@ xrrest6 rest6 rest7 vss sky130_fd_pr__res_high_po_0p35 l=500
 xrrest7 rest7 rest8 vss sky130_fd_pr__res_high_po_0p35 l=500
 xrrest8 rest8 rest9 vss sky130_fd_pr__res_high_po_0p35 l=500
 xrrest9 rest9 rest10 vss sky130_fd_pr__res_high_po_0p35 l=500
-xrrest10 rest10 rest11 vss sky130_fd_pr__res_high_po_0p35 l=500
-xrrest11 rest11 vss vss sky130_fd_pr__res_high_po_0p35 l=500
+xrrest10 rest10 vss vss sky130_fd_pr__res_high_po_0p35 l=500
 
 * DETECTOR A
 * The drain cap goes to the hold node, not to vss. It keeps the drain at AC ground in both states,
@@ -47,39 +46,43 @@ xrrest11 rest11 vss vss sky130_fd_pr__res_high_po_0p35 l=500
 * The small cap to det_en_b cancels part of the gate charge that the follower releases on enable.
 xcina cal gate_a sky130_fd_pr__cap_mim_m3_1 w=70 l=70    ; 10 pF
 xrisoa gbias gate_a vss sky130_fd_pr__res_high_po_0p35 l=100    ; 100 kohm
-xcompa gate_a det_en_b sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcompa gate_a det_en_b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xhdra drain_a det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xshta drain_a det_en hold_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdra drain_a hold_a sky130_fd_pr__cap_mim_m3_1 w=16 l=16    ; 0.5 pF
-* W*L 240 sets the pair's share of the offset near 0.8 mV at 85 C. Its 24 fingers interleave with
-* the other detector's, common-centroid in one isolated p-well row with dummies at both ends.
-xfola drain_a gate_a hold_a hold_a sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 as=69.6 ad=69.6 ps=493.92 pd=493.92
+* W*L 120. A wider follower hangs more gate capacitance on mix and couples more carrier onto the
+* hold, which lowers the conversion gain. Its 12 fingers interleave with the other detector's,
+* common-centroid in one isolated p-well row with dummies at both ends.
+xfola drain_a gate_a hold_a hold_a sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 as=34.8 ad=34.8 ps=247 pd=247
 xclpa hold_a det_en hold_rest vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xholda hold_a vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44    ; 4 pF
-* Four tail units at 1.5 times the nbias density give 11 uA, so the hold slews 2 V/us on enable.
 xtswa hold_a det_en tail_a0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
-xtaila1 tail_a0 nbias tail_a1 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22    ; W*L 288 in all
+xtaila1 tail_a0 nbias tail_a1 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22    ; 7.5 uA, W*L 432 in all
 xtaila2 tail_a1 nbias tail_a2 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xtaila3 tail_a2 nbias tail_a3 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xtaila4 tail_a3 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtaila4 tail_a3 nbias tail_a4 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtaila5 tail_a4 nbias tail_a5 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtaila6 tail_a5 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xrfilta hold_a filt_a vss sky130_fd_pr__res_high_po_0p35 l=8    ; 8 kohm
 xcfilta filt_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22    ; 1 pF
 
 * DETECTOR B
 xcinb mix gate_b sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xrisob gbias gate_b vss sky130_fd_pr__res_high_po_0p35 l=100
-xcompb gate_b det_en_b sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcompb gate_b det_en_b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xhdrb drain_b det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xshtb drain_b det_en hold_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdrb drain_b hold_b sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xfolb drain_b gate_b hold_b hold_b sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 as=69.6 ad=69.6 ps=493.92 pd=493.92
+xfolb drain_b gate_b hold_b hold_b sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 as=34.8 ad=34.8 ps=247 pd=247
 xclpb hold_b det_en hold_rest vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xholdb hold_b vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xtswb hold_b det_en tail_b0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
 xtailb1 tail_b0 nbias tail_b1 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xtailb2 tail_b1 nbias tail_b2 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xtailb3 tail_b2 nbias tail_b3 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xtailb4 tail_b3 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtailb4 tail_b3 nbias tail_b4 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtailb5 tail_b4 nbias tail_b5 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
+xtailb6 tail_b5 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xrfiltb hold_b filt_b vss sky130_fd_pr__res_high_po_0p35 l=8
 xcfiltb filt_b vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

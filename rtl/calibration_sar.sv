@@ -10,8 +10,8 @@ module calibration_sar (
     output logic       done
 );
 
-    localparam int WAIT_CYCLES = 8;
-    localparam int BIT_CYCLES  = 16;
+    localparam int WAIT_CYCLES = 16;
+    localparam int BIT_CYCLES  = 14;
 
     typedef enum logic [1:0] {IDLE, WAIT, TRIAL, FINISHED} state_t;
 
