@@ -3,7 +3,7 @@ COSIM_LIB := $(COSIM_DIR)/calibration_sar_cosim.so
 RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 
-.PHONY: all cosim lint unit sim test clean
+.PHONY: all cosim lint unit sim test offset-48 clean
 
 all: cosim
 
@@ -26,6 +26,13 @@ unit:
 # CALIBRATION AT THE TYPICAL CORNER
 sim: cosim
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
+
+# OFFSET SIGMA FROM 48 SAMPLES, OUTSIDE CI
+# Each sample takes about 1.5 minutes on one core. JOBS sets how many run at once.
+JOBS ?= 3
+offset-48:
+	signoff sim $(CONFIG) offset --corner tt --samples 48 -j $(JOBS) --out build/offset48_27
+	signoff sim $(CONFIG) offset --corner tt --samples 48 -j $(JOBS) --at temp=85 --out build/offset48_85
 
 test: cosim lint unit
 	signoff run $(CONFIG)

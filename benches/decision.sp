@@ -3,7 +3,7 @@ open-loop decisions of the detectors and comparator at the state machine's caden
 .include $ROOT/tb/coil.spice
 .include $ROOT/tb/mixer_quad.spice
 
-.param freq=2.44g phase=0 strobe_on=1 en_on=1
+.param freq=2.44g phase=0 strobe_on=1
 .param amp_cal=112.5m drive=1m
 .param d1=1 d2=1 d3=1 d4=1 d5=1 d6=1
 
@@ -13,9 +13,9 @@ open-loop decisions of the detectors and comparator at the state machine's caden
 * strobes rise 29 cycles after that edge and every 14 cycles after, and each decision is read on the
 * edge that ends the strobe, where the trim steps the gain.
 vsup vdd 0 {vdd}
-ven en_src 0 pwl(0 0 25n 0 25.1n {vdd*en_on})
+ven en_src 0 pwl(0 0 25n 0 25.1n {vdd})
 ren en_src en 100
-vdet det_en_src 0 pwl(0 0 30n 0 30.1n {vdd*en_on})
+vdet det_en_src 0 pwl(0 0 30n 0 30.1n {vdd})
 rdet det_en_src det_en 100
 
 * STROBE
@@ -90,7 +90,6 @@ let steps[2] = 0.4
 let steps[3] = -0.4
 let steps[4] = 0.2
 let steps[5] = 0.8
-let expected = steps gt 0
 let level1 = 10^(steps[0]/20)
 let level2 = 10^(steps[1]/20)
 let level3 = 10^(steps[2]/20)
@@ -126,24 +125,24 @@ let disturb_diff_max = 0
 let first_level_max = 0
 
 * BALANCE
-* A short run with the detectors off, whose load on cal and mix matches their load when on, sets
-* the drive that puts equal tones at cal and mix.
-alterparam en_on = 0
+* A short run with the detectors on sets the drive that puts equal tones at cal and mix. The
+* detectors load both nodes differently on and off at this amplitude, so an off-state run would
+* miss balance by about 0.4 dB.
+alterparam strobe_on = 0
 reset
 save cal mix vdd
-tran 20p 60n 0 20p
+tran 20p 300n 0 20p
 linearize cal mix vdd
 let half = 0.5*v(vdd)[0]
 let carrier = 2*pi*2.44g*time
-let ci = mean(v(cal)[2000,2839]*sin(carrier[2000,2839]))
-let cq = mean(v(cal)[2000,2839]*cos(carrier[2000,2839]))
-let mi = mean(v(mix)[2000,2839]*sin(carrier[2000,2839]))
-let mq = mean(v(mix)[2000,2839]*cos(carrier[2000,2839]))
+let ci = mean(v(cal)[12500,13339]*sin(carrier[12500,13339]))
+let cq = mean(v(cal)[12500,13339]*cos(carrier[12500,13339]))
+let mi = mean(v(mix)[12500,13339]*sin(carrier[12500,13339]))
+let mq = mean(v(mix)[12500,13339]*cos(carrier[12500,13339]))
 let cal_amp = 2*sqrt(ci^2 + cq^2)
 let mix_amp = 2*sqrt(mi^2 + mq^2)
 let drive_bal = 1m*cal_amp/mix_amp
 echo balance drive $&drive_bal A, tones at cal $&cal_amp V and at mix $&mix_amp V for 1 mA
-alterparam en_on = 1
 
 alterparam drive = $&drive_bal
 alterparam d1 = $&level1
@@ -213,11 +212,13 @@ while p < 3
     let mi = mean(v(mix)[k-span,k-1]*sin(carrier[k-span,k-1]))
     let mq = mean(v(mix)[k-span,k-1]*cos(carrier[k-span,k-1]))
     let ratio_db = 20*log10(sqrt(mi^2 + mq^2)/sqrt(ci^2 + cq^2))
+    let cal_mv = 2000*sqrt(ci^2 + cq^2)
 
     * Decision 19 ns after the strobe rises, just before the edge that reads it.
     let k_read = floor((strobes[j] + 19n)/tick + 0.5)
     let got = dec[k_read] gt half
-    if got <> expected[j]
+    let want = ratio_db gt 0
+    if got <> want
       let errors = errors + 1
       if abs(steps[j]) > 0.7
         let errors_big = errors_big + 1
@@ -229,7 +230,7 @@ while p < 3
     let level_a = filt_a_now[j]
     let level_b = filt_b_now[j]
     let step_now = steps[j]
-    echo phase $&phase_now strobe $&j step $&step_now dB tones $&ratio_db dB filt_a $&level_a filt_b $&level_b pair $&pair_mv mV det_a $&out_a det_b $&out_b decision $&got
+    echo phase $&phase_now strobe $&j step $&step_now dB tones $&ratio_db dB cal $&cal_mv mV filt_a $&level_a filt_b $&level_b pair $&pair_mv mV det_a $&out_a det_b $&out_b decision $&got
 
     * What the earlier strobes leave, against the run without strobes.
     if j > 0

@@ -6,8 +6,8 @@ xenn det_en_b det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.
 
 * GATE BIAS DIVIDER
 * The divider stays on with det_en low, so the gates never move and det_en does not kick mix or cal
-* through the coupling caps. At 0.5 Mohm it draws about 3.6 uA, and each gate settles through its
-* 100 kohm with a time constant near 1.5 us after vdd comes up.
+* through the coupling caps. At 0.5 Mohm it draws about 3.6 uA and settles with the gates in about
+* 1 us after vdd comes up.
 xdiv0 vdd gbias vss sky130_fd_pr__res_high_po_0p35 l=50    ; 50 kohm each
 xdiv1 gbias div1 vss sky130_fd_pr__res_high_po_0p35 l=50
 xdiv2 div1 div2 vss sky130_fd_pr__res_high_po_0p35 l=50
@@ -45,7 +45,10 @@ xrrest10 rest10 vss vss sky130_fd_pr__res_high_po_0p35 l=500
 * and the charge it holds stays between drain and hold when det_en falls.
 * The small cap to det_en_b cancels part of the gate charge that the follower releases on enable.
 xcina cal gate_a sky130_fd_pr__cap_mim_m3_1 w=70 l=70    ; 10 pF
-xrisoa gbias gate_a vss sky130_fd_pr__res_high_po_0p35 l=100    ; 100 kohm
+* 20 kohm gate feeds, so the gate settles with a time constant near 0.2 us after the carrier
+* shifts it on enable. With 100 kohm the shift still decayed through the calibration and read
+* differently at cal and mix.
+xrisoa gbias gate_a vss sky130_fd_pr__res_high_po_0p35 l=20    ; 20 kohm
 xcompa gate_a det_en_b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xhdra drain_a det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xshta drain_a det_en hold_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -68,7 +71,7 @@ xcfilta filt_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22    ; 1 pF
 
 * DETECTOR B
 xcinb mix gate_b sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xrisob gbias gate_b vss sky130_fd_pr__res_high_po_0p35 l=100
+xrisob gbias gate_b vss sky130_fd_pr__res_high_po_0p35 l=20
 xcompb gate_b det_en_b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xhdrb drain_b det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xshtb drain_b det_en hold_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -49,20 +49,15 @@ xout8 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 a
 xout9 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 ad=3.248 ps=23.56 pd=23.56
 
 * NBIAS
-* Six units feed six diodes at the old 2.5 uA per square, so the tail mirrors keep their ratio.
-* The 30 uA slews the tail gates of both detectors (about 5 pF) within about 150 ns of the core start.
+* Three units feed three diodes at 2.5 uA per square, so the tail mirrors keep their ratio. The
+* 15 uA slews the tail gates of both detectors and the preamplifier (about 7 pF) in about 250 ns.
+* More units load pgate and slow the core start past 150 ns at ss_hot.
 xnfeed1 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58   ; 5 uA each
 xnfeed2 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xnfeed3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xnfeed4 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xnfeed5 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xnfeed6 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xndiode1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xndiode2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xndiode3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xndiode4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xndiode5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xndiode6 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * PBIAS
 xpfeed pbias ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32   ; 5 uA
