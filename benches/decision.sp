@@ -34,8 +34,10 @@ cwnbias nbias 0 40f
 
 * CALIBRATION PORT
 * The tester's 50 ohm source drives cal, the pad and the calibration arm of the switch into a
-* 50 ohm stand-in for the matched LNA input. The antenna port is terminated.
-vcal cal_src 0 sin(0 {amp_cal} {freq} 0 0 {phase})
+* 50 ohm stand-in for the matched LNA input. The antenna port is terminated. Both tones ramp up over
+* the first 20 ns, so that no tone phase steps the DC of the coupling caps at time zero.
+vramp ramp 0 pwl(0 0 20n 1)
+bcal cal_src 0 v = {amp_cal}*v(ramp)*sin(2*pi*freq*time + {phase}*pi/180)
 rcal cal_src cal 50
 xpad cal pad_out 0 cal_pad
 xsw ant pad_out rf sel_ant sel_cal 0 antenna_switch
@@ -54,7 +56,7 @@ cwrf rf 0 30f
 * taking 1 ns, as a code change does, at the edge that ends each strobe.
 vamp amp 0 pwl(0 {d1} 630n {d1} 631n {d2} 910n {d2} 911n {d3} 1190n {d3} 1191n {d4}
 + 1470n {d4} 1471n {d5} 1750n {d5} 1751n {d6})
-bdrive drain 0 i = {drive}*v(amp)*sin(2*pi*freq*time + {phase}*pi/180)
+bdrive drain 0 i = {drive}*v(amp)*v(ramp)*sin(2*pi*freq*time + {phase}*pi/180)
 xrl drain vdd 0 sky130_fd_pr__res_high_po_5p73 l=6
 xld vdd drain coil l=4.5n
 xcout drain mix sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -80,21 +80,27 @@ echo "slope_mv_db_27 = $&slope_27"
 echo "slope_mv_db_85 = $&slope_85"
 
 * RIPPLE AND SETTLING AT THE CORNER TEMPERATURE
-* The amplitude falls by 1.7 dB at 700 ns, the slow direction for a peak detector. The error 260 ns
+* The amplitude falls by 1.7 dB at 1.5 us, the slow direction for a peak detector. The error 260 ns
 * later, where the next strobe comes with BIT_CYCLES = 14, is averaged over 24 carrier periods and
-* referred through the 27 C slope.
+* referred through the 27 C slope. The reference starts at time zero, and the step waits 1.5 us
+* because both outputs still drift together by about 1 mV over the first microsecond. The pair
+* error, B less A with A at a steady tone, is printed beside it.
 let amp_up = amp0*10^(1.7/20)
 alterparam amp_start = $&amp_up
 alterparam amp_end = $&amp0
-alterparam t_step = 700n
+alterparam t_step = 1500n
 reset
-tran 20p 1800n 0 20p
-linearize xdet.filt_b xdet.hold_b
-let ripple = 500*(vecmax(v(xdet.filt_b)[33000,35000]) - vecmin(v(xdet.filt_b)[33000,35000]))
-let hold_ripple = 500*(vecmax(v(xdet.hold_b)[33000,35000]) - vecmin(v(xdet.hold_b)[33000,35000]))
-let level_final = mean(v(xdet.filt_b)[87500,90000])
-let step_mv = 1000*(mean(v(xdet.filt_b)[34000,35000]) - level_final)
-let settle = 1000*(mean(v(xdet.filt_b)[47500,48000]) - level_final)/slopes[1]
+save xdet.filt_a xdet.filt_b xdet.hold_b
+tran 20p 3000n 0 20p
+linearize xdet.filt_a xdet.filt_b xdet.hold_b
+let ripple = 500*(vecmax(v(xdet.filt_b)[73000,75000]) - vecmin(v(xdet.filt_b)[73000,75000]))
+let hold_ripple = 500*(vecmax(v(xdet.hold_b)[73000,75000]) - vecmin(v(xdet.hold_b)[73000,75000]))
+let level_final = mean(v(xdet.filt_b)[147500,150000])
+let step_mv = 1000*(mean(v(xdet.filt_b)[74000,75000]) - level_final)
+let settle = 1000*(mean(v(xdet.filt_b)[87500,88000]) - level_final)/slopes[1]
+let pair = v(xdet.filt_b) - v(xdet.filt_a)
+let pair_settle = 1000*(mean(pair[87500,88000]) - mean(pair[147500,150000]))/slopes[1]
+echo "settle_pair_err_db = $&pair_settle"
 echo "ripple_mv = $&ripple"
 echo "settle_err_db = $&settle"
 echo hold node ripple $&hold_ripple mV, step $&step_mv mV, final level $&level_final V

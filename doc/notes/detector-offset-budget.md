@@ -1,0 +1,32 @@
+# Detector and comparator offset budget
+
+The offset row is a sigma at the detector inputs, so every term below is a sigma at the detector outputs (the filter nodes filt_a and filt_b) divided by the conversion gain k. We take k = 0.42 at 27 C and 0.38 at 85 C (detector slope 2.65 and 2.37 mV/dB at tt). Pair terms use the kit's Avt per device, about 3.4 mV*um for nfet_01v8, times the square root of 2 for the difference of two devices. A sigma from 12 samples has a standard error of about 21%, so the design should aim at a true sigma near 1.0 mV at 85 C.
+
+## Terms
+
+| Term | Devices | At the outputs (mV) | At the inputs, 27 C (mV) | At the inputs, 85 C (mV) |
+|---|---|---|---|---|
+| Follower pair | xfola, xfolb, W*L 120 each | 0.44 | 1.05 | 1.16 |
+| Tails | six W 36 L 2 each side, W*L 432, about 10 /V of gm/I | 0.09 | 0.20 | 0.23 |
+| Preamplifier pair | two W 100 L 4 a side, W*L 800 | 0.17 | 0.40 | 0.45 |
+| Preamplifier loads | res_high_po_1p41, 169 um2 each, at an assumed 2%*um | 0.06 | 0.14 | 0.16 |
+| StrongARM | W*L 32 pair and its latch, about 1.2 mV at its input, over a preamplifier gain of 7.4 | 0.16 | 0.38 | 0.43 |
+| Sum in quadrature | | 0.51 | 1.22 | 1.35 |
+
+The preamplifier cut the comparator's share from about 0.47 mV (W*L 600 pair straight on the filters) to about 0.4 mV while shrinking its pair twentyfold, and it keeps the kickback off the hold nodes (see the note on strobe kickback). The follower pair now sets the total.
+
+## Follower area
+
+A follower pair of W*L 240 would bring its share to 0.82 mV at 85 C and the sum near 1.1 mV. We tried it (W 240, L 1, 24 fingers, tails at 11 uA). Detector bench at tt, 2026-12-23:
+
+| Figure | W*L 120 | W*L 240 |
+|---|---|---|
+| slope_mv_db_27 | 2.65 | 1.54 |
+| hold node ripple (mV) | 7.7 | 10.9 |
+| cin_on_ff | 470.6 | 786.7 |
+| gin_on_us | 144.8 | 373.2 |
+| gin_off_us | 149.1 | 439.7 |
+
+The wider gate couples more carrier onto the 4 pF hold and divides more of the tone against the 10 pF coupling cap, so k fell by 40% and the referred offset of every other term rose with it. Detector B also loaded mix with 0.3 pF and 0.23 mS more, which retunes the LNA drain. Keeping k would need the hold and coupling caps doubled as well, and the load on mix would still double. We kept W*L 120.
+
+The design therefore reaches about 1.35 mV at 85 C by analysis, inside the 1.5 mV row but short of the 1.0 mV aim. The remaining lever is a larger follower with its caps scaled, which needs the LNA drain retuned against twice the load.

@@ -1,0 +1,24 @@
+# Detector level at the first strobe
+
+## What failed
+
+In the calibration transient det_a and det_b sat at 1.538 V from enable until about 450 ns and reached their working level near 1.10 V only before the third strobe. At the first strobe det_b less det_a read +0.09, +0.31 and -0.21 mV in three runs, whatever the gain, so the MSB was decided by offset. The detector_enable row passed because both outputs were dead alike. In the loop the pair also read about 2 mV (0.8 dB) high at the last strobes, and the loop settled 0.4 to 1.0 dB below balance.
+
+## Causes
+
+- nbias came up slowly (see the note on the reference nbias slew), so the tails ran short for several hundred ns.
+- With det_en low the holds rest at hold_rest, and hold_rest came from a replica follower whose tail was a mirror of nbias. Before en the reference is off, so hold_rest floated to 1.54 V, and on enable each hold had to come down about 0.43 V on its tail alone.
+- The carrier shifts each follower gate when the follower starts to conduct at the peaks. With 100 kohm gate feeds and the 10 pF coupling caps this shift (about 14 mV at tt) decayed with a time constant near 1.2 us, through the whole calibration. It differed at cal and mix, because the two tones differ by the trial gain and because mix floats on the mixer bias while cal sits on 50 ohm and the pad. This slow, unequal tail was the 2 mV that the loop read high.
+- With the gate bias divider at 5 Mohm, the gates took about 50 us after vdd to reach their bias.
+
+## Fix
+
+- The rest replica (W 3 um, L 1 um) is loaded by a 5.5 Mohm poly chain, so hold_rest stands near the working level (1.11 V at tt) whenever vdd is up, reference or not. On enable the holds start where they settle, and the follower gate-body voltage barely moves.
+- The gate feeds are 20 kohm. The difference between the two gates settles with a time constant near 0.2 us.
+- The divider is 0.5 Mohm (3.6 uA). The gate bias settles in about 1 us after vdd, so en may rise 10 us after vdd reaches its level.
+- The state machine waits 16 cycles and gives each bit 14 (WAIT_CYCLES, BIT_CYCLES). The first strobe comes 580 ns after det_en, the code settles for 260 ns before each strobe, and calibration takes 87 cycles from the first edge.
+
+## Remaining
+
+- Both outputs still drift together by about 2 mV over the first microsecond. The preamplifier rejects it, so decisions do not see it, but the single-ended settling figure does unless the step waits for it.
+- Detector B loads mix more with det_en high at the calibration amplitude than the small-signal admittance shows. A short run at tt puts 99.8 mV at mix per mA of drive with the detectors off and 95.4 mV with them on, 0.39 dB apart, while cal moves by less than 0.01 dB. The loop therefore trims with mix 0.4 dB low, and the gain rises by about that much when det_en falls. The small-signal on and off admittances agree within 11 fF and 5 uS. This is not yet mended.
