@@ -4,7 +4,7 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean crossings layout layout-png
+.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48
 
 all: cosim layout
 
@@ -55,6 +55,14 @@ PYTHON_EXE ?= python3
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_CELLS)
+
+# OFFSET SIGMA FROM 48 SAMPLES, OUTSIDE CI
+# Each sample takes about 1.5 minutes on one core. JOBS sets how many run at once.
+JOBS ?= 3
+offset-48:
+	signoff sim $(CONFIG) offset --corner tt --samples 48 -j $(JOBS) --out build/offset48_27
+	signoff sim $(CONFIG) offset --corner tt --samples 48 -j $(JOBS) --at temp=85 --out build/offset48_85
+
 
 clean:
 	rm -rf build
