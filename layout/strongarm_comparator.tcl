@@ -1,6 +1,6 @@
-set input_w 300     ;# xinp, xinn
+set input_w 16      ;# xinp, xinn
 set input_l 2
-set input_nf 30
+set input_nf 4
 set tail_w 16
 set tail_l 0.15
 set tail_nf 4
