@@ -12,4 +12,4 @@ With 32 fixed cascode units and the gain at code 16 centred just under 12 dB, th
 
 ## Fix
 
-The trim is back to 24 fixed units, f = (24 + code)/55, so codes 16 to 31 span 2.8 to 3.0 dB, and Ld is 2.95 nH. The whole front end then reads 10.20 dB at code 16 and 13.15 dB at code 31 at ss_hot, with the calibration arm 0.48 dB above balance at code 31, and 11.96 dB at code 16 at ff_hot. The MSB decision still depends on the detectors settling before the first strobe.
+The trim is back to 24 fixed units, f = (24 + code)/55, so codes 16 to 31 span 2.8 to 3.0 dB, and Ld is 2.95 nH. The whole front end then reads 10.20 dB at code 16 and 13.15 dB at code 31 at ss_hot, with the calibration arm 0.48 dB above balance at code 31, and 11.96 dB at code 16 at ff_hot. The MSB decision still depends on the detectors settling before the first strobe. With the present detectors the calibration (calibrate, 2026-12-23, 24 fixed units) still clears the MSB and ends at code 13 with 10.98 dB at tt (balance -1.01 dB) and at code 15 with 10.04 dB at ss_hot (balance -2.67 dB), against the codes near 18 and 28 that .ac puts at balance. The noise figure at those codes is 3.73 and 4.99 dB. Until the first strobe carries signal, the calibrated gain at ss_hot stands only 0.04 dB above the 10 dB limit.
