@@ -176,3 +176,114 @@ Second review
      - The measured slope factor is about 1.6 and k about 0.42. An own row runs the 12
        offset samples at 85 C as well.
      - ``offset`` rows detector_offset and detector_offset_hot; ``detector`` slope.
+
+Review of the first landing
+---------------------------
+
+The first landing was read cell by cell and its calibration transients were read strobe by
+strobe (det_a, det_b, strobe, decision and the comparator's set_b and reset_b at tt and in
+mismatch samples 2 and 3). The findings below were then mended in the circuits and benches.
+Figures in this table name their bench; the corner figures of the sign-off run are in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - L1
+     - The first two decisions carried no signal. det_a and det_b stood at 1.49 V at the
+       first strobe and 1.19 V at the second, against a working level near 1.11 V, and
+       det_b - det_a was +0.09 mV at the first strobe whatever the gain, so the MSB was
+       decided by offset (calibrate at tt on the first-landing circuit, 2026-12-23). nbias
+       reached only 0.61 V 400 ns after en.
+     - serious
+     - nbias is fed by three mirror units into three diodes (note on nbias slew). The rest
+       level of the holds comes from a replica on a poly load, so the holds stand near
+       their working level whenever vdd is up. The follower gate feeds are 20 kohm. The
+       state machine waits 16 cycles and gives each bit 14 (note on the detector level at
+       the first strobe). Benches that judge timing take nbias from the reference.
+     - ``calibrate`` det_a_strobeN_v, det_b_strobeN_v and det_a_drift_mv (each output's
+       level at each strobe); ``decision`` bench; ``detector`` enable_err_mv.
+   * - L2
+     - Each strobe pulled det_a and det_b down by about 0.65 V through the gate charge of
+       the W*L 600 comparator pair, and left them 0.2 to 0.6 V high after reset.
+     - serious
+     - A static preamplifier (gain near 6) sits between the filters and the comparator, so
+       the StrongARM's gate charge never reaches the hold nodes, and the StrongARM pair is
+       W*L 32 (note on strobe kickback).
+     - ``decision`` strobe disturbance at the next strobe; ``calibrate`` det_a_drift_mv.
+   * - L3
+     - The loop settled 0.4 to 1.0 dB below balance, the pair reading about 2 mV high in
+       the loop.
+     - serious
+     - The 2 mV was the slow, unequal recovery of the follower gates through 100 kohm feeds
+       after the carrier shifted them (note on the detector level at the first strobe).
+       The feeds are 20 kohm. Detector B still loads mix about 0.4 dB more at the
+       calibration amplitude than when off, which the loop trims into the gain.
+     - ``calibrate`` cal_balance_db with a stretch row at plus and minus 0.3 dB;
+       ``decision`` wrong decisions at plus and minus 0.8, 0.4 and 0.2 dB.
+   * - L4
+     - NF missed at ss_hot (5.80 dB in the RF path at code 16), with the input loss at a
+       third of F - 1 and the calibration always dumping current.
+     - serious
+     - M1 is 125 fingers at 4.3 mA, Cex 0.35 pF, Lg 7.5 nH, Rg 3 kohm, and the steering
+       gates are decoupled by 1 pF. The drain is detuned by Ld rather than loaded. rf_path
+       prints the five largest noise contributors (note on the third RF pass).
+     - ``rf_path`` nf_db, nf_code8_db and the noise shares; ``calibrate`` nf_db.
+   * - L5
+     - A true offset sigma near 1.3 mV cannot pass twelve samples reliably.
+     - serious
+     - The preamplifier divides the comparator's share by its gain. The follower pair was
+       kept at W*L 120, because a larger pair cut the conversion gain by 40% (note on the
+       offset budget, 1.38 mV at 85 C by analysis). The aim of 1.0 mV is not reached.
+     - ``offset`` at 27 and 85 C; ``make offset-48`` outside CI.
+   * - L6
+     - M1's replica was one finger, so M1's current moved about 8% a sigma with mismatch.
+     - moderate
+     - The replica is five fingers of M1 with its own cascode, fed by a fold mirror that
+       multiplies ibias by five. M1's current over ibias moves about 4% a sigma.
+     - ``rf_path`` with samples; ``calibrate`` power_mw over the mismatch samples.
+   * - L7
+     - Junction perimeters were wrong in the detector and comparator cells.
+     - moderate
+     - One rule in every cell, as = ad = 0.29*W and ps = pd = 2*W + 0.58*nf, checked by a
+       unit test that also fails on a perimeter under the width.
+     - tests/test_cells.py.
+   * - L8
+     - M1's current moved 9% from 1.62 to 1.98 V.
+     - moderate
+     - That figure was a bench artefact (the code gates and ibias did not follow the
+       supply). With both fixed the current rises 12 to 17%, most of it from the
+       reference's own line sensitivity. Still open (note on supply tracking).
+     - ``rf_path`` id_m1 at both supply ends; ``gain_tc`` gain_min_db and gain_max_db over
+       1.62 to 1.98 V.
+   * - L9
+     - Gain TC had 9% margin at ss_hot and no term set against another.
+     - moderate
+     - rf_path prints the budget term by term. The input loss (Lg's Q with the metal TC)
+       dominates, and the gm term is near zero as the zero-TC bias intends, so the stretch
+       row stays missed (note on the third RF pass).
+     - ``rf_path`` gm_swing_pct, rl_swing_pct, input_swing_pct and tc_code16_ppm;
+       ``gain_tc``.
+   * - L10
+     - The detectors' gate-bias divider needed vdd up about 50 us before en.
+     - minor
+     - The divider is 0.5 Mohm, so en may rise 10 us after vdd reaches its level. The
+       README states the delay.
+     - ``detector`` bench; README operating conditions.
+   * - L11
+     - The offset bench fed nbias from a bench current and said the reference was not
+       ready.
+     - minor
+     - The offset bench takes nbias from the reference with en high.
+     - ``offset``.
+   * - L12
+     - A resistor's temp= instance parameter acts as an offset in ngspice 45.
+     - minor
+     - Not used. The noise figure is referred to 290 K by scaling the source's share.
+     - ``rf_path`` and ``calibrate`` nf_db.

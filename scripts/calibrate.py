@@ -18,6 +18,7 @@ AC_POINTS = "lin 33 2.36e9 2.52e9"
 CAL_TARGET_DB = 12.0
 LOOP_NODES = ("strobe_logic", "decision", "xfe.det_a", "xfe.det_b", "xfe.nbias", "xfe.xlna.gate")
 CAL_BITS = 5
+TRANSIENT_RELTOL = 1e-3
 
 
 def calibration_deck(corner, temp=None):
@@ -52,9 +53,13 @@ Abridge_out [d_done d_strobe d_det_en d_sel_cal {codes}] [done_logic strobe_logi
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 """
     code_value = " + ".join(f"{2 ** bit}*(v(code{bit}_logic) gt {half})" for bit in range(5))
+    # The configuration's reltol of 1e-4 holds the step near 7 ps on the carrier and took
+    # over 20 minutes a run on a loaded core; 1e-3 is used in this transient alone, and
+    # the code it picks is checked against the .ac balance (cal_balance_db).
     control = f"""
 .control
 set num_threads=1
+option reltol={TRANSIENT_RELTOL}
 {temperature}
 save mix en_logic done_logic strobe_logic decision {" ".join(LOOP_NODES[2:])} {code_nets}
 tran 20p {stop:.4e} 0 20p
