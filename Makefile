@@ -31,7 +31,7 @@ test: cosim lint unit
 	signoff run $(CONFIG)
 
 # DRAWN BLOCKS
-LAYOUT_CELLS := antenna_switch cal_pad strongarm_comparator
+LAYOUT_CELLS := antenna_switch cal_pad strongarm_comparator lna_core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
