@@ -10,6 +10,7 @@ set repc_w 7.5       ;# xmrepc
 set repc_nf 3
 set fol_w 80         ;# xmfol
 set fol_nf 16
+set fol_split 1.78   ;# band heights that leave the via1 cuts their end enclosure
 set sink_w 1.25      ;# xmsink
 set mirror_w 16      ;# xmin, xmfold
 set mirror_l 4
@@ -104,7 +105,7 @@ proc banded {name type w l nf x low gate high {body {}} {split 1.2}} {
     if {$body eq ""} {
         ring_tie $dev
     } else {
-        ring_up $dev [expr {[dict get $dev x0] + 1.0}] $body
+        ring_up $dev [expr {[dict get $dev x1] + 0.1}] $body
     }
     return $dev
 }
@@ -252,7 +253,7 @@ set x [expr {[dict get $dev x1] + 8.0}]
 # FOLLOWER IN DEEP N-WELL
 # Its p-well is isolated, so its ring is the body and ties to gbias. The n-well ring
 # around it ties to vdd on its lower side.
-set fol [banded xmfol nfet_01v8_lvt $fol_w $rf_l $fol_nf $x vdd rdrain gbias gbias]
+set fol [banded xmfol nfet_01v8_lvt $fol_w $rf_l $fol_nf $x vdd rdrain gbias gbias $fol_split]
 set well_x0 [expr {[dict get $fol x0] - 3.0}]
 set well_y0 -3.0
 set well_x1 [expr {[dict get $fol x1] + 2.5}]
