@@ -75,7 +75,7 @@ proc gate_up {dev strap net} {
 proc ring_up {dev x net} {
     ring_tie $dev
     set y [dict get $dev y0]
-    paint_box metal1 [expr {[dict get $dev x0] + 0.3}] [expr {$y - 0.2}] [expr {[dict get $dev x1] - 0.3}] [expr {$y + 0.2}]
+    paint_box metal1 [expr {[dict get $dev x0] + 0.3}] [expr {$y - 0.2}] [expr {max([dict get $dev x1] - 0.3, $x)}] [expr {$y + 0.2}]
     paint_box metal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     via_stack $x $y 4
     drop $x $y $net
