@@ -5,16 +5,17 @@ LNA core alone: gain at code 31 over code 0 into a fixed resistive load
 .param b0=1 b1=1 b2=1 b3=1 b4=1
 
 * SUPPLY AND BIAS
-* ibias is the reference's nominal 34 uA, so M1 sits near its 4.3 mA.
+* ibias is the 36 uA that the reference gives at tt, so M1 sits near its 4.3 mA.
 vdd vdd 0 {vdd}
-iref vdd ibias dc 34u
+iref vdd ibias dc 36u
 
 * INPUT AND LOAD
-* lg is driven through 50 ohm and returned to ground at DC, as Lg and the switch do.
-* src returns through a 0 V source that reads M1's current. The drain is fed from vdd
+* rf is driven from 50 ohm and reaches lg through the bench Lg coil. src returns
+* through Ls and a 0 V source that reads M1's current. The drain is fed from vdd
 * through the bench Ld coil, and mix sees 233 ohm, the mixer quad's input resistance.
 vs in 0 dc 0 ac 1
-rs in lg 50
+rs in rf 50
+xlg rf lg coil l=7.5n
 vsrc srcm 0 0
 xls src srcm coil l=0.4n
 xld vdd drain coil l=2.8n
@@ -49,7 +50,7 @@ set num_threads=1
 * CODE 31
 op
 let id_m1 = i(vsrc)*1000
-let ratio = i(vsrc)/34e-6
+let ratio = i(vsrc)/36e-6
 echo "id_m1_ma = $&id_m1"
 echo "m1_to_ibias = $&ratio"
 ac lin 1 2.44e9 2.44e9
