@@ -27,6 +27,7 @@ set decap_size 22.2
 set spacing 3.0      ;# between guard rings
 set drop_pitch 3.0   ;# along a band
 set cap_spacing 3.0
+set cas_depth 8.0    ;# cas bus plate below the row
 
 source [file dirname [info script]]/common.tcl
 cellname rename (UNNAMED) lna_core
@@ -221,8 +222,12 @@ foreach bit {4 3 2 1 0} {
 
 lassign [lindex $cas_devices 0] cas_y0 cas_y1 - - cas_x0 -
 lassign [lindex $cas_devices end] - - - - - cas_x1
+# The bus widens below the row on metal3 and metal4, because a few ohms along it
+# degenerate the far steering pairs against the fixed cascode and bend the trim law.
 paint_box metal2 $cas_x0 $cas_y0 $cas_x1 $cas_y1
-paint_box metal3 $cas_x0 $cas_y0 $cas_x1 $cas_y1
+paint_box metal3 $cas_x0 -$cas_depth $cas_x1 $cas_y1
+paint_box metal4 $cas_x0 -$cas_depth $cas_x1 -1.0
+via via3 [expr {$cas_x0 + 0.2}] [expr {0.2 - $cas_depth}] [expr {$cas_x1 - 0.2}] -1.2
 foreach band $cas_devices {
     lassign $band low0 low1 - - bx0 bx1
     via via2 [expr {$bx0 + 0.1}] $low0 [expr {$bx1 - 0.1}] $low1
