@@ -41,7 +41,7 @@ All devices sit in one row with a channel of metal3 tracks above it, one track p
 
 ![lna_core](lna_core.png)
 
-The devices sit in one row above a vss rail: Rg, M1 as one 125-finger device, the fixed cascode and the five steering pairs from the MSB down, the load resistor, the replica and its cascode, the follower load and the reference mirror. The follower stands in deep n-well to the right, and the PMOS fold mirror closes the row on its own vdd rail. The odd columns of M1 and of every cascode are cas, joined on one metal2 and metal3 bus along the row, so cas never leaves the devices. M1's gate is a metal1 plate over its upper poly contacts with stacks between the source stacks. Every other terminal rises on a metal4 column to a metal3 track of its net in the channel above the row, and the MIMs (Cdc and Cex over M1, Cout over the cascodes, then the ten gate decouplers in code order) come down to the same tracks from the row above. src, gate, lg, drain and mix have 2 to 3 um tracks.
+The devices sit in one row above a vss rail: Rg, M1 as one 125-finger device, the fixed cascode and the five steering pairs from the MSB down, the load resistor, the replica and its cascode, the follower load and the reference mirror. The follower stands in deep n-well to the right, and the PMOS fold mirror closes the row on its own vdd rail. The odd columns of M1 and of every cascode are cas, joined on one metal2 and metal3 bus along the row that widens below it into an 8 um plate on metal3 and metal4, so cas never leaves the devices. M1's gate is a metal1 plate over its upper poly contacts with stacks between the source stacks. Every other terminal rises on a metal4 column to a metal3 track of its net in the channel above the row, and the MIMs (Cdc and Cex over M1, Cout over the cascodes, then the ten gate decouplers in code order) come down to the same tracks from the row above. src, gate, lg, drain and mix have 2 to 3 um tracks.
 
 | Port | Layer |
 |---|---|
