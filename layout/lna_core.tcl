@@ -36,7 +36,7 @@ load lna_core
 # TERMINAL DROPS
 # Every terminal rises on a metal4 column to the metal3 track of its net in the channel
 # above the device row, and every capacitor terminal comes down to it from the row of
-# MIMs above the channel. cas alone stays in the row, on joined metal2 and metal3 bands.
+# MIMs above the channel. cas alone stays in the row, on its own bus.
 set drops {}
 proc drop {x y net {width 0.4}} {
     global drops
@@ -142,17 +142,15 @@ proc resistor {name type l x low high} {
     select clear
     set x1 [expr {$bx1 - 0.265}]
     set center [expr {($bx0 + $bx1) / 2.0}]
+    set low_y 1.65
+    set high_y [expr {3.64 + $l}]
     if {$type eq "res_high_po_0p35"} {
-        set low_y 1.65
-        set high_y [expr {3.64 + $l}]
         paint_box metal1 [expr {$center - 0.125}] 1.4 [expr {$x1 + 1.25}] 1.9
         via_stack [expr {$x1 + 1.0}] $low_y 4
         drop [expr {$x1 + 1.0}] $low_y $low
         via_stack $center $high_y 4
         drop $center $high_y $high
     } else {
-        set low_y 1.65
-        set high_y [expr {3.64 + $l}]
         via_stack [expr {$center - 1.5}] $low_y 4
         drop [expr {$center - 1.5}] $low_y $low
         via_stack [expr {$center + 1.5}] $high_y 4

@@ -4,7 +4,7 @@ lna_core is drawn by layout/lna_core.tcl from the kit's device generators. All d
 
 ## Sign-off
 
-`signoff run signoff/lna_core.toml` on 2026-12-23 at 03:54 UTC ends in SIGNOFF PASS in 21 s: zero errors in the KLayout deck and in Magic's full rules, a unique LVS match, and the trim row met at every corner. The configuration extracts wire resistance (parasitics "rc"), because the RF nets carry milliamperes and their resistance bends the trim law (see below). The extracted wiring is 2213 fF.
+`signoff run signoff/lna_core.toml` on 2026-12-23 at 04:01 UTC ends in SIGNOFF PASS in 21 s: zero errors in the KLayout deck and in Magic's full rules, a unique LVS match, and the trim row met at every corner. The configuration extracts wire resistance (parasitics "rc"), because the RF nets carry milliamperes and their resistance bends the trim law (see below). The extracted wiring is 2213 fF.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
