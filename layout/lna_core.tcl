@@ -1,8 +1,8 @@
 set m1_w 312.5       ;# xm1, 125 fingers of 2.5 um
 set m1_nf 125
 set rf_l 0.15
-set fix_w 80         ;# xmfix, 32 units
-set fix_nf 32
+set fix_w 60         ;# xmfix, 24 units
+set fix_nf 24
 set unit_w 2.5       ;# steering pair of bit k: 2^k units
 set rep_w 12.5       ;# xmrep
 set rep_nf 5
