@@ -80,10 +80,10 @@ let vnom = v(vdd)
 set vnom = "$&vnom"
 alterparam enon=0
 reset
-save xlna.gate @m.xlna.xmin.msky130_fd_pr__nfet_01v8[id]
+save xlna.gate @m.xref.xout1.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.1n 400n 0 0.2n
 let vg = v(xlna.gate)
-let ib = @m.xlna.xmin.msky130_fd_pr__nfet_01v8[id]
+let ib = abs(@m.xref.xout1.msky130_fd_pr__pfet_01v8_lvt[id])
 let vfinal = vg[length(vg)-1]
 let ibfinal = ib[length(ib)-1]
 let tib = vecmin(time + 1 * (ib lt 0.632*ibfinal))
@@ -107,11 +107,9 @@ foreach v 1.62 1.98
   alterparam vsup=$v
   reset
   op
-  let id_m1 = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1000
-  let id_replica = @m.xlna.xmrep.msky130_fd_pr__nfet_01v8[id]*1e6
-  let id_ref = @m.xlna.xmin.msky130_fd_pr__nfet_01v8[id]*1e6
+  let id_m1 = @r.xloads.xls.r1[i]*1000
+  let id_ref = 9*abs(@m.xref.xout1.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   echo "id_m1_ma_$vname = $&id_m1"
-  echo "id_replica_ua_$vname = $&id_replica"
   echo "ibias_ua_$vname = $&id_ref"
   ac lin 1 2.44e9 2.44e9
   let gain = db(vm(mix)/0.5)
@@ -121,8 +119,8 @@ end
 alterparam vsup=$vnom
 reset
 op
-let id_m1_ma = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1000
-let ibias_ua = @m.xlna.xmin.msky130_fd_pr__nfet_01v8[id]*1e6
+let id_m1_ma = @r.xloads.xls.r1[i]*1000
+let ibias_ua = 9*abs(@m.xref.xout1.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let vgs_m1_v = v(xlna.gate) - v(src)
 let vds_m1_v = v(xlna.cas) - v(src)
 let vds_replica_v = v(xlna.rcas)
@@ -186,72 +184,9 @@ let nf_db = 10*log10(1 + added/source_share)
 print nf_db
 
 * NOISE CONTRIBUTORS AT CODE 16
-* Each group sums ngspice's device contributions at the output. Its share of the
-* added noise is its share of F - 1, whatever the reference temperature.
-let n_m1 = onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8^2
-let n_lg_loss = onoise_r.xloads.xlg.r1^2
-let n_ls_loss = onoise_r.xloads.xls.r1^2
-let n_ld_loss = onoise_r.xloads.xld.r1^2
-let n_load_resistor = onoise_r.xlna.xrl1.x0.rbody^2 + onoise_r.xlna.xrl1.x0.rhead^2
-let n_rg = onoise_r.xlna.xrg.x0.rbody^2 + onoise_r.xlna.xrg.x0.rhead^2
-let n_switches = onoise.m.xsw.xsant.msky130_fd_pr__nfet_01v8^2 + onoise.m.xsw.xscal.msky130_fd_pr__nfet_01v8^2
-let n_switches = n_switches + onoise.m.xsw.xhant.msky130_fd_pr__nfet_01v8^2 + onoise.m.xsw.xhcal.msky130_fd_pr__nfet_01v8^2
-let n_fixed_cascode = onoise.m.xlna.xmfix.msky130_fd_pr__nfet_01v8^2
-let n_steering_legs = onoise.m.xlna.xml0.msky130_fd_pr__nfet_01v8^2
-let n_steering_legs = n_steering_legs + onoise.m.xlna.xml1.msky130_fd_pr__nfet_01v8^2
-let n_steering_legs = n_steering_legs + onoise.m.xlna.xml2.msky130_fd_pr__nfet_01v8^2
-let n_steering_legs = n_steering_legs + onoise.m.xlna.xml3.msky130_fd_pr__nfet_01v8^2
-let n_steering_legs = n_steering_legs + onoise.m.xlna.xml4.msky130_fd_pr__nfet_01v8^2
-let n_steering_legs = n_steering_legs + onoise.m.xlna.xmd0.msky130_fd_pr__nfet_01v8^2
-let n_steering_legs = n_steering_legs + onoise.m.xlna.xmd1.msky130_fd_pr__nfet_01v8^2
-let n_steering_legs = n_steering_legs + onoise.m.xlna.xmd2.msky130_fd_pr__nfet_01v8^2
-let n_steering_legs = n_steering_legs + onoise.m.xlna.xmd3.msky130_fd_pr__nfet_01v8^2
-let n_steering_legs = n_steering_legs + onoise.m.xlna.xmd4.msky130_fd_pr__nfet_01v8^2
-let n_gate_bias = onoise.m.xlna.xmfol.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xlna.xmsink.msky130_fd_pr__nfet_01v8^2
-let n_gate_bias = n_gate_bias + onoise.m.xlna.xmrep.msky130_fd_pr__nfet_01v8^2 + onoise.m.xlna.xmrepc.msky130_fd_pr__nfet_01v8^2
-let n_mixer = onoise.m.xloads.xmixer.xm1.msky130_fd_pr__nfet_01v8^2
-let n_mixer = n_mixer + onoise.m.xloads.xmixer.xm2.msky130_fd_pr__nfet_01v8^2
-let n_mixer = n_mixer + onoise.m.xloads.xmixer.xm3.msky130_fd_pr__nfet_01v8^2
-let n_mixer = n_mixer + onoise.m.xloads.xmixer.xm4.msky130_fd_pr__nfet_01v8^2
-let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrrf.x0.rbody^2 + onoise_r.xloads.xmixer.xrrf.x0.rhead^2
-let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrrfb.x0.rbody^2 + onoise_r.xloads.xmixer.xrrfb.x0.rhead^2
-let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrifp.x0.rbody^2 + onoise_r.xloads.xmixer.xrifp.x0.rhead^2
-let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrifn.x0.rbody^2 + onoise_r.xloads.xmixer.xrifn.x0.rhead^2
-let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrlop.x0.rbody^2 + onoise_r.xloads.xmixer.xrlop.x0.rhead^2
-let n_mixer = n_mixer + onoise_r.xloads.xmixer.xrlon.x0.rbody^2 + onoise_r.xloads.xmixer.xrlon.x0.rhead^2
-let n_code_drivers = 0
-foreach res rb0 rb1 rb2 rb3 rb4 rb0b rb1b rb2b rb3b rb4b
-  let n_code_drivers = n_code_drivers + onoise_$res^2
-end
-let n_detector = onoise.m.xdet.xfolb.msky130_fd_pr__nfet_01v8^2
-set groups = ( m1 lg_loss ls_loss ld_loss load_resistor rg switches fixed_cascode steering_legs gate_bias mixer code_drivers detector )
-let n_other = added
-foreach group $groups
-  let n_other = n_other - n_$group
-end
-set groups = ( $groups other )
-let f_minus_1 = added/source_share
-foreach group $groups
-  let share = n_$group/added
-  echo "noise_share_$group = $&share"
-end
-
-* Five largest, by repeated search for the largest remaining share
-let rank = 1
-repeat 5
-  let best = -1
-  foreach group $groups
-    if n_$group > best
-      let best = n_$group
-      set bestname = $group
-    end
-  end
-  let share = best/added
-  let part = best/source_share
-  echo "noise contributor $&rank: $bestname, $&share of F - 1, $&part of the source noise at 290 K"
-  let n_$bestname = -1
-  let rank = rank + 1
-end
+* The noise plot goes to a file, and the bench's post script ranks the devices in it,
+* so that the ranking holds on extracted netlists, whose devices are renumbered.
+print all > noise_code16.txt
 destroy all
 
 * STABILITY FROM Z-PARAMETERS
@@ -303,11 +238,10 @@ foreach t -40 27 85
   option temp=$t
   op
   let rloss = v(antr)/1m + v(lgr)/1m + v(lsr)/1m
-  let gm = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[gm]*1000
+  let rls = @r.xloads.xls.r1[resistance]
   set rloss_$tname = "$&rloss"
-  set gm_$tname = "$&gm"
+  set rls_now = "$&rls"
   echo "rloss_ohm_$tname = $&rloss"
-  echo "gm_ms_$tname = $&gm"
   ac lin 1 2.44e9 2.44e9
   let rl = 1/real(1/v(drain))
   let zd = mag(v(drain))
@@ -321,6 +255,11 @@ foreach t -40 27 85
   ac lin 1 2.44e9 2.44e9
   let gain = vm(mix)/0.5
   set gain_$tname = "$&gain"
+  * gm from the source current through Ls; the gate capacitances carry only its imaginary part
+  let source_current = (v(src) - v(xloads.xls.mid))/$rls_now
+  let gm = real(source_current/(v(xlna.gate) - v(src)))*1000
+  set gm_$tname = "$&gm"
+  echo "gm_ms_$tname = $&gm"
   let gain_db = db(gain)
   echo "gain_db_$tname = $&gain_db"
 end
