@@ -10,14 +10,14 @@ The offset row is a sigma at the detector inputs, so every term below is a sigma
 | Tails | six W 36 L 2 each side, W*L 432, about 10 /V of gm/I | 0.09 | 0.20 | 0.23 |
 | Preamplifier pair | two W 100 L 4 a side, W*L 800 | 0.17 | 0.40 | 0.45 |
 | Preamplifier loads | res_high_po_1p41, 169 um2 each, at an assumed 2%*um | 0.06 | 0.14 | 0.16 |
-| StrongARM | W*L 32 pair and its latch, about 1.2 mV at its input, over a preamplifier gain of 7.4 | 0.16 | 0.38 | 0.43 |
-| Sum in quadrature | | 0.51 | 1.22 | 1.35 |
+| StrongARM | W*L 32 pair and its latch, about 1.2 mV at its input, over a preamplifier gain of 6 | 0.20 | 0.48 | 0.53 |
+| Sum in quadrature | | 0.53 | 1.26 | 1.38 |
 
-The preamplifier cut the comparator's share from about 0.47 mV (W*L 600 pair straight on the filters) to about 0.4 mV while shrinking its pair twentyfold, and it keeps the kickback off the hold nodes (see the note on strobe kickback). The follower pair now sets the total.
+The preamplifier gain reads 5.6 to 6.4 in the decision bench (det_b less det_a over filt_b less filt_a). It holds the comparator's share near 0.5 mV, about what the W*L 600 pair gave straight on the filters, with a pair twenty times smaller, and it keeps the kickback off the hold nodes (see the note on strobe kickback). The follower pair now sets the total.
 
 ## Follower area
 
-A follower pair of W*L 240 would bring its share to 0.82 mV at 85 C and the sum near 1.1 mV. We tried it (W 240, L 1, 24 fingers, tails at 11 uA). Detector bench at tt, 2026-12-23:
+A follower pair of W*L 240 would bring its share to 0.82 mV at 85 C and the sum near 1.1 mV. The preamplifier pair at W*L 1600 a side and a W*L 64 StrongARM pair would take off about another 0.1 mV. We tried it (W 240, L 1, 24 fingers, tails at 11 uA). Detector bench at tt, 2026-12-23:
 
 | Figure | W*L 120 | W*L 240 |
 |---|---|---|
@@ -29,4 +29,4 @@ A follower pair of W*L 240 would bring its share to 0.82 mV at 85 C and the sum 
 
 The wider gate couples more carrier onto the 4 pF hold and divides more of the tone against the 10 pF coupling cap, so k fell by 40% and the referred offset of every other term rose with it. Detector B also loaded mix with 0.3 pF and 0.23 mS more, which retunes the LNA drain. Keeping k would need the hold and coupling caps doubled as well, and the load on mix would still double. We kept W*L 120.
 
-The design therefore reaches about 1.35 mV at 85 C by analysis, inside the 1.5 mV row but short of the 1.0 mV aim. The remaining lever is a larger follower with its caps scaled, which needs the LNA drain retuned against twice the load.
+The design therefore reaches about 1.38 mV at 85 C by analysis, inside the 1.5 mV row but short of the 1.0 mV aim. The remaining lever is a larger follower with its caps scaled, which needs the LNA drain retuned against twice the load.
