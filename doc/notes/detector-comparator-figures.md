@@ -8,11 +8,11 @@ Three tone phases (0, 120 and 240 degrees) a corner, strobes at the state machin
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| decision_errors | 0 | 0 | 0 | FF_ERR |
-| strobe_residue_pair_mv | 0.0014 | 0.0042 | 0.0016 | FF_RES |
-| strobe_residue_mv (either output) | 0.0075 | 0.0136 | 0.0112 | FF_RES1 |
-| first_level_err_mv | 2.43 | 3.32 | 2.23 | FF_FIRST |
-| working level filt_a, filt_b (V) | 1.118, 1.120 | 0.899, 0.903 | 0.993, 0.996 | FF_LEVEL |
+| decision_errors | 0 | 0 | 0 | 0 |
+| strobe_residue_pair_mv | 0.0014 | 0.0042 | 0.0016 | 0.0014 |
+| strobe_residue_mv (either output) | 0.0075 | 0.0136 | 0.0112 | 0.0051 |
+| first_level_err_mv | 2.43 | 3.32 | 2.23 | 2.29 |
+| working level filt_a, filt_b (V) | 1.118, 1.120 | 0.899, 0.903 | 0.993, 0.996 | 1.326, 1.328 |
 | preamplifier gain | 6.4 | 5.6 | 6.0 | |
 
 The levels before every strobe are printed in the run log. They agree across the three phases within 5 uV. The first-level error is almost all common to both outputs (the B less A part is 0.43, 1.24 and 0.68 mV at tt, ss_cold and ss_hot), and the preamplifier rejects the common part.
@@ -23,15 +23,17 @@ Reading the pair against the measured tone ratio at tt, the pair stands about 0.
 
 | Figure | tt |
 |---|---|
-| slope_mv_db_m40, _27, _85 | DET_SLOPE |
-| settle_err_db | DET_SETTLE |
-| settle_pair_err_db | DET_PAIR |
-| enable_err_mv | DET_ENABLE |
-| mix_step_mv | DET_MIX |
-| cin_on_ff, cin_off_ff | DET_CIN |
-| gin_on_us, gin_off_us | DET_GIN |
+| slope_mv_db_m40, _27, _85 | 2.95, 2.61, 2.33 |
+| settle_err_db | 0.090, missed (row within 0.01) |
+| settle_pair_err_db | 0.128 |
+| enable_err_mv | -0.065 |
+| mix_step_mv | 7.8 |
+| cin_on_ff, cin_off_ff | 469.4, 480.0 |
+| gin_on_us, gin_off_us | 179.2, 183.5 |
 
-Before this change the same bench at tt read cin 469.9 and 474.6 fF and gin 144.8 and 146.8 uS on and off. The 20 kohm gate feeds add about 35 uS to gin in both states, and the capacitance is unchanged within 7 fF.
+Before this change the same bench at tt read cin 469.9 and 474.6 fF and gin 144.8 and 146.8 uS on and off. The 20 kohm gate feeds add about 35 uS to gin in both states, and the capacitance is unchanged within 7 fF. The DC step of mix on enable rose from 5.6 to 7.8 mV.
+
+The settling row is missed. After the 1.7 dB fall, detector B and the pair are still 0.09 and 0.13 dB from their final values 260 ns later. The cause is not yet traced.
 
 ## Comparator and start-up
 
