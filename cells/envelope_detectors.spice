@@ -66,7 +66,9 @@ xtaila3 tail_a2 nbias tail_a3 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44
 xtaila4 tail_a3 nbias tail_a4 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xtaila5 tail_a4 nbias tail_a5 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xtaila6 tail_a5 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xrfilta hold_a filt_a vss sky130_fd_pr__res_high_po_0p35 l=8    ; 8 kohm
+* 2 kohm because the preamplifier gates add several pF to the filter node. With 8 kohm the filter
+* alone took about 85 ns to settle and left 0.1 dB 260 ns after a fall of eight trim steps.
+xrfilta hold_a filt_a vss sky130_fd_pr__res_high_po_0p35 l=2    ; 2 kohm
 xcfilta filt_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22    ; 1 pF
 
 * DETECTOR B
@@ -86,7 +88,7 @@ xtailb3 tail_b2 nbias tail_b3 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44
 xtailb4 tail_b3 nbias tail_b4 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xtailb5 tail_b4 nbias tail_b5 vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
 xtailb6 tail_b5 nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 as=10.44 ad=10.44 ps=77.22 pd=77.22
-xrfiltb hold_b filt_b vss sky130_fd_pr__res_high_po_0p35 l=8
+xrfiltb hold_b filt_b vss sky130_fd_pr__res_high_po_0p35 l=2
 xcfiltb filt_b vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * PREAMPLIFIER

@@ -24,16 +24,17 @@ Reading the pair against the measured tone ratio at tt, the pair stands about 0.
 | Figure | tt |
 |---|---|
 | slope_mv_db_m40, _27, _85 | 2.95, 2.61, 2.33 |
-| settle_err_db | 0.090, missed (row within 0.01) |
-| settle_pair_err_db | 0.128 |
-| enable_err_mv | -0.065 |
-| mix_step_mv | 7.8 |
+| ripple_mv | 0.073 |
+| settle_err_db | 0.036, missed (row within 0.01) |
+| settle_pair_err_db | 0.032 |
+| enable_err_mv | -0.063 |
+| mix_step_mv | 7.3 |
 | cin_on_ff, cin_off_ff | 469.4, 480.0 |
-| gin_on_us, gin_off_us | 179.2, 183.5 |
+| gin_on_us, gin_off_us | 182.3, 186.7 |
 
-Before this change the same bench at tt read cin 469.9 and 474.6 fF and gin 144.8 and 146.8 uS on and off. The 20 kohm gate feeds add about 35 uS to gin in both states, and the capacitance is unchanged within 7 fF. The DC step of mix on enable rose from 5.6 to 7.8 mV.
+Before this change the same bench at tt read cin 469.9 and 474.6 fF and gin 144.8 and 146.8 uS on and off. The 20 kohm gate feeds add about 35 uS to gin in both states, and the capacitance is unchanged within 7 fF. The DC step of mix on enable rose from 5.6 to 7.3 mV.
 
-The settling row is missed. After the 1.7 dB fall, detector B and the pair are still 0.09 and 0.13 dB from their final values 260 ns later. The cause is not yet traced.
+The detector rows are from the cells as committed (2 kohm filter). The decision rows above were run with the 8 kohm filter, before the change in the note on filter settling, and were not rerun. The settling row is missed (see that note).
 
 ## Comparator and start-up
 
