@@ -30,3 +30,13 @@ A follower pair of W*L 240 would bring its share to 0.82 mV at 85 C and the sum 
 The wider gate couples more carrier onto the 4 pF hold and divides more of the tone against the 10 pF coupling cap, so k fell by 40% and the referred offset of every other term rose with it. Detector B also loaded mix with 0.3 pF and 0.23 mS more, which retunes the LNA drain. Keeping k would need the hold and coupling caps doubled as well, and the load on mix would still double. We kept W*L 120.
 
 The design therefore reaches about 1.38 mV at 85 C by analysis, inside the 1.5 mV row but short of the 1.0 mV aim. The remaining lever is a larger follower with its caps scaled, which needs the LNA drain retuned against twice the load.
+
+## Mismatch run
+
+`signoff sim signoff/didztc.toml offset --corner tt --samples 12 -j 2` on 2026-12-23, with the 8 kohm filter (the filter does not move the offset), reads at 27 C:
+
+| Samples (mV) | Mean | Sigma |
+|---|---|---|
+| 1.166, -0.828, 0.958, -0.019, 1.084, -1.662, 1.090, -0.621, -2.841, -4.315, -0.983, -1.256 | -0.69 mV | 1.71 mV |
+
+This misses the 1.5 mV row and sits above the 1.26 mV that the table predicts at 27 C, by more than the 21% standard error would usually allow. Two samples (-2.8 and -4.3 mV) carry much of it, so a term is probably larger than booked, most likely the preamplifier loads (whose poly mismatch is only assumed here) or the StrongARM latch. The terms have not yet been separated by sample. The 85 C run and the 48-sample target (`make offset-48`) were not completed.
