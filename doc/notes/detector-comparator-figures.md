@@ -34,7 +34,7 @@ Reading the pair against the measured tone ratio at tt, the pair stands about 0.
 
 Before this change the same bench at tt read cin 469.9 and 474.6 fF and gin 144.8 and 146.8 uS on and off. The 20 kohm gate feeds add about 35 uS to gin in both states, and the capacitance is unchanged within 7 fF. The DC step of mix on enable rose from 5.6 to 7.3 mV.
 
-The detector rows are from the cells as committed (2 kohm filter). The decision rows above were run with the 8 kohm filter, before the change in the note on filter settling, and were not rerun. The settling row is missed (see that note).
+The detector rows are from the cells as committed (2 kohm filter). The decision rows above were run with the 8 kohm filter, before the change in the note on filter settling. Rerun at tt with the 2 kohm filter, the bench reads decision_errors 0, strobe_residue_pair_mv 0.0029, strobe_residue_mv 0.0053 and first_level_err_mv 2.39. The other corners were not rerun. The settling row is missed (see that note).
 
 ## Comparator and start-up
 
