@@ -10,14 +10,14 @@ The offset row is a sigma at the detector inputs, so every term below is a sigma
 | Tails | six W 36 L 2 each side, W*L 432, about 10 /V of gm/I | 0.09 | 0.20 | 0.23 |
 | Preamplifier pair | two W 100 L 4 a side, W*L 800 | 0.17 | 0.40 | 0.45 |
 | Preamplifier loads | res_high_po_1p41, 169 um2 each, at an assumed 2%*um | 0.06 | 0.14 | 0.16 |
-| StrongARM | W*L 32 pair and its latch, about 1.2 mV at its input, over a preamplifier gain of 7.4 | 0.16 | 0.38 | 0.43 |
-| Sum in quadrature | | 0.51 | 1.22 | 1.35 |
+| StrongARM | W*L 32 pair and its latch, about 1.2 mV at its input, over a preamplifier gain of 6 | 0.20 | 0.48 | 0.53 |
+| Sum in quadrature | | 0.53 | 1.26 | 1.38 |
 
-The preamplifier cut the comparator's share from about 0.47 mV (W*L 600 pair straight on the filters) to about 0.4 mV while shrinking its pair twentyfold, and it keeps the kickback off the hold nodes (see the note on strobe kickback). The follower pair now sets the total.
+The preamplifier gain reads 5.6 to 6.4 in the decision bench (det_b less det_a over filt_b less filt_a). It holds the comparator's share near 0.5 mV, about what the W*L 600 pair gave straight on the filters, with a pair twenty times smaller, and it keeps the kickback off the hold nodes (see the note on strobe kickback). The follower pair now sets the total.
 
 ## Follower area
 
-A follower pair of W*L 240 would bring its share to 0.82 mV at 85 C and the sum near 1.1 mV. We tried it (W 240, L 1, 24 fingers, tails at 11 uA). Detector bench at tt, 2026-12-23:
+A follower pair of W*L 240 would bring its share to 0.82 mV at 85 C and the sum near 1.1 mV. The preamplifier pair at W*L 1600 a side and a W*L 64 StrongARM pair would take off about another 0.1 mV. We tried it (W 240, L 1, 24 fingers, tails at 11 uA). Detector bench at tt, 2026-12-23:
 
 | Figure | W*L 120 | W*L 240 |
 |---|---|---|
@@ -29,4 +29,14 @@ A follower pair of W*L 240 would bring its share to 0.82 mV at 85 C and the sum 
 
 The wider gate couples more carrier onto the 4 pF hold and divides more of the tone against the 10 pF coupling cap, so k fell by 40% and the referred offset of every other term rose with it. Detector B also loaded mix with 0.3 pF and 0.23 mS more, which retunes the LNA drain. Keeping k would need the hold and coupling caps doubled as well, and the load on mix would still double. We kept W*L 120.
 
-The design therefore reaches about 1.35 mV at 85 C by analysis, inside the 1.5 mV row but short of the 1.0 mV aim. The remaining lever is a larger follower with its caps scaled, which needs the LNA drain retuned against twice the load.
+The design therefore reaches about 1.38 mV at 85 C by analysis, inside the 1.5 mV row but short of the 1.0 mV aim. The remaining lever is a larger follower with its caps scaled, which needs the LNA drain retuned against twice the load.
+
+## Mismatch run
+
+`signoff sim signoff/didztc.toml offset --corner tt --samples 12 -j 2` on 2026-12-23, with the 8 kohm filter (the filter does not move the offset), reads at 27 C:
+
+| Samples (mV) | Mean | Sigma |
+|---|---|---|
+| 1.166, -0.828, 0.958, -0.019, 1.084, -1.662, 1.090, -0.621, -2.841, -4.315, -0.983, -1.256 | -0.69 mV | 1.71 mV |
+
+This misses the 1.5 mV row and sits above the 1.26 mV that the table predicts at 27 C, by more than the 21% standard error would usually allow. Two samples (-2.8 and -4.3 mV) carry much of it, so a term is probably larger than booked, most likely the preamplifier loads (whose poly mismatch is only assumed here) or the StrongARM latch. The terms have not yet been separated by sample. The 85 C run and the 48-sample target (`make offset-48`) were not completed.
