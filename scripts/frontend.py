@@ -16,7 +16,7 @@ CLOCK_PERIOD = 20e-9
 CAL_TONE_DBM = -15.0
 ANTENNA_TONE_DBM = -40.0
 ENABLE_TIME = 105e-9
-CAL_CYCLES = 89
+CAL_CYCLES = 87
 MID_CODE = 16
 SUPPLY_RANGE = (1.62, 1.98)
 
@@ -25,7 +25,7 @@ SUPPLY_RANGE = (1.62, 1.98)
 # probed, because an extracted netlist renumbers its devices.
 MISMATCH_PROBES = tuple(
     f"@m.xfe.{device}.msky130_fd_pr__nfet_01v8[delvto]"
-    for device in ("xlna.xm1", "xdetectors.xfola", "xdetectors.xfolb")
+    for device in ("xdetectors.xfola", "xdetectors.xfolb")
 )
 
 
