@@ -1,0 +1,24 @@
+# RF path with the drawn core
+
+## What failed
+
+- With the switch and lna_core drawn, rf_path stopped on its first device probe. It read M1's current, gm and ibias from @m.xlna.* and grouped the noise by device names, and an extracted netlist renumbers its devices.
+- With lna_core extracted (capacitance only), M1's gate time constant at ss_hot rose from 17.5 to 25.3 ns against the 20 ns row, and code 31 reached only 12.80 dB at ss_hot, about 0.15 dB above the gain the loop needs there. The extracted core adds about 65 fF gate to source and 74 fF gate to vss.
+
+## Fix
+
+- rf_path reads M1's current through the bench coil Ls (@r.xloads.xls.r1[i]), ibias from the reference's output devices (the reference stays a schematic), and gm as the real part of the Ls current over the gate-source voltage at 2.44 GHz. The noise plot goes to a file and scripts/noise_contributors.py ranks its devices, whatever their names.
+- Ld is 3.05 nH (was 2.95 nH), which lifts the gain about 0.3 dB at every code. rf_path at ss_hot then reads 13.14 dB at code 31.
+- Rg at 2.2 and 1.65 kohm brought the ss_hot time constant only to 23.3 and 22.0 ns and raised NF at code 16 by 0.1 dB, so the time constant is not set by Rg alone. Rg stays at 3 kohm and the row stays open at ss_hot.
+
+## Figures
+
+rf_path, 2026-12-23, switch, pad, comparator and lna_core extracted, Ld 2.95 nH and Rg 3 kohm:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gate_tau_ns | 17.9 | 17.9 | 25.3 | 13.3 |
+| gain_code16_db | 11.41 | 10.96 | 9.87 | 11.81 |
+| gain_code31_db | 14.40 | 13.88 | 12.80 | 14.87 |
+| nf_db (code 16) | 3.80 | 3.31 | 5.29 | 4.17 |
+| s11_db | -13.7 | -9.8 | -11.7 | -18.6 |
