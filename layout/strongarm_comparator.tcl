@@ -15,6 +15,7 @@ set out_pw 2        ;# xoutp, xdump
 set out_nw 1        ;# xoutn, xdumn
 set logic_l 0.15
 set spacing 3.0     ;# between guard rings
+set crossing_gap 6.0
 set track_pitch 0.9
 
 source [file dirname [info script]]/common.tcl
@@ -24,13 +25,17 @@ load strongarm_comparator
 # TERMINAL DROPS
 # Every terminal rises on its own metal4 column to the track of its net, a metal3 line in
 # the channel above the row. All devices sit in one row, so no two columns share an x.
-# The core is mirrored about the tail, the inp side on the left, and the differential
-# pairs sit low in the channel between vss shields. The latch outputs get a shield between
-# them, because coupling between out_p and out_n slows the regeneration without slowing
-# their common fall, and they swap tracks at one crossing, so that each side's columns
-# are as long as the other's.
-set tracks {vdd vss out_low vss out_high vss node_p node_n vss inp inn vss tail strobe
-            sense_p sense_n set_b reset_b set_mid rst_mid hold_q hold_qb decision dummy_out}
+# The row is mirrored about the tail, every inp-side device on the left and its inn-side
+# twin on the right, and the channel is mirrored with it. Each differential pair has a
+# low and a high track with vss shields on both sides and between them, and its nets swap
+# tracks at one crossing between the inner input halves, so a net on the left takes the
+# track that its twin takes on the right. Nets that live on one side only share a track
+# with their twin. The pairs sit low in the channel and the latch nets at the top, with
+# a shield below them, because hold_q and hold_qb swing during the regeneration.
+set tracks {vdd vss out_low vss out_high vss node_low vss node_high vss in_low vss in_high vss
+            tail strobe {sense_p sense_n} {set_b reset_b} {set_mid rst_mid} {decision dummy_out}
+            vss hold_low vss hold_high vss}
+set pairs {out_p out_n out node_p node_n node inp inn in hold_q hold_qb hold}
 set drops {}
 proc drop {x y net} {
     global drops
@@ -122,25 +127,25 @@ proc singles {list x side} {
     return $x
 }
 
-# OUT_P AND OUT_N
-# out_p takes the low track left of the crossing and the high one right of it.
-proc out {net side} {
-    if {$net ni {out_p out_n}} {return $net}
-    return [expr {($net eq "out_p") == ($side eq "left") ? "out_low" : "out_high"}]
-}
-
 # INP SIDE
-set row_start -0.5
-set x 2.0
+# The output buffer sits at the inn end and its dummy at the inp end, each beside the
+# NAND half whose output it does not read, so hold_q and hold_qb both run the whole row.
+set x 2.5
+set row_start [expr {$x - 2.5}]
+set x [singles [list \
+    xdumn nfet_01v8 $out_nw dummy_out hold_q vss  xdump pfet_01v8 $out_pw dummy_out hold_q vdd \
+    xsetn2 nfet_01v8 $nand_w set_mid set_b vss  xsetn1 nfet_01v8 $nand_w hold_q hold_qb set_mid \
+    xsetq pfet_01v8 $nand_w hold_q hold_qb vdd  xsetp pfet_01v8 $nand_w hold_q set_b vdd] $x left]
+set x [expr {$x + 1.0}]
 set x [singles [list \
     xsnsp2 pfet_01v8 $sense_pw set_b sense_p vdd  xsnsn2 nfet_01v8 $sense_nw set_b sense_p vss \
-    xsnsp1 pfet_01v8 $sense_pw sense_p [out out_p left] vdd \
-    xsnsn1 nfet_01v8 $sense_nw sense_p [out out_p left] vss \
+    xsnsp1 pfet_01v8 $sense_pw sense_p out_p vdd \
+    xsnsn1 nfet_01v8 $sense_nw sense_p out_p vss \
     xrstip pfet_01v8 $reset_w node_p strobe vdd \
-    xrstop pfet_01v8 $reset_w [out out_p left] strobe vdd] $x left]
-set dev [banded xlatpp pfet_01v8 $latch_w $latch_l $latch_nf $x [out out_p left] [out out_n left] vdd]
+    xrstop pfet_01v8 $reset_w out_p strobe vdd] $x left]
+set dev [banded xlatpp pfet_01v8 $latch_w $latch_l $latch_nf $x out_p out_n vdd]
 set x [expr {[dict get $dev x1] + $spacing}]
-set dev [banded xlatnp nfet_01v8 $latch_w $latch_l $latch_nf $x [out out_p left] [out out_n left] node_p]
+set dev [banded xlatnp nfet_01v8 $latch_w $latch_l $latch_nf $x out_p out_n node_p]
 set x [expr {[dict get $dev x1] + $spacing}]
 
 # INPUT PAIR, COMMON CENTROID
@@ -178,69 +183,78 @@ proc input_half {name x drain gate {side left}} {
     lassign [mos_bands $dev 1.2 $columns] low0 low1 high0 high1 x0 x1
     set low_y [expr {($low0 + $low1) / 2.0}]
     set high_y [expr {($high0 + $high1) / 2.0}]
-    if {$side eq "left"} {
-        set low_x [expr {$x0 + 0.2}]
-        set high_x [expr {$x1 - 0.2}]
-        set ring_x [expr {($first + $center) / 2.0}]
-    } else {
-        set low_x [expr {$x1 - 0.2}]
-        set high_x [expr {$x0 + 0.2}]
-        set ring_x [expr {($last + $center) / 2.0}]
+    set offset [expr {$side eq "left" ? 0.9 : -0.9}]
+    set ring_x [expr {$side eq "left" ? ($first + $center) / 2.0 : ($last + $center) / 2.0}]
+    foreach low_x [list [expr {$x0 + 0.2}] [expr {$x1 - 0.2}]] {
+        via_stack $low_x $low_y 4 2
+        drop $low_x $low_y tail
     }
-    via_stack $low_x $low_y 4 2
-    drop $low_x $low_y tail
+    set high_x [expr {$center + $offset}]
     via_stack $high_x $high_y 4 2
     drop $high_x $high_y $drain
     ring_up $dev $ring_x vss
     return $dev
 }
 
+# The tail's gate strap is on its right, so the gap on its left is free for the crossing.
+# Both gaps beside the tail are widened, because the second net's jogs at the crossing
+# otherwise couple to the tail columns next to them.
 set dev [input_half xina $x node_p inp]
-set crossing [expr {[dict get $dev x1] + $spacing / 2.0}]
 set x [expr {[dict get $dev x1] + $spacing}]
 set dev [input_half xinb $x node_n inn]
-set x [expr {[dict get $dev x1] + $spacing}]
-set dev [banded xtail nfet_01v8 $tail_w $tail_l $tail_nf $x tail strobe vss]
-set x [expr {[dict get $dev x1] + $spacing}]
+set crossing [expr {[dict get $dev x1] + $crossing_gap / 2.0}]
+set x [expr {[dict get $dev x1] + $crossing_gap}]
+set dev [banded xtail nfet_01v8 $tail_w $tail_l $tail_nf $x tail strobe vss right]
+set x [expr {[dict get $dev x1] + $crossing_gap}]
 set dev [input_half xinc $x node_n inn right]
 set x [expr {[dict get $dev x1] + $spacing}]
 set dev [input_half xind $x node_p inp right]
 set x [expr {[dict get $dev x1] + $spacing}]
 
 # INN SIDE, MIRRORED
-set dev [banded xlatnn nfet_01v8 $latch_w $latch_l $latch_nf $x [out out_n right] [out out_p right] node_n right]
+set dev [banded xlatnn nfet_01v8 $latch_w $latch_l $latch_nf $x out_n out_p node_n right]
 set x [expr {[dict get $dev x1] + $spacing}]
-set dev [banded xlatpn pfet_01v8 $latch_w $latch_l $latch_nf $x [out out_n right] [out out_p right] vdd right]
+set dev [banded xlatpn pfet_01v8 $latch_w $latch_l $latch_nf $x out_n out_p vdd right]
 set x [expr {[dict get $dev x1] + $spacing}]
 set x [singles [list \
-    xrston pfet_01v8 $reset_w [out out_n right] strobe vdd \
+    xrston pfet_01v8 $reset_w out_n strobe vdd \
     xrstin pfet_01v8 $reset_w node_n strobe vdd \
-    xsnsn3 nfet_01v8 $sense_nw sense_n [out out_n right] vss \
-    xsnsp3 pfet_01v8 $sense_pw sense_n [out out_n right] vdd \
+    xsnsn3 nfet_01v8 $sense_nw sense_n out_n vss \
+    xsnsp3 pfet_01v8 $sense_pw sense_n out_n vdd \
     xsnsn4 nfet_01v8 $sense_nw reset_b sense_n vss  xsnsp4 pfet_01v8 $sense_pw reset_b sense_n vdd] $x right]
-
-# NAND LATCH AND OUTPUT BUFFER
 set x [expr {$x + 1.0}]
 set x [singles [list \
-    xsetp pfet_01v8 $nand_w hold_q set_b vdd  xsetq pfet_01v8 $nand_w hold_q hold_qb vdd \
-    xsetn1 nfet_01v8 $nand_w hold_q hold_qb set_mid  xsetn2 nfet_01v8 $nand_w set_mid set_b vss \
     xrstp pfet_01v8 $nand_w hold_qb reset_b vdd  xrstq pfet_01v8 $nand_w hold_qb hold_q vdd \
     xrstn1 nfet_01v8 $nand_w hold_qb hold_q rst_mid  xrstn2 nfet_01v8 $nand_w rst_mid reset_b vss \
-    xoutp pfet_01v8 $out_pw decision hold_qb vdd  xoutn nfet_01v8 $out_nw decision hold_qb vss \
-    xdump pfet_01v8 $out_pw dummy_out hold_q vdd  xdumn nfet_01v8 $out_nw dummy_out hold_q vss] $x left]
-set row_end [expr {$x - $spacing + 2.0}]
+    xoutp pfet_01v8 $out_pw decision hold_qb vdd  xoutn nfet_01v8 $out_nw decision hold_qb vss] $x right]
+set row_end [expr {$x - $spacing + 2.5}]
 
 # CHANNEL
+# Pair nets take their side's track.
+set mapped {}
+foreach item $drops {
+    lassign $item x y net
+    foreach {first second name} $pairs {
+        if {$net in [list $first $second]} {
+            set net [expr {($net eq $first) == ($x < $crossing) ? "${name}_low" : "${name}_high"}]
+        }
+    }
+    lappend mapped [list $x $y $net]
+}
+set drops $mapped
+
 set top 0
 foreach item $drops {
     set top [expr {max($top, [lindex $item 1])}]
 }
 set track_y0 [expr {$top + 1.2}]
 set i 0
-foreach net $tracks {
-    lappend track($net) [expr {$track_y0 + $i * $track_pitch}]
-    set low($net) 1e9
-    set high($net) -1e9
+foreach slot $tracks {
+    foreach net $slot {
+        lappend track($net) [expr {$track_y0 + $i * $track_pitch}]
+        set low($net) 1e9
+        set high($net) -1e9
+    }
     incr i
 }
 foreach item $drops {
@@ -252,14 +266,13 @@ foreach item $drops {
     set high($net) [expr {max($high($net), $x)}]
 }
 
-# Both nets of a pair span the same stretch.
-foreach pair {{out_low out_high} {node_p node_n} {inp inn}} {
-    lassign $pair a b
+# Both tracks of a pair span the same stretch.
+foreach {first second name} $pairs {
+    set a ${name}_low
+    set b ${name}_high
     set low($a) [set low($b) [expr {min($low($a), $low($b))}]]
     set high($a) [set high($b) [expr {max($high($a), $high($b))}]]
 }
-set out_x0 $low(out_low)
-set out_x1 $high(out_low)
 
 # Supply tracks span the row, and the vss shields are tied together at both ends.
 foreach net {vdd vss} {
@@ -274,53 +287,67 @@ foreach x [list $row_start $row_end] {
     }
 }
 
-# CROSSING
-# out_low to the right of the crossing becomes out_n and out_high becomes out_p. The
-# shield between them is cut there, and out_n passes under out_p's jump on metal3.
-lassign $track(out_low) y_low
-lassign $track(out_high) y_high
-set y_shield [expr {($y_low + $y_high) / 2.0}]
-set x_p [expr {$crossing}]
+# CROSSINGS
+# Right of the crossing the low track carries the second net and the high one the first.
+# The shield between them is cut there, and the second net passes under the first one's
+# jump on metal3.
+set x_p $crossing
 set x_n0 [expr {$crossing - 1.0}]
 set x_n1 [expr {$crossing + 1.0}]
+set cuts {}
+foreach {first second name} $pairs {
+    lassign $track(${name}_low) y_low
+    lassign $track(${name}_high) y_high
+    set y_shield [expr {($y_low + $y_high) / 2.0}]
+    lappend cuts $y_shield
+    set x0 $low(${name}_low)
+    set x1 $high(${name}_low)
+
+    paint_box metal3 [expr {$x0 - 0.2}] [expr {$y_low - 0.2}] [expr {$x_p + 0.2}] [expr {$y_low + 0.2}]
+    paint_box metal4 [expr {$x_p - 0.2}] [expr {$y_low - 0.2}] [expr {$x_p + 0.2}] [expr {$y_high + 0.2}]
+    via via3 [expr {$x_p - 0.2}] [expr {$y_low - 0.2}] [expr {$x_p + 0.2}] [expr {$y_low + 0.2}]
+    via via3 [expr {$x_p - 0.2}] [expr {$y_high - 0.2}] [expr {$x_p + 0.2}] [expr {$y_high + 0.2}]
+    paint_box metal3 [expr {$x_p - 0.2}] [expr {$y_high - 0.2}] [expr {$x1 + 0.2}] [expr {$y_high + 0.2}]
+
+    paint_box metal3 [expr {$x0 - 0.2}] [expr {$y_high - 0.2}] [expr {$x_n0 + 0.2}] [expr {$y_high + 0.2}]
+    paint_box metal4 [expr {$x_n0 - 0.2}] [expr {$y_shield - 0.2}] [expr {$x_n0 + 0.2}] [expr {$y_high + 0.2}]
+    paint_box metal3 [expr {$x_n0 - 0.2}] [expr {$y_shield - 0.2}] [expr {$x_n1 + 0.2}] [expr {$y_shield + 0.2}]
+    paint_box metal4 [expr {$x_n1 - 0.2}] [expr {$y_low - 0.2}] [expr {$x_n1 + 0.2}] [expr {$y_shield + 0.2}]
+    foreach {x y} [list $x_n0 $y_high $x_n0 $y_shield $x_n1 $y_shield $x_n1 $y_low] {
+        via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    paint_box metal3 [expr {$x_n1 - 0.2}] [expr {$y_low - 0.2}] [expr {$x1 + 0.2}] [expr {$y_low + 0.2}]
+}
+
 foreach y $track(vss) {
-    if {abs($y - $y_shield) < 0.01} {
-        set cut_y $y
+    set cut 0
+    foreach y_cut $cuts {
+        if {abs($y - $y_cut) < 0.01} {set cut 1}
+    }
+    if {$cut} {
+        paint_box metal3 [expr {$low(vss) - 0.2}] [expr {$y - 0.2}] [expr {$x_n0 - 0.8}] [expr {$y + 0.2}]
+        paint_box metal3 [expr {$x_n1 + 0.8}] [expr {$y - 0.2}] [expr {$high(vss) + 0.2}] [expr {$y + 0.2}]
     } else {
         paint_box metal3 [expr {$low(vss) - 0.2}] [expr {$y - 0.2}] [expr {$high(vss) + 0.2}] [expr {$y + 0.2}]
     }
 }
-paint_box metal3 [expr {$low(vss) - 0.2}] [expr {$cut_y - 0.2}] [expr {$x_n0 - 0.8}] [expr {$cut_y + 0.2}]
-paint_box metal3 [expr {$x_n1 + 0.8}] [expr {$cut_y - 0.2}] [expr {$high(vss) + 0.2}] [expr {$cut_y + 0.2}]
 
-paint_box metal3 [expr {$out_x0 - 0.2}] [expr {$y_low - 0.2}] [expr {$x_p + 0.2}] [expr {$y_low + 0.2}]
-paint_box metal4 [expr {$x_p - 0.2}] [expr {$y_low - 0.2}] [expr {$x_p + 0.2}] [expr {$y_high + 0.2}]
-via via3 [expr {$x_p - 0.2}] [expr {$y_low - 0.2}] [expr {$x_p + 0.2}] [expr {$y_low + 0.2}]
-via via3 [expr {$x_p - 0.2}] [expr {$y_high - 0.2}] [expr {$x_p + 0.2}] [expr {$y_high + 0.2}]
-paint_box metal3 [expr {$x_p - 0.2}] [expr {$y_high - 0.2}] [expr {$out_x1 + 0.2}] [expr {$y_high + 0.2}]
-
-paint_box metal3 [expr {$out_x0 - 0.2}] [expr {$y_high - 0.2}] [expr {$x_n0 + 0.2}] [expr {$y_high + 0.2}]
-paint_box metal4 [expr {$x_n0 - 0.2}] [expr {$y_shield - 0.2}] [expr {$x_n0 + 0.2}] [expr {$y_high + 0.2}]
-paint_box metal3 [expr {$x_n0 - 0.2}] [expr {$y_shield - 0.2}] [expr {$x_n1 + 0.2}] [expr {$y_shield + 0.2}]
-paint_box metal4 [expr {$x_n1 - 0.2}] [expr {$y_low - 0.2}] [expr {$x_n1 + 0.2}] [expr {$y_shield + 0.2}]
-foreach {x y} [list $x_n0 $y_high $x_n0 $y_shield $x_n1 $y_shield $x_n1 $y_low] {
-    via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-paint_box metal3 [expr {$x_n1 - 0.2}] [expr {$y_low - 0.2}] [expr {$out_x1 + 0.2}] [expr {$y_low + 0.2}]
-
+set paired {vss}
+foreach {first second name} $pairs {lappend paired ${name}_low ${name}_high}
 foreach net [array names track] {
-    if {$net in {vss out_low out_high}} continue
+    if {$net in $paired} continue
     foreach y $track($net) {
         paint_box metal3 [expr {$low($net) - 0.2}] [expr {$y - 0.2}] [expr {$high($net) + 0.2}] [expr {$y + 0.2}]
     }
 }
 
 # PORTS
+# inp and inn are labelled at the left end of the input tracks, where inp is on the low one.
 set index 1
-foreach net {inp inn strobe decision vdd vss} {
-    set y [lindex $track($net) end]
-    port_label $net metal3 [expr {$low($net) - 0.2}] [expr {$y - 0.2}] \
-        [expr {$low($net) + 0.2}] [expr {$y + 0.2}] $index
+foreach {net slot} {inp in_low inn in_high strobe strobe decision decision vdd vdd vss vss} {
+    set y [lindex $track($slot) end]
+    port_label $net metal3 [expr {$low($slot) - 0.2}] [expr {$y - 0.2}] \
+        [expr {$low($slot) + 0.2}] [expr {$y + 0.2}] $index
     incr index
 }
 
