@@ -36,6 +36,7 @@ set tracks {vdd vss out_low vss out_high vss node_low vss node_high vss in_low v
             tail strobe {sense_p sense_n} {set_b reset_b} {set_mid rst_mid} {decision dummy_out}
             vss hold_low vss hold_high vss}
 set pairs {out_p out_n out node_p node_n node inp inn in hold_q hold_qb hold}
+set jog {node}
 set drops {}
 proc drop {x y net} {
     global drops
@@ -236,7 +237,8 @@ foreach item $drops {
     lassign $item x y net
     foreach {first second name} $pairs {
         if {$net in [list $first $second]} {
-            set net [expr {($net eq $first) == ($x < $crossing) ? "${name}_low" : "${name}_high"}]
+            set left_low [expr {$name in $jog ? $second : $first}]
+            set net [expr {($net eq $left_low) == ($x < $crossing) ? "${name}_low" : "${name}_high"}]
         }
     }
     lappend mapped [list $x $y $net]
@@ -344,7 +346,12 @@ foreach net [array names track] {
 # PORTS
 # inp and inn are labelled at the left end of the input tracks, where inp is on the low one.
 set index 1
-foreach {net slot} {inp in_low inn in_high strobe strobe decision decision vdd vdd vss vss} {
+set ports {inp in_low inn in_high strobe strobe decision decision vdd vdd vss vss}
+if {"in" in $jog} {
+    set ports [lreplace $ports 0 3 inn in_low inp in_high]
+}
+set index 1
+foreach {net slot} $ports {
     set y [lindex $track($slot) end]
     port_label $net metal3 [expr {$low($slot) - 0.2}] [expr {$y - 0.2}] \
         [expr {$low($slot) + 0.2}] [expr {$y + 0.2}] $index
