@@ -36,6 +36,12 @@ set tracks {vdd vss out_low vss out_high vss node_low vss node_high vss in_low v
             tail strobe {sense_p sense_n} {set_b reset_b} {set_mid rst_mid} {decision dummy_out}
             vss hold_low vss hold_high vss}
 set pairs {out_p out_n out node_p node_n node inp inn in hold_q hold_qb hold}
+
+# The net that comes in on the high track jogs under the other at the crossing and ends
+# up about 0.04 fF heavier. That is the inn-side net of every pair but node, where it is
+# node_p, so the extra load on node_p cancels the one on out_n. With every pair alike
+# the extracted comparator leaned 50 to 100 uV towards 1 at tt, and with node alone it
+# leans less than 25 uV.
 set jog {node}
 set drops {}
 proc drop {x y net} {
@@ -198,8 +204,8 @@ proc input_half {name x drain gate {side left}} {
 }
 
 # The tail's gate strap is on its right, so the gap on its left is free for the crossing.
-# Both gaps beside the tail are widened, because the second net's jogs at the crossing
-# otherwise couple to the tail columns next to them.
+# Both gaps beside the tail are widened, because the jogs at the crossing otherwise couple
+# to the tail columns next to them.
 set dev [input_half xina $x node_p inp]
 set x [expr {[dict get $dev x1] + $spacing}]
 set dev [input_half xinb $x node_n inn]
@@ -290,9 +296,8 @@ foreach x [list $row_start $row_end] {
 }
 
 # CROSSINGS
-# Right of the crossing the low track carries the second net and the high one the first.
-# The shield between them is cut there, and the second net passes under the first one's
-# jump on metal3.
+# The net on the low track left of the crossing jumps to the high track on metal4. The
+# shield between the two is cut there, and the other net passes under the jump on metal3.
 set x_p $crossing
 set x_n0 [expr {$crossing - 1.0}]
 set x_n1 [expr {$crossing + 1.0}]
@@ -344,8 +349,7 @@ foreach net [array names track] {
 }
 
 # PORTS
-# inp and inn are labelled at the left end of the input tracks, where inp is on the low one.
-set index 1
+# inp and inn are labelled at the left end of the input tracks.
 set ports {inp in_low inn in_high strobe strobe decision decision vdd vdd vss vss}
 if {"in" in $jog} {
     set ports [lreplace $ports 0 3 inn in_low inp in_high]
