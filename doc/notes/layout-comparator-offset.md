@@ -48,17 +48,17 @@ The extracted devices of the two sides are now identical, drain and source areas
 
 ## Results
 
-`signoff run signoff/strongarm_comparator.toml` on 2026-12-23 at 04:07 UTC ends in SIGNOFF PASS: zero DRC errors, a unique LVS match and 0 wrong decisions at tt, ss_cold and ff_hot.
+`signoff run signoff/strongarm_comparator.toml` on 2026-12-23 at 04:14 UTC ends in SIGNOFF PASS: zero DRC errors, a unique LVS match and 0 wrong decisions at tt, ss_cold and ff_hot.
 
 We bounded the residual offset with the comparator bench at smaller steps (`signoff sim signoff/strongarm_comparator.toml comparator --corner tt,ss_cold,ff_hot --at step=...`, and the same with `--schematic`). Wrong decisions of 4:
 
 | Step (mV) | tt | ss_cold | ff_hot | Schematic, every corner |
 |---|---|---|---|---|
-| 0.025 | 0 | 0 | 2 | not run |
+| 0.025 | 0 | 0 | 2 | 0 |
 | 0.05 | 0 | 0 | 0 | 0 |
 | 0.1 | 0 | 0 | 0 | 0 |
 
-The extracted comparator therefore has a systematic offset below 25 uV at tt and ss_cold and between 25 and 50 uV at ff_hot, against 0.5 mV in the row. The mismatch offset of the W*L 32 pair (about 1.2 mV sigma) is far larger and is booked in the Detector and comparator offset budget (Terms).
+The extracted comparator therefore has a systematic offset below 25 uV at tt and ss_cold and between 25 and 50 uV at ff_hot, a tenth of the 0.5 mV step or less. The schematic stays below 25 uV at every corner. The mismatch offset of the W*L 32 pair (about 1.2 mV sigma) is far larger and is booked in the Detector and comparator offset budget (Terms).
 
 The wiring still slows the decision. At 0.5 mV, decision crosses 0.9 V this long after the strobe rises (comparator bench with the crossing times measured, strobes 2 and 4):
 
