@@ -135,8 +135,9 @@ proc singles {list x side} {
 }
 
 # INP SIDE
-# The output buffer sits at the inn end and its dummy at the inp end, each beside the
-# NAND half whose output it does not read, so hold_q and hold_qb both run the whole row.
+# The NAND latch is split, its set half at the inp end and its reset half at the inn end,
+# each with the inverter that it drives (the dummy and the output buffer). The cross-coupled
+# inputs then come from the far end, so hold_q and hold_qb both run the whole row.
 set x 2.5
 set row_start [expr {$x - 2.5}]
 set x [singles [list \
