@@ -2,7 +2,7 @@
 
 * TAIL AND INPUT PAIR
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
-* The detector preamplifier ahead of this pair has a gain near 7, so W*L 32 is enough and its gate
+* The detector preamplifier ahead of this pair has a gain near 6, so W*L 32 is enough and its gate
 * charge (about 0.15 pC a strobe) only dents the preamplifier outputs. Fingers interleave ABBA.
 xinp node_p inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
 xinn node_n inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32

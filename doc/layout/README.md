@@ -31,7 +31,7 @@ Input shunt, series arm and output shunt are each three res_high_po_5p73 legs si
 
 ![strongarm_comparator](strongarm_comparator.png)
 
-All devices sit in one row with a channel of metal3 tracks above it, one track per net, and every terminal rises to its track on its own metal4 column. The input pair is split into four halves, inp, inn, inn, inp, with the tail in the middle, and each half has a dummy finger at either end. The sense inverters, reset devices and latch of the inn side mirror those of the inp side about the tail. The NAND latch and the output buffer close the row on the right.
+All devices sit in one row with a channel of metal3 tracks above it, and every terminal rises to its track on its own metal4 column. The row and the channel are mirror images about the tail. The input pair is split into four halves, inp, inn, inn, inp, with the tail in the middle, and each half has a dummy finger at either end. Each differential pair has a low and a high track between vss shields and swaps tracks once between the inner inn half and the tail, and one-sided nets share a track with their twin. The NAND latch is split, its set half with the dummy inverter at the inp end and its reset half with the output buffer at the inn end.
 
 | Port | Layer |
 |---|---|

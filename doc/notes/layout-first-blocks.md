@@ -4,13 +4,13 @@ The antenna switch, the calibration pad and the StrongARM comparator are drawn b
 
 ## Results
 
-Each line comes from `signoff run signoff/NAME.toml` on 2026-12-23, the switch and the pad at 03:03 UTC and the comparator at 02:57 UTC. All three end in SIGNOFF PASS, with zero errors in the KLayout deck and in Magic's full rules, and a unique LVS match.
+Each line comes from `signoff run signoff/NAME.toml` on 2026-12-23, the switch and the pad at 03:03 UTC and the comparator, redrawn for its 16/2 um pair (note on the comparator layout offset), at 04:16 UTC. All three end in SIGNOFF PASS, with zero errors in the KLayout deck and in Magic's full rules, and a unique LVS match.
 
 | Block | Area (um2) | Wiring (fF) | Row | tt | ss_cold | ff_hot | Run time |
 |---|---|---|---|---|---|---|---|
 | antenna_switch | 557 | 157 | arm asymmetry, within 0.1 dB | -0.0004 | -0.0004 | -0.0004 | 13 s |
 | cal_pad | 601 | 37 | attenuation, 11.4 to 12.6 dB | 12.007 | 12.027 | 12.040 | 12 s |
-| strongarm_comparator | 11064 | 924 | wrong decisions at 0.5 mV, at most 0 | 0 | 0 | 0 | 84 s |
+| strongarm_comparator | 6164 | 553 | wrong decisions at 0.5 mV, at most 0 | 0 | 0 | 0 | about 40 s |
 
 The switch's row holds the calibration arm's loss against the antenna arm's, which the gain-after-trim budget (architecture, Budgets) books at 0.1 dB together with the detector-off load change. The pad's row holds its attenuation within the 0.6 dB that the same budget books for the pad over resistor corners.
 
@@ -45,4 +45,4 @@ The pad's attenuation hardly moves over the resistor corners, because it is set 
 
 ## Not yet drawn
 
-lna_core and envelope_detectors are still simulated as schematics. The wire loads of the three drawn blocks are still in rx_frontend.spice, so benches that include it count them twice.
+envelope_detectors is still simulated as a schematic, and lna_core is drawn in its own note. The wire loads left in rx_frontend.spice all sit on nets between blocks (pad_out, rf, cal, mix, the detector outputs, the bias and logic nets), which no block's layout contains, so they stay as estimates of the top-level wiring.
