@@ -11,3 +11,7 @@ The configuration's reltol of 1e-4 sets the truncation error limit, and on the 2
 ## Fix
 
 The calibration transient alone runs at reltol 1e-3 (calibrate.py, TRANSIENT_RELTOL). The small-signal deck, the detector, decision, offset and comparator benches keep 1e-4, so every figure that compares two detector outputs to a fraction of a millivolt open loop is still taken at the tighter tolerance. The code that the loop picks is held against the .ac balance at that code (cal_balance_db). The bench time-out is 50 minutes, because eight such runs share the cores in CI.
+
+## Check of the tolerance
+
+One calibration deck at tt (the circuit of 2026-12-23 03:32, lna_core and detectors as schematics, comparator drawn) was run at both tolerances. Both pick code 15 with the same five decisions, and det_b less det_a at the five strobes reads +2.99, -26.60, -13.88, -6.63 and -3.49 mV at 1e-4 and +3.19, -26.56, -13.76, -6.45 and -3.26 mV at 1e-3. These are the preamplifier outputs, where one trim step is about 3 mV, so the two tolerances differ by less than a tenth of a step. The 1e-4 run took about 32 minutes and the 1e-3 run about 17 minutes, each sharing the cores with eight other simulations.
