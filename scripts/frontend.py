@@ -25,7 +25,7 @@ SUPPLY_RANGE = (1.62, 1.98)
 # probed, because an extracted netlist renumbers its devices.
 MISMATCH_PROBES = tuple(
     f"@m.xfe.{device}.msky130_fd_pr__nfet_01v8[delvto]"
-    for device in ("xdetectors.xfola", "xdetectors.xfolb")
+    for device in ("xlna.xm1", "xdetectors.xfola", "xdetectors.xfolb")
 )
 
 
