@@ -205,8 +205,11 @@ README.
      - nbias is fed by three mirror units into three diodes (note on nbias slew). The rest
        level of the holds comes from a replica on a poly load, so the holds stand near
        their working level whenever vdd is up. The follower gate feeds are 20 kohm. The
-       state machine waits 16 cycles and gives each bit 14 (note on the detector level at
-       the first strobe). Benches that judge timing take nbias from the reference.
+       state machine waits 16 cycles (note on the detector level at the first strobe).
+       Benches that judge timing take nbias from the reference. In the sign-off run of
+       2026-12-23 det_b - det_a reads +8.7 mV at the first strobe at tt (+7.8 mV in sample
+       2) at the preamplifier outputs, where one trim step is about 3 mV, so the MSB is
+       decided by the signal.
      - ``calibrate`` det_a_strobeN_v, det_b_strobeN_v and det_a_drift_mv (each output's
        level at each strobe); ``decision`` bench; ``detector`` enable_err_mv.
    * - L2
@@ -223,8 +226,10 @@ README.
      - serious
      - The 2 mV was the slow, unequal recovery of the follower gates through 100 kohm feeds
        after the carrier shifted them (note on the detector level at the first strobe).
-       The feeds are 20 kohm. Detector B still loads mix about 0.4 dB more at the
-       calibration amplitude than when off, which the loop trims into the gain.
+       The feeds are 20 kohm. In the sign-off run of 2026-12-23 cal_balance_db reads -0.15
+       to -0.46 dB at every corner and in every mismatch sample read, against -0.44 to
+       -1.04 dB before. Detector B still loads mix about 0.4 dB more at the calibration
+       amplitude than when off, which the loop trims into the gain; it is listed.
      - ``calibrate`` cal_balance_db with a stretch row at plus and minus 0.3 dB;
        ``decision`` wrong decisions at plus and minus 0.8, 0.4 and 0.2 dB.
    * - L4
@@ -234,7 +239,8 @@ README.
      - M1 is 125 fingers at 4.3 mA, Cex 0.35 pF, Lg 7.5 nH, Rg 3 kohm, and the steering
        gates are decoupled by 1 pF. The drain is detuned by Ld rather than loaded. rf_path
        prints the five largest noise contributors (note on the third RF pass).
-     - ``rf_path`` nf_db, nf_code8_db and the noise shares; ``calibrate`` nf_db.
+     - ``rf_path`` nf_db, nf_code8_db and the noise shares; ``calibrate`` nf_db (2.77 to
+       4.30 dB at the chosen codes in the sign-off run of 2026-12-23).
    * - L5
      - A true offset sigma near 1.3 mV cannot pass twelve samples reliably.
      - serious

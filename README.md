@@ -47,10 +47,11 @@ bench models in tb/. Their values are in tb/rf_loads.spice.
 
 While en is low the trim holds code 16. When en rises, the reference starts, the switch
 selects the calibration arm and the detectors are enabled. After 16 cycles of the
-50 MHz clock, each bit from the MSB gets 14 cycles: the comparator is fired in the 14th
+50 MHz clock, each bit from the MSB gets 16 cycles: the comparator is fired in the 13th
 and the bit is cleared on the next edge when the LNA output reads larger than the
-port. After 87 cycles the switch returns to the antenna, the detectors turn off and done
-rises. The code is then held until en falls.
+port. About 1.89 us after en the switch returns to the antenna, the detectors turn off
+and done rises. The code is then held until en falls. (BIT_CYCLES in the state machine
+is 14, but its 4-bit counter wraps at 16, so a bit takes 16 cycles; this is listed.)
 
 en must rise at least 10 us after vdd reaches its level, because the detectors' gate
 bias divider (0.5 Mohm against the coupling capacitors) settles in about that time.
