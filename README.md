@@ -76,7 +76,71 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | `make offset-48` | 48 offset samples at 27 and at 85 C, outside CI |
 | `make layout-png` | the layout pictures in doc/layout/ |
 
-<<RESULTS>>
+## Results
+
+Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clone (the sign-off run), which runs `signoff run` on every configuration in signoff/. In the models configuration the antenna switch, the calibration pad and the comparator are simulated from their extracted netlists (capacitance only); lna_core, the reference and the detectors are simulated as schematics with estimated wire loads. lna_core is drawn and passes DRC, LVS and its own row, but its extracted netlist is not yet used in the models configuration (see signoff/pending). The real-number model is not built yet, so no figure comes from the model. The calibration figures come from the whole circuit on transistors with the state machine co-simulated in the loop, and the calibration transient runs at reltol 1e-3 (note on the calibration run time).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Gain after calibration, transient (dB) | 10 to 14 | 11.62 | 12.02 | 12.16 | 11.23 |
+| Calibrated small-signal gain (dB) | 10 to 14 | 11.68 | 12.23 | 12.23 | 11.28 |
+| Gain at code 16, untrimmed (dB) | printed | 12.08 | 11.79 | 10.76 | 12.40 |
+| Trim code chosen | printed | 14 | 18 | 23 | 11 |
+| Balance at the chosen code, .ac (dB) | stretch 0 +/- 0.3 | -0.32 | -0.31 | -0.46 | -0.20 |
+| Pad attenuation as loaded (dB) | printed | 12.50 | 12.68 | 12.53 | 11.87 |
+| Noise figure at the chosen code (dB) | at most 5.5 | 3.51 | 2.77 | 4.30 | 4.10 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 (stretch -10) | -21.1 | -16.3 | -22.0 | -17.0 |
+| Input 1 dB compression (dBm) | at least -20 | +1.10 | +1.04 | -1.53 | +0.89 |
+| Least stability factor mu, 0.1 to 10 GHz | at least 1 | 1.20 | 1.17 | 1.20 | 1.19 |
+| Calibration time after enable (us) | at most 2 | 1.887 | 1.887 | 1.887 | 1.887 |
+| Supply power, detectors off (mW) | at most 10 at tt | 8.41 | 5.10 | 7.25 | 12.78 |
+| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 (stretch 500) | 982 |  | 949 | 1047 |
+| Lowest gain, -40 to 85 C and 1.62 to 1.98 V, code frozen (dB) | at least 10 | 10.89 |  | 11.83 | 10.14 |
+| Highest gain, the same (dB) | at most 14 | 12.70 |  | 13.76 | 11.88 |
+| Reference current after a 100 us ramp (uA) | at least 1 | 35.7 | 24.7 | 35.2 | 49.7 |
+| Reference settling after the ramp (us) | at most 10 | 0.13 | 1.34 | 0.00 | 0.00 |
+| Reference start after en (ns) | at most 150 | 115 | 133 | 144 | 102 |
+| M1 gate bias time constant (ns) | at most 20 | 16.1 | 17.4 | 22.9 | 12.3 |
+| Gg zero-TC VGS of nfet_01v8 (V) | printed | 0.809 | 0.872 | 0.872 | 0.773 |
+| Gg zero-TC VGS less the UICM expression (mV) | printed | 77 | 133 | 133 | 49 |
+| Comparator errors at +/-0.5 mV, both orders | 0 | 0 | 0 | 0 | 0 |
+| Detector error after an 8-step change (dB) | within 0.01 | +0.0361 | +0.1030 | +0.0863 | +0.0042 |
+| Detector balance error at the first strobe (mV) | within 0.5 | -0.063 | -0.058 | -0.059 | -0.060 |
+| Open-loop wrong decisions, three tone phases | 0 |  |  |  |  |
+| What a strobe leaves at the next strobe, pair (mV) | at most 0.1 |  |  |  |  |
+| Detector output off its working level at the first strobe (mV) | printed |  |  |  |  |
+
+Mismatch rows run at tt with fixed seeds:
+
+| Row | Limit | Figure |
+|---|---|---|
+| Calibrated gain, 5 samples (dB) | 10 to 14 | 11.76, 11.86, 11.80, 11.85, 11.83 |
+| Balance at the chosen code, 5 samples (dB) | stretch 0 +/- 0.3 | -0.29, -0.19, -0.22, -0.15, -0.22 |
+| Detector and comparator offset, 12 samples at 27 C (mV) | sigma at most 1.5 | sigma 1.26 |
+| The same at 85 C (mV) | sigma at most 1.5 | sigma 1.44 |
+
+gain_tc runs at tt, ss_hot and ff_hot only, as the locked table sets, so its ss_cold column is empty. The supply power at ff_hot (12.8 mW) is printed only; the row holds at tt, 1.8 V and 27 C. Pending rows, with their best figures and attempts, are in signoff/pending, which `.ci/run` prints.
+
+## Drawn blocks
+
+| Block | Area (um2) | DRC | LVS | Own row | tt, ss_cold, ff_hot |
+|---|---|---|---|---|---|
+| antenna_switch | 557 | clean | match | arm asymmetry within 0.1 dB | 0.000 dB at each |
+| cal_pad | 601 | clean | match | attenuation 11.4 to 12.6 dB | 12.01, 12.03, 12.04 dB |
+| strongarm_comparator | 6164 | clean | match | errors at 0.5 mV, at most 0 | 0, 0, 0 |
+| lna_core | 44628 | clean | match | code 31 over code 0, 7.003 to 7.403 dB | 7.22 to 7.24 dB |
+
+The pictures are in doc/layout/.
+
+## Run times
+
+| Run | Time |
+|---|---|
+| The sign-off run, `.ci/run` in a fresh clone, eight cores | about 95 minutes |
+| One calibration transient at tt, eight simulations sharing eight cores | about 18 minutes |
+| One offset sample, the same sharing | about 7 minutes |
+
+The plan caps the calibration transient at 6 minutes on one thread and an offset sample at 1.5 minutes. Both are missed and listed.
 
 ## Documents
 
