@@ -144,6 +144,8 @@ The plan caps the calibration transient at 6 minutes on one thread and an offset
 
 ## Documents
 
-- doc/design_review.rst: the findings of both plan reviews, their fixes and the runs
-  that cover them.
+- doc/design_review.rst: the findings of both plan reviews and of the review of the
+  first landing, their fixes and the runs that cover them.
+- doc/crossings.md: the block benches at the crossing corners, run once outside CI.
+- doc/layout/: the drawn blocks and their pictures.
 - doc/notes/: one short note for each design failure met, with its cause and fix.
