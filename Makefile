@@ -57,12 +57,11 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_CELLS)
 
 # OFFSET SIGMA FROM 48 SAMPLES, OUTSIDE CI
-# Each sample takes about 1.5 minutes on one core. JOBS sets how many run at once.
+# A sample took 7 to 10 minutes with eight simulations sharing the cores. JOBS sets how many run at once.
 JOBS ?= 3
 offset-48:
 	signoff sim $(CONFIG) offset --corner tt --samples 48 -j $(JOBS) --out build/offset48_27
 	signoff sim $(CONFIG) offset --corner tt --samples 48 -j $(JOBS) --at temp=85 --out build/offset48_85
-
 
 clean:
 	rm -rf build

@@ -80,11 +80,14 @@ wrdata loop_nodes.txt {" ".join(f"v({node})" for node in LOOP_NODES)}
     return "calibration of the front end\n" + frontend.circuit(corner, sources) + control, stop
 
 
+def code_lines(code, vdd):
+    """alter lines that set the trim bits' logic sources to a code."""
+    return "\n".join(f"alter vcode{bit} dc={level}" for bit, level in enumerate(frontend.code_levels(code, vdd)))
+
+
 def supply_lines(code, vdd):
     """alter lines that move the supply and every logic level held high with it."""
-    lines = [f"alter vdd dc={vdd}", f"alter ven dc={vdd}"]
-    lines += [f"alter vcode{bit} dc={level}" for bit, level in enumerate(frontend.code_levels(code, vdd))]
-    return "\n".join(lines)
+    return f"alter vdd dc={vdd}\nalter ven dc={vdd}\n" + code_lines(code, vdd)
 
 
 def small_signal_deck(corner, code, temps=None, supplies=None):
@@ -95,9 +98,8 @@ def small_signal_deck(corner, code, temps=None, supplies=None):
     """
     vdd = corner.vdd
     lines = [f"Vcode{bit} code{bit}_logic 0 {level}" for bit, level in enumerate(frontend.code_levels(code, vdd))]
-    set_mid_code = "\n".join(f"alter vcode{bit} dc={level}"
-                              for bit, level in enumerate(frontend.code_levels(frontend.MID_CODE, vdd)))
-    restore_code = "\n".join(f"alter vcode{bit} dc={level}" for bit, level in enumerate(frontend.code_levels(code, vdd)))
+    set_mid_code = code_lines(frontend.MID_CODE, vdd)
+    restore_code = code_lines(code, vdd)
     envelope = []
     for index, power in enumerate(STEP_POWERS_DBM):
         start = STEP_START + index * STEP_TIME
@@ -202,7 +204,7 @@ def step_gains(time, value):
 
 
 def strobe_levels(directory, vdd):
-    """Detector outputs, nbias and the decision at each strobe of the calibration."""
+    """Detector outputs and nbias at each strobe of the calibration, and the drift of det_a."""
     time, values = measure.read_columns(directory / "loop_nodes.txt", list(LOOP_NODES))
     names = {"det_a": "xfe.det_a", "det_b": "xfe.det_b", "nbias": "xfe.nbias"}
     events = measure.levels_at_rising_edges(time, values["strobe_logic"], vdd / 2,
