@@ -7,16 +7,17 @@ xcdc lg gate sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7       ; Cdc 3 pF
 
 * REFERENCE MIRROR
 * ibias is folded once and multiplied by five, so the replica can be five fingers
-* of M1 at M1's current density. Long devices keep the ratio within about 3% from
-* 1.62 to 1.98 V, although the PMOS outputs see less drain voltage than their diode.
-xmin ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
-xmfold pfold ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
-xpfold pfold pfold vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 as=13.92 ad=13.92 ps=100.64 pd=100.64
-xprep1 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 as=13.92 ad=13.92 ps=100.64 pd=100.64
-xprep2 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 as=13.92 ad=13.92 ps=100.64 pd=100.64
-xprep3 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 as=13.92 ad=13.92 ps=100.64 pd=100.64
-xprep4 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 as=13.92 ad=13.92 ps=100.64 pd=100.64
-xprep5 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 as=13.92 ad=13.92 ps=100.64 pd=100.64
+* of M1 at M1's current density. The PMOS gate node sets how fast the gate bias
+* follows ibias, so the PMOS are kept at L 1 and the NMOS at L 3. Longer devices
+* hold the ratio about 1% better over the supply but put M1's gate past 20 ns.
+xmin ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74   ; W/L 4, 36 um2 of gate against 64 at 16/4
+xmfold pfold ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74
+xpfold pfold pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32   ; W/L 24 as at 48/2, a quarter of its gate
+xprep1 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xprep2 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xprep3 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xprep4 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xprep5 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
 
 * GATE BIAS
 * The follower supplies the charge for Cdc, Cex and Cgs from vdd, because the

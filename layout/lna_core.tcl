@@ -12,12 +12,12 @@ set fol_w 80         ;# xmfol
 set fol_nf 16
 set fol_split 1.78   ;# band heights that leave the via1 cuts their end enclosure
 set sink_w 1.25      ;# xmsink
-set mirror_w 16      ;# xmin, xmfold
-set mirror_l 4
-set mirror_nf 4
-set pmos_w 48        ;# xpfold, xprep1 to xprep5
-set pmos_l 2
-set pmos_nf 8
+set mirror_w 12      ;# xmin, xmfold
+set mirror_l 3
+set mirror_nf 3
+set pmos_w 24        ;# xpfold, xprep1 to xprep5
+set pmos_l 1
+set pmos_nf 4
 set rg_l 2.05        ;# res_high_po_0p35
 set rl_l 6           ;# res_high_po_5p73
 set cex_size 13.2
