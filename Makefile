@@ -4,9 +4,9 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48
+.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged
 
-all: cosim layout
+all: cosim layout merged
 
 # VERILATOR CO-SIMULATION LIBRARY
 $(COSIM_LIB): $(RTL) sim/calibration_sar_cosim.v
@@ -25,11 +25,11 @@ unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # CALIBRATION AT THE TYPICAL CORNER
-sim: cosim layout
+sim: cosim layout merged
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
 # every configuration, the models one last so that its verdict closes the log
-test: cosim layout lint unit
+test: cosim layout merged lint unit
 	status=0; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 		echo "== signoff run $$config"; \
@@ -49,6 +49,18 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout && rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	test -f $@ || (tail -20 build/layout/$*.log; exit 1)
+
+# EXTRACTED BLOCKS FOR THE FRONT END
+# Magic's flat netlists, with each group of parallel fingers merged into one device.
+MERGED_CELLS := antenna_switch strongarm_comparator lna_core
+
+merged: layout
+	rm -rf build/magic build/merged && mkdir -p build/magic build/merged
+	signoff extract layout/extraction.toml --to build/magic
+	for cell in $(MERGED_CELLS); do \
+		python3 scripts/merge_fingers.py build/magic/$$cell.spice build/merged/$$cell.spice \
+			--schematic cells/$$cell.spice || exit 1; \
+	done
 
 # PICTURES FOR THE DOCS
 PYTHON_EXE ?= python3

@@ -57,7 +57,8 @@ let n = 0
 
 * BINARY SEARCH ON THE MIX AMPLITUDE
 * The first step runs near equal input amplitudes and sets the bracket to 8 mV either side of cal.
-while n < 10
+* Seven steps leave a bracket of 0.125 mV, so the midpoint is within 0.07 mV of the trip point.
+while n < 7
   alterparam amp_mix = $&amp_try
   reset
   tran $tick_value 340n 0 20p

@@ -205,7 +205,8 @@ README.
      - nbias is fed by three mirror units into three diodes (note on nbias slew). The rest
        level of the holds comes from a replica on a poly load, so the holds stand near
        their working level whenever vdd is up. The follower gate feeds are 20 kohm. The
-       state machine waits 16 cycles (note on the detector level at the first strobe).
+       first strobe comes 29 cycles after det_en (note on the detector level at the first
+       strobe).
        Benches that judge timing take nbias from the reference. In the sign-off run of
        2026-12-23 det_b - det_a reads +8.7 mV at the first strobe at tt (+7.8 mV in sample
        2) at the preamplifier outputs, where one trim step is about 3 mV, so the MSB is

@@ -10,13 +10,14 @@ module calibration_sar (
     output logic       done
 );
 
-    localparam int WAIT_CYCLES = 16;
-    localparam int BIT_CYCLES  = 14;
+    localparam int WAIT_CYCLES = 14;
+    localparam int BIT_CYCLES  = 16;
+    localparam int COUNT_BITS  = $clog2(BIT_CYCLES > WAIT_CYCLES ? BIT_CYCLES : WAIT_CYCLES);
 
     typedef enum logic [1:0] {IDLE, WAIT, TRIAL, FINISHED} state_t;
 
     state_t     state;
-    logic [3:0] count;
+    logic [COUNT_BITS-1:0] count;
     logic [2:0] bit_index;
 
     always_ff @(posedge clk or negedge en) begin
@@ -40,19 +41,20 @@ module calibration_sar (
 
                 // bias and detector settling
                 WAIT: begin
-                    if (count == 4'(WAIT_CYCLES - 1)) begin
+                    if (count == COUNT_BITS'(WAIT_CYCLES - 1)) begin
                         state <= TRIAL;
                         count <= '0;
                     end else begin
-                        count <= count + 4'd1;
+                        count <= count + 1'b1;
                     end
                 end
 
                 // one bit: settle, strobe in the last cycle, decide on the edge after it
                 TRIAL: begin
-                    count  <= count + 4'd1;
-                    strobe <= (count == 4'(BIT_CYCLES - 2));
-                    if (count == 4'(BIT_CYCLES - 1)) begin
+                    count  <= count + 1'b1;
+                    strobe <= (count == COUNT_BITS'(BIT_CYCLES - 2));
+                    if (count == COUNT_BITS'(BIT_CYCLES - 1)) begin
+                        count <= '0;
                         if (decision)
                             code[bit_index] <= 1'b0;
                         if (bit_index == 3'd0) begin

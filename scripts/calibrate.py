@@ -10,7 +10,7 @@ import frontend
 import measure
 
 SETTLE_AFTER_DONE = 150e-9
-GAIN_WINDOW = 300e-9
+GAIN_WINDOW = 200e-9
 STEP_POWERS_DBM = np.arange(-36.0, 7.0, 2.0)
 STEP_TIME = 5e-9
 STEP_START = 20e-9
@@ -21,12 +21,13 @@ CAL_BITS = 5
 TRANSIENT_RELTOL = 1e-3
 
 
-def calibration_deck(corner, temp=None):
+def calibration_deck(corner, temp=None, gain_window=True):
     vdd = corner.vdd
     half = vdd / 2
     cal_amplitude = measure.source_amplitude(frontend.CAL_TONE_DBM)
     antenna_amplitude = measure.source_amplitude(frontend.ANTENNA_TONE_DBM)
-    stop = frontend.ENABLE_TIME + frontend.CAL_CYCLES * frontend.CLOCK_PERIOD + SETTLE_AFTER_DONE + GAIN_WINDOW + 40e-9
+    stop = frontend.ENABLE_TIME + frontend.CAL_CYCLES * frontend.CLOCK_PERIOD
+    stop += SETTLE_AFTER_DONE + GAIN_WINDOW if gain_window else 20e-9
     codes = " ".join(f"d_c{bit}" for bit in range(4, -1, -1))
     code_nets = " ".join(f"code{bit}_logic" for bit in range(4, -1, -1))
     temperature = f"option temp={temp}" if temp is not None else ""

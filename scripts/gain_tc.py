@@ -14,7 +14,7 @@ TEMPS = (-40, -15, 10, 35, 60, 85)
 
 def main():
     corner = frontend.Corner()
-    deck, _ = calibrate.calibration_deck(corner, temp=CALIBRATION_TEMP)
+    deck, _ = calibrate.calibration_deck(corner, temp=CALIBRATION_TEMP, gain_window=False)
     log = frontend.run(deck, "calibration", corner.directory)
     code = int(round(measure.read_figures(log, ["code"])["code"]))
     draws = frontend.read_mismatch(log)

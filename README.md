@@ -45,13 +45,14 @@ bench models in tb/. Their values are in tb/rf_loads.spice.
 
 ## Operation
 
-While en is low the trim holds code 16. When en rises, the reference starts, the switch
-selects the calibration arm and the detectors are enabled. After 16 cycles of the
-50 MHz clock, each bit from the MSB gets 16 cycles: the comparator is fired in the 13th
-and the bit is cleared on the next edge when the LNA output reads larger than the
-port. About 1.89 us after en the switch returns to the antenna, the detectors turn off
-and done rises. The code is then held until en falls. (BIT_CYCLES in the state machine
-is 14, but its 4-bit counter wraps at 16, so a bit takes 16 cycles; this is listed.)
+While en is low the trim holds code 16. When en rises, the reference starts, and on the
+next clock edge the switch selects the calibration arm and the detectors are enabled.
+After 14 cycles of the 50 MHz clock (WAIT_CYCLES), each bit from the MSB gets 16 cycles
+(BIT_CYCLES): the comparator is strobed in the last cycle, and on the edge that ends it
+the bit is cleared when the LNA output reads larger than the port. The first strobe comes
+29 cycles after det_en rises, and the code settles for 15 cycles before each later strobe.
+About 1.89 us after en (94 cycles after the first edge) the switch returns to the
+antenna, the detectors turn off and done rises. The code is then held until en falls.
 
 en must rise at least 10 us after vdd reaches its level, because the detectors' gate
 bias divider (0.5 Mohm against the coupling capacitors) settles in about that time.

@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair slow devices with the cold end and high passives, and fast devices with the hot end, high supply and low passives. `make crossings` runs the blocks' shortest benches once, outside CI, at the crossings that the specification's ranges also allow (crossings/crossings.toml). Every block is simulated as its schematic there. The figures below come from `signoff sim crossings/crossings.toml BENCH --corner ...` on 2026-12-23 for rf_path, comparator, startup, switch and trim. The pad has no supply and only resistors, so its own configuration's resistor corners cover it. The detector and decision benches were not run at the crossings, because each takes 8 to 10 minutes a corner on a loaded core.
+The locked corners pair slow devices with the cold end and high passives, and fast devices with the hot end, high supply and low passives. `make crossings` runs the blocks' shortest benches once, outside CI, at the crossings that the specification's ranges also allow (crossings/crossings.toml). Every block is simulated as its schematic there. The figures below come from `signoff sim crossings/crossings.toml BENCH --corner ...` on 2026-12-23 for rf_path, comparator, startup, switch and trim. rf_path was run again after the reference mirror went to 24/1 and 12/3 um, and its rows show that run. The pad has no supply and only resistors, so its own configuration's resistor corners cover it. The detector and decision benches were not run at the crossings, because each takes 8 to 10 minutes a corner on a loaded core.
 
 | Corner | Process | Supply (V) | Temp (C) | res, cap |
 |---|---|---|---|---|
@@ -14,13 +14,13 @@ The locked corners pair slow devices with the cold end and high passives, and fa
 
 | Figure | Row | ff_hot_low | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot_low |
 |---|---|---|---|---|---|---|
-| rf_path gain at code 16 (dB) | | 11.52 | 12.35 | 11.21 | 12.39 | 10.49 |
-| rf_path gain at code 31 (dB) | | 14.60 | 15.34 | 14.20 | 15.49 | 13.53 |
-| rf_path gain at code 0 (dB) | | 7.11 | 7.94 | 6.80 | 7.96 | 6.07 |
-| rf_path NF at code 16 (dB) | at most 5.5 | 4.21 | 2.79 | 4.63 | 2.42 | 4.57 |
-| rf_path S11 (dB) | at most -7 | -13.9 | -12.6 | -12.2 | -20.3 | -25.2 |
+| rf_path gain at code 16 (dB) | | 11.48 | 12.27 | 11.16 | 12.41 | 10.45 |
+| rf_path gain at code 31 (dB) | | 14.56 | 15.26 | 14.15 | 15.50 | 13.49 |
+| rf_path gain at code 0 (dB) | | 7.07 | 7.85 | 6.75 | 7.97 | 6.03 |
+| rf_path NF at code 16 (dB) | at most 5.5 | 4.22 | 2.79 | 4.64 | 2.42 | 4.58 |
+| rf_path S11 (dB) | at most -7 | -13.8 | -12.5 | -12.2 | -20.2 | -25.3 |
 | rf_path mu_min | at least 1 | 1.19 | 1.16 | 1.18 | 1.19 | 1.23 |
-| rf_path gate_tau_ns | at most 20 | 15.7 | 15.4 | 20.2 | 12.4 | 17.2 |
+| rf_path gate_tau_ns | at most 20 | 9.9 | 10.1 | 12.9 | 8.8 | 11.1 |
 | comparator errors at 0.5 mV | 0 | 0 | 0 | 0 | 0 | 0 |
 | startup reference current (uA) | at least 1 | 46.4 | 33.1 | 46.4 | 26.4 | 35.1 |
 | startup start after en (ns) | at most 150 | 118 | 121 | 130 | 101 | 132 |
@@ -31,4 +31,4 @@ The trim reaches 12 dB with margin at every crossing, and the untrimmed gain at 
 
 ## Misses
 
-- M1's gate bias time constant reads 20.2 ns at ss with low res and cap at 85 C and 1.62 V, just over the 20 ns row. The cause has not been traced. It is listed in signoff/pending.
+- M1's gate bias time constant read 20.2 ns at ss with low res and cap at 85 C and 1.62 V, just over the 20 ns row, with the reference mirror at 48/2 and 16/4 um. The mirror's gate node was the slow point (note on gate bias settling). With the mirror at 24/1 and 12/3 um it reads 12.9 ns there.

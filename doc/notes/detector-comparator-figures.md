@@ -1,6 +1,6 @@
 # Detector and comparator figures
 
-Figures of the schematic with estimated wire loads, from `signoff sim signoff/didztc.toml BENCH --corner CORNER` on 2026-12-23, with the cells, WAIT_CYCLES = 16 and BIT_CYCLES = 14 as committed beside this note. The decision bench runs the real reference started by en, the cal port behind 50 ohm with the pad and the switch into 50 ohm, and mix behind the LNA load resistor (xrl1, 413 ohm) and Ld (4.5 nH, Q 10) through Cout with the mixer quad on it. The drain capacitance of the cascode legs is left out of that source.
+Figures of the schematic with estimated wire loads, from `signoff sim signoff/didztc.toml BENCH --corner CORNER` on 2026-12-23, with the cells, WAIT_CYCLES = 16 and BIT_CYCLES = 14 as committed beside this note (the decision bench then fired its strobes every 14 cycles; it now fires them every 16, as the state machine does). The decision bench runs the real reference started by en, the cal port behind 50 ohm with the pad and the switch into 50 ohm, and mix behind the LNA load resistor (xrl1, 413 ohm) and Ld (4.5 nH, Q 10) through Cout with the mixer quad on it. The drain capacitance of the cascode legs is left out of that source.
 
 ## Decision bench
 

@@ -16,7 +16,7 @@ In the calibration transient det_a and det_b sat at 1.538 V from enable until ab
 - The rest replica (W 3 um, L 1 um) is loaded by a 5.5 Mohm poly chain, so hold_rest stands near the working level (1.11 V at tt) whenever vdd is up, reference or not. On enable the holds start where they settle, and the follower gate-body voltage barely moves.
 - The gate feeds are 20 kohm. The difference between the two gates settles with a time constant near 0.2 us.
 - The divider is 0.5 Mohm (3.6 uA). The gate bias settles in about 1 us after vdd, so en may rise 10 us after vdd reaches its level.
-- The state machine waits 16 cycles and gives each bit 14 (WAIT_CYCLES, BIT_CYCLES). The first strobe comes 580 ns after det_en, the code settles for 260 ns before each strobe, and calibration takes 87 cycles from the first edge.
+- The state machine waits 14 cycles and gives each bit 16 (WAIT_CYCLES, BIT_CYCLES). The first strobe comes 580 ns after det_en, the code settles for 300 ns before each later strobe, and done rises 94 cycles after the first edge. An earlier version read WAIT_CYCLES 16 and BIT_CYCLES 14 but never reset its 4-bit count after a bit, so the count wrapped and gave exactly this timing. The count is now reset at the end of each bit, and the parameters say what the logic does.
 
 ## Remaining
 

@@ -9,7 +9,7 @@
 
 - rf_path reads M1's current through the bench coil Ls (@r.xloads.xls.r1[i]), ibias from the reference's output devices (the reference stays a schematic), and gm as the real part of the Ls current over the gate-source voltage at 2.44 GHz. The noise plot goes to a file and scripts/noise_contributors.py ranks its devices, whatever their names.
 - Ld is 3.05 nH (was 2.95 nH), which lifts the gain about 0.3 dB at every code. rf_path at ss_hot then reads 13.14 dB at code 31.
-- Rg at 2.2 and 1.65 kohm brought the ss_hot time constant only to 23.3 and 22.0 ns and raised NF at code 16 by 0.1 dB, so the time constant is not set by Rg alone. Rg stays at 3 kohm and the row stays open at ss_hot.
+- Rg at 2.2 and 1.65 kohm brought the ss_hot time constant only to 23.3 and 22.0 ns and raised NF at code 16 by 0.1 dB, so the time constant is not set by Rg alone. Rg stays at 3 kohm. The slow node was the reference mirror's gate (note on gate bias settling), and the smaller mirror brought the row within its limit.
 
 ## Figures
 
@@ -22,3 +22,19 @@ rf_path, 2026-12-23, switch, pad, comparator and lna_core extracted, Ld 2.95 nH 
 | gain_code31_db | 14.40 | 13.88 | 12.80 | 14.87 |
 | nf_db (code 16) | 3.80 | 3.31 | 5.29 | 4.17 |
 | s11_db | -13.7 | -9.8 | -11.7 | -18.6 |
+
+## Merged extraction
+
+Magic writes every finger as a device, 292 MOSFETs for lna_core against 24 in its schematic, and the calibration transients with that netlist ran past 30 minutes. `make merged` now takes Magic's capacitance extraction (`signoff extract layout/extraction.toml`) and scripts/merge_fingers.py folds each group of fingers with the same model, terminals and length into one device, with the widths, areas and perimeters summed per terminal. Every capacitor that Magic found is kept. The merged devices take the names of their schematic devices, so probes such as xlna.xm1 still work. The front end's configuration simulates the switch, the comparator and lna_core from these netlists and the pad from Magic's own.
+
+rf_path, 2026-12-23 (`signoff sim signoff/didztc.toml rf_path --samples 0` at the four corners), switch, pad, comparator and lna_core extracted, lna_core merged, reference mirror 24/1 and 12/3 um:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gate_tau_ns | 11.9 | 13.1 | 17.0 | 8.5 |
+| gain_code16_db | 11.61 | 11.26 | 10.09 | 11.99 |
+| nf_db (code 16) | 3.95 | 3.46 | 5.48 | 4.30 |
+| s11_db | -14.0 | -10.2 | -12.2 | -18.9 |
+| mu_min | 1.20 | 1.14 | 1.17 | 1.19 |
+
+NF at code 16 stands 0.02 dB under the limit at ss_hot, where the untrimmed gain is lowest, so the loop picks a code well above 16 there, and the noise row is read at the code it picks.
