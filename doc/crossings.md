@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair slow devices with the cold end and high passives, and fast devices with the hot end, high supply and low passives. `make crossings` runs the blocks' shortest benches once, outside CI, at the crossings that the specification's ranges also allow (crossings/crossings.toml). Every block is simulated as its schematic there. The figures below come from `signoff sim crossings/crossings.toml BENCH --corner ...` on 2026-12-23 for rf_path, comparator, startup, switch and trim. rf_path was run again after the reference mirror went to 24/1 and 12/3 um, and its rows show that run. The pad has no supply and only resistors, so its own configuration's resistor corners cover it. The detector and decision benches were not run at the crossings, because each takes 8 to 10 minutes a corner on a loaded core.
+The locked corners pair slow devices with the cold end and high passives, and fast devices with the hot end, high supply and low passives. `make crossings` runs the blocks' shortest benches once, outside CI, at the crossings that the specification's ranges also allow (crossings/crossings.toml). Every block is simulated as its schematic there. The figures below come from `signoff sim crossings/crossings.toml BENCH --corner ...` on 2026-12-23 for rf_path, comparator, startup, switch and trim. rf_path was run again after the reference mirror went to 24/1 and 12/3 um, and its rows show that run. The detector bench was run at the crossings on the same day, with its settling error read 300 ns after the step, where the next strobe comes. The pad has no supply and only resistors, so its own configuration's resistor corners cover it. The decision bench was not run at the crossings, because it takes about 25 minutes a corner on a loaded core.
 
 | Corner | Process | Supply (V) | Temp (C) | res, cap |
 |---|---|---|---|---|
@@ -26,9 +26,13 @@ The locked corners pair slow devices with the cold end and high passives, and fa
 | startup start after en (ns) | at most 150 | 118 | 121 | 130 | 101 | 132 |
 | switch arm asymmetry (dB) | within 0.1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | trim range, code 31 over code 0 (dB) | 7.003 to 7.403 | 7.32 | 7.27 | 7.25 | 7.37 | 7.33 |
+| detector error 300 ns after an 8-step change (dB) | within 0.01 | +0.0021 | -0.0000 | +0.0006 | +0.0437 | +0.0527 |
+| detector balance error at the first strobe (mV) | within 0.5 | -0.033 | -0.022 | -0.018 | -0.074 | -0.054 |
+| detector ripple (mV) | printed | 0.092 | 0.100 | 0.096 | 0.057 | 0.052 |
 
 The trim reaches 12 dB with margin at every crossing, and the untrimmed gain at code 16 stays within the trim range, so the calibration has a code to land on everywhere.
 
 ## Misses
 
 - M1's gate bias time constant read 20.2 ns at ss with low res and cap at 85 C and 1.62 V, just over the 20 ns row, with the reference mirror at 48/2 and 16/4 um. The mirror's gate node was the slow point (note on gate bias settling). With the mirror at 24/1 and 12/3 um it reads 12.9 ns there.
+- The detector's settling error after an 8-step change reads 0.044 and 0.053 dB with high res and cap, against 0.01 dB, and at most 0.002 dB with low res and cap. The hold and filter capacitors and the filter resistor set it there, on top of the tail-limited slew. It is the open detector_settling row, listed in signoff/pending.
