@@ -38,7 +38,7 @@ test: cosim layout lint unit
 	exit $$status
 
 # DRAWN BLOCKS
-LAYOUT_CELLS := antenna_switch cal_pad strongarm_comparator lna_core
+LAYOUT_CELLS := antenna_switch cal_pad strongarm_comparator lna_core envelope_detectors
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)

@@ -54,8 +54,9 @@ xhdra drain_a det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16
 xshta drain_a det_en hold_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcdra drain_a hold_a sky130_fd_pr__cap_mim_m3_1 w=16 l=16    ; 0.5 pF
 * W*L 120. A wider follower hangs more gate capacitance on mix and couples more carrier onto the
-* hold, which lowers the conversion gain. Its 12 fingers interleave with the other detector's,
-* common-centroid in one isolated p-well row with dummies at both ends.
+* hold, which lowers the conversion gain. It is drawn as two units of six fingers, each in its own
+* isolated p-well, A B outside B A with the other detector's units, with a dummy finger at both
+* ends of each unit.
 xfola drain_a gate_a hold_a hold_a sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 as=34.8 ad=34.8 ps=247 pd=247
 xclpa hold_a det_en hold_rest vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xholda hold_a vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44    ; 4 pF
