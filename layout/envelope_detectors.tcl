@@ -190,7 +190,7 @@ proc row_resistor {name l x low high} {
     box $x 0 $x 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l guard 1
     select cell $name
-    lassign [box values] bx0 - bx1 by1
+    lassign [box values] - - bx1 -
     select clear
     set x1 [expr {$bx1 - 0.265}]
     set center [expr {$x + 0.74}]
@@ -244,24 +244,23 @@ proc next_x {dev} {
 # shared devices in the middle, A B A B A B outside B A B A B A for the tails and A B
 # outside B A for the followers and the preamplifier, so each group has both centroids
 # on the middle of the row.
-proc outer {side x} {
-    global iso_l filt_l header_w header_l logic_w logic_l switch_w switch_l switch_nf spacing
-    set s $side
-    set items [list \
-        riso [list row_resistor xriso$s $iso_l X gbias gate_$s] \
-        rfilt [list row_resistor xrfilt$s $filt_l X filt_$s hold_$s] \
-        hdr [list single xhdr$s pfet_01v8 $header_w $header_l X drain_$s det_en_b vdd] \
-        sht [list single xsht$s pfet_01v8 $logic_w $logic_l X drain_$s det_en hold_$s] \
-        clp [list single xclp$s pfet_01v8 $logic_w $logic_l X hold_rest det_en hold_$s] \
-        tsw [list banded xtsw$s nfet_01v8 $switch_w $switch_l $switch_nf X tail_${s}0 det_en hold_$s]]
-    return $items
+proc outer {s} {
+    global iso_l filt_l header_w header_l logic_w logic_l switch_w switch_l switch_nf
+    return [list \
+        [list row_resistor xriso$s $iso_l X gbias gate_$s] \
+        [list row_resistor xrfilt$s $filt_l X filt_$s hold_$s] \
+        [list single xhdr$s pfet_01v8 $header_w $header_l X drain_$s det_en_b vdd] \
+        [list single xsht$s pfet_01v8 $logic_w $logic_l X drain_$s det_en hold_$s] \
+        [list single xclp$s pfet_01v8 $logic_w $logic_l X hold_rest det_en hold_$s] \
+        [list banded xtsw$s nfet_01v8 $switch_w $switch_l $switch_nf X tail_${s}0 det_en hold_$s]]
 }
 
+# Runs a placing command with x in place of X and returns where the next one starts.
 proc place {command x} {
     set index [lsearch $command X]
     set result [{*}[lreplace $command $index $index $x]]
     if {[string is double -strict $result]} {
-        return [expr {$result + 3.0}]
+        return [expr {$result + $::spacing}]
     }
     return [next_x $result]
 }
@@ -281,7 +280,7 @@ proc pre {side k x} {
 
 set x 0
 set row_x0 -2.0
-foreach {key command} [outer a 0] {
+foreach command [outer a] {
     set x [place $command $x]
 }
 foreach {side k} {a 1 b 1 a 2 b 2 a 3 b 3} {
@@ -306,9 +305,8 @@ set x [follower xfola_2 $x drain_a gate_a hold_a]
 foreach {side k} {b 4 a 4 b 5 a 5 b 6 a 6} {
     set x [tail $side $k $x]
 }
-set outer_b [outer b 0]
-for {set i [expr {[llength $outer_b] - 1}]} {$i > 0} {incr i -2} {
-    set x [place [lindex $outer_b $i] $x]
+foreach command [lreverse [outer b]] {
+    set x [place $command $x]
 }
 set row_x1 [expr {$x - 1.0}]
 set middle [expr {($row_x0 + $row_x1) / 2.0}]
@@ -425,11 +423,7 @@ proc bank {name l legs x nets ring_leg} {
     set x [shift_clear $x $columns]
     set y $upper_y
     box $x $y $x $y
-    if {$legs > 1} {
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $legs guard 1
-    } else {
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l guard 1
-    }
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $legs guard 1
     set low_y [expr {$y + 1.65}]
     set high_y [expr {$y + 3.64 + $l}]
     for {set leg 0} {$leg < $legs - 1} {incr leg} {
@@ -450,6 +444,39 @@ proc bank {name l legs x nets ring_leg} {
     via_stack [expr {$x + $ring_x}] $y 4
     drop [expr {$x + $ring_x}] $y vss
     return [expr {$x1 + $::cap_spacing}]
+}
+
+# The rest string as one bank turned on its side above the upper row, so its 500 um legs
+# run along the block. After the turn leg k lies at y + width - 0.74 - k*pitch with its
+# lower head on the left. The chain starts at the left end of the top leg, and the last
+# leg ends on the ring's lower side, which ties to vss at the left end.
+proc rest_bank {name l legs x y} {
+    set pitch 0.83
+    set width [expr {1.48 + ($legs - 1) * $pitch}]
+    set length [expr {$l + 5.29}]
+    set x [shift_clear $x [list 1.65 0.5 hold_rest 4.0 0.5 vss]]
+    box $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $legs guard 1
+    select cell $name
+    rotate 90
+    select clear
+    set low_x [expr {$x + 1.65}]
+    set high_x [expr {$x + $l + 3.64}]
+    for {set leg 0} {$leg < $legs - 1} {incr leg} {
+        set head_x [expr {$leg % 2 == 0 ? $high_x : $low_x}]
+        set top [expr {$y + $width - 0.74 - $leg * $pitch + 0.125}]
+        paint_box metal1 [expr {$head_x - 0.5}] [expr {$top - $pitch - 0.25}] [expr {$head_x + 0.5}] $top
+    }
+    set first_y [expr {$y + $width - 0.74}]
+    via_stack $low_x $first_y 4
+    drop $low_x $first_y hold_rest
+    set last_y [expr {$y + 0.74}]
+    set end_x [expr {($legs - 1) % 2 == 0 ? $high_x : $low_x}]
+    paint_box metal1 [expr {$end_x - 0.5}] [expr {$y - 0.2}] [expr {$end_x + 0.5}] [expr {$last_y + 0.125}]
+    via mcon [expr {$x + 0.4}] [expr {$y - 0.085}] [expr {$x + $length - 0.4}] [expr {$y + 0.085}]
+    paint_box metal1 [expr {$x + 0.3}] [expr {$y - 0.2}] [expr {$x + $length - 0.3}] [expr {$y + 0.2}]
+    via_stack [expr {$x + 4.0}] $y 4
+    drop [expr {$x + 4.0}] $y vss
 }
 
 # A 1.41 um load resistor. The lower head rises left of the leg's centre and the upper
@@ -474,13 +501,11 @@ proc load {name x low high} {
     return [expr {$x + 2.805 + $::cap_spacing}]
 }
 
-# The rest string starts the row and the divider ends it. The caps of each side follow in
-# mirror order about the bias cap.
+# The loads stand at the ends of the caps, which follow in mirror order about the bias
+# cap, and the divider closes the row. The rest string lies above it all.
 set side_width [expr {$cin_size + $hold_size + $cdr_size + $cfilt_size + $cout_size + $comp_size + 6 * (1.86 + $cap_spacing) + 2.805 + $cap_spacing}]
 set x [expr {$middle - $side_width - $cbias_size / 2.0 - 1.86 - $cap_spacing}]
-set rest_x1 [expr {$x - 2.0}]
-set rest_x0 [expr {$rest_x1 - 1.48 - ($rest_legs - 1) * 0.83}]
-bank xrrest $rest_l $rest_legs $rest_x0 [list 0 low hold_rest [expr {$rest_legs - 1}] high vss] 1
+set rest_x [expr {$x - 8.0}]
 set x [load xrloada $x vdd det_a]
 set x [mim xcina $cin_size $x cal gate_a 8]
 set x [mim xholda $hold_size $x hold_a vss 6]
@@ -497,6 +522,7 @@ set x [mim xholdb $hold_size $x hold_b vss 6]
 set x [mim xcinb $cin_size $x mix gate_b 8]
 set x [load xrloadb $x vdd det_b]
 bank xdiv $div_l $div_legs [expr {$x + 2.0}] [list 0 low vdd 1 high gbias [expr {$div_legs - 1}] low vss] 2
+rest_bank xrrest $rest_l $rest_legs $rest_x [expr {$upper_y + $load_l + 5.29 + 3.0}]
 
 # COLUMNS AND TRACKS
 foreach item $drops {
