@@ -46,3 +46,24 @@ The devices sit in one row above a vss rail: Rg, M1 as one 125-finger device, th
 | Port | Layer |
 |---|---|
 | rf, lg, src, drain, mix, c0 to c4, c0b to c4b, ibias, vdd, vss | metal3 |
+
+## envelope_detectors
+
+![envelope_detectors](envelope_detectors.png)
+
+The devices sit in one row under a channel of metal3 tracks, and every terminal rises to the track of its net on its own metal4 column. Detector A's switches, clamps and short resistors are at the left end and detector B's at the right end in mirror order. Between them, the tails, the follower units and the preamplifier units are interleaved about the enable inverter, the replica and the preamplifier tail in the middle. The tails run A B A B A B on the left and B A B A B A on the right, and the followers and the preamplifier are A B outside B A, so each group has both centroids on the middle of the row. Each follower is two units of six fingers, and every unit stands in its own deep n-well, because its body is its hold node. The replica has a deep n-well of its own for the same reason. Every interleaved unit has a dummy finger at either end, tied to its outer column and dropped by netgen. Each A net has its B twin on the next track up.
+
+The MIMs come down to the channel from a row above it, with the input coupling, hold, drain, filter and output caps of each side in mirror order about the gate bias cap, and the 29 kohm loads at both ends. The divider is one bank of ten 50 um legs at the right end. The 5.5 Mohm rest string is one bank of eleven 500 um legs, turned on its side above the whole block.
+
+The block measures 803 by 215 um (172691 um2). `signoff run signoff/envelope_detectors.toml` on 2026-12-23 at 09:26 UTC ends in SIGNOFF PASS, with zero errors in the KLayout deck and in Magic's full rules, a unique LVS match and the pair balance row met at every corner. The extracted wiring is 5232 fF.
+
+| Figure (mV at the detector inputs) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Pair balance, extracted (sign-off run) | -0.112 | -0.128 | -0.103 |
+| Pair balance, schematic (`signoff sim` with `--schematic`, same day) | -0.051 | -0.067 | -0.042 |
+
+The pair balance is det_b less det_a with equal 2.44 GHz tones at cal and mix, divided by the pair's gain, and must stay within 0.5 mV. The bench (benches/detector_match.sp) drives cal through 50 ohm and mix through 80 ohm at 0.3 V, feeds nbias from 15 uA into a bench diode, and averages the last 48 carrier periods of a 350 ns run. The gain comes from a second run with mix about 1 mV larger, and the measured amplitude difference between the two inputs is taken out of the figure.
+
+| Port | Layer |
+|---|---|
+| cal, mix, det_a, det_b, nbias, det_en, vdd, vss | metal3 |
