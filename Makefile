@@ -52,7 +52,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 
 # EXTRACTED BLOCKS FOR THE FRONT END
 # Magic's flat netlists, with each group of parallel fingers merged into one device.
-MERGED_CELLS := antenna_switch strongarm_comparator lna_core
+MERGED_CELLS := antenna_switch strongarm_comparator lna_core envelope_detectors
 
 merged: layout
 	rm -rf build/magic build/merged && mkdir -p build/magic build/merged

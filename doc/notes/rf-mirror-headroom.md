@@ -11,3 +11,5 @@ The PMOS diode's VSG at ss_cold was about 1.28 V, so the fold NMOS had 0.34 V ac
 ## Fix
 
 The fold devices are NMOS 16/4 um and the PMOS mirror 48/2 um a device. The mirror ratio now moves 4.73 to 4.92 (4%) over the supply at ss_cold and 3% at tt. The remaining supply dependence comes from ibias itself (see the note on supply tracking).
+
+These sizes were later cut to NMOS 12/3 um and PMOS 24/1 um, because the mirror's gate node set M1's gate settling (note on gate bias settling). M1's current then rises about 1% more over the supply at every corner.
