@@ -6,7 +6,7 @@
 * referred to the input does not grow.
 XLg rf lg coil l=7.5n
 XLs src vss coil l=0.4n
-XLd vdd drain coil l=3.05n
+XLd vdd drain coil l=2.75n
 
 * MIXER QUAD AND ITS BIAS
 Xmixer mix vlo vcm vss mixer_quad

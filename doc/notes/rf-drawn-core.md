@@ -38,3 +38,9 @@ rf_path, 2026-12-23 (`signoff sim signoff/didztc.toml rf_path --samples 0` at th
 | mu_min | 1.20 | 1.14 | 1.17 | 1.19 |
 
 NF at code 16 stands 0.02 dB under the limit at ss_hot, where the untrimmed gain is lowest, so the loop picks a code well above 16 there, and the noise row is read at the code it picks.
+
+## Drawn detectors on mix
+
+With envelope_detectors simulated from its extraction as well, the untrimmed gain at code 16 rose by 1.2 to 1.6 dB at every corner (rf_path, 2026-12-23, 12.84 dB at tt), and the calibration at tt picked code 11 with NF 4.37 dB. The extracted detector input holds about 700 fF (the detector bench's cin_on_ff) against 470 fF in the schematic, mostly the 421 fF of wiring from each input to its follower gate beside the coupling MIM. That extra capacitance on mix pulls the drain tank, which Ld resonates above 2.44 GHz on purpose, toward the carrier.
+
+Ld is now 2.75 nH (3.05 nH before). rf_path at tt reads 11.79 dB at code 16 with 2.80 nH and 10.85 dB with 2.60 nH, and with 2.75 nH it reads 11.57, 11.31, 10.11 and 11.82 dB at tt, ss_cold, ss_hot and ff_hot, with 13.04 dB at code 31 at ss_hot. NF at code 16 does not move. The least stability factor is 1.08 at ss_cold, against 1.14 with the schematic detectors.
