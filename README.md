@@ -12,9 +12,10 @@ the calibration tone ahead of a 12 dB pad with the LNA output, through twin enve
 detectors and a StrongARM comparator, and sets a 5-bit steering trim of the cascode.
 
 The circuit is hand-written SPICE on the kit's devices. The antenna switch, the
-calibration pad, the LNA core and the comparator are drawn in Magic and simulated from
-their extracted netlists (capacitance only). The reference and the detectors are still
-schematics with estimated wire loads.
+calibration pad, the LNA core, the detectors and the comparator are drawn in Magic and
+simulated from their extracted netlists (capacitance only), with the parallel fingers of
+each device merged into one. The reference is still a schematic, and the wires between
+blocks carry estimated loads.
 
 ## Block diagram
 
@@ -35,7 +36,7 @@ schematics with estimated wire loads.
 | cal_pad | cells/cal_pad.spice, layout/cal_pad.tcl | matched 12 dB pi pad, three res_high_po legs an arm |
 | lna_core | cells/lna_core.spice, layout/lna_core.tcl | M1 (312.5/0.15 um, 125 fingers, 4.3 mA at tt) at the Gg zero-TC point, Cex 0.35 pF, Cdc 3 pF, follower-fed gate bias from a five-finger replica on a fold mirror, 24 fixed and 31 steered cascode units, res_high_po load, Cout |
 | ptat_reference | cells/ptat_reference.spice | weak-inversion beta multiplier (K = 8, low-Vt pair), start-up, enable, ibias, nbias and pbias outputs |
-| envelope_detectors | cells/envelope_detectors.spice | twin body-tied NMOS followers, coupling and hold capacitors, output RC filters, tails from nbias, rest level preset by a replica, and a static preamplifier (gain near 6) ahead of the comparator |
+| envelope_detectors | cells/envelope_detectors.spice, layout/envelope_detectors.tcl | twin body-tied NMOS followers, coupling and hold capacitors, output RC filters, tails from nbias, rest level preset by a replica, and a static preamplifier (gain near 6) ahead of the comparator |
 | strongarm_comparator | cells/strongarm_comparator.spice, layout/strongarm_comparator.tcl | NMOS-input StrongARM (16/2 um pair, common-centroid with dummies) with a NAND latch, fired by strobe |
 | rx_frontend | cells/rx_frontend.spice | the assembled front end with kit buffers and wire loads |
 | calibration_sar | rtl/calibration_sar.sv | the trim state machine, co-simulated in ngspice through d_cosim and Verilator |
@@ -71,7 +72,8 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | Command | What it does |
 |---|---|
 | `make sim` | builds the co-simulation library and the layouts and runs the calibration at tt, printing its figures |
-| `make layout` | draws the four drawn blocks into build/layout/ |
+| `make layout` | draws the five drawn blocks into build/layout/ |
+| `make merged` | extracts the switch, comparator, lna_core and detectors and merges their parallel fingers into build/merged/, for the front end's configuration |
 | `make test` | builds everything, runs the own unit tests and `signoff run` on every configuration in signoff/, the models configuration last, as CI does |
 | `make crossings` | block benches at the crossing corners of crossings/crossings.toml, outside CI |
 | `make offset-48` | 48 offset samples at 27 and at 85 C, outside CI |

@@ -49,3 +49,7 @@ The detector rows are from the cells as committed (2 kohm filter). The decision 
 ## Supply current with the detectors off
 
 By analysis: the gate bias divider draws 3.6 uA and the rest replica 0.2 uA whenever vdd is up, and the preamplifier and tails are off. With en high the reference feeds nbias with 15 uA, 10 uA more than before. Together this adds about 25 uW to the 5.49 mW of the last calibration run at tt. The calibration bench was not rerun here.
+
+## Time step check
+
+The detector bench at tt (schematic detectors, 2026-12-23) was run once more with the maximum step of every transient cut from 20 ps to 5 ps, on the same 20 ps output grid, as a plain ngspice run of the deck that signoff wrote. The balance error at the first strobe reads -0.0627 mV against -0.0635 mV at 20 ps, the pair settling error 0.0068 against 0.0075 dB, detector B's settling error 0.0194 against 0.0204 dB, and the ripple 0.074 against 0.073 mV. The 20 ps step moves none of these by more than a tenth of its limit.
