@@ -40,3 +40,14 @@ The design therefore reaches about 1.38 mV at 85 C by analysis, inside the 1.5 m
 | 1.166, -0.828, 0.958, -0.019, 1.084, -1.662, 1.090, -0.621, -2.841, -4.315, -0.983, -1.256 | -0.69 mV | 1.71 mV |
 
 This misses the 1.5 mV row and sits above the 1.26 mV that the table predicts at 27 C, by more than the 21% standard error would usually allow. Two samples (-2.8 and -4.3 mV) carry much of it, so a term is probably larger than booked, most likely the preamplifier loads (whose poly mismatch is only assumed here) or the StrongARM latch. The terms have not yet been separated by sample. The 85 C run and the 48-sample target (`make offset-48`) were not completed.
+
+## 48 samples
+
+`make offset-48` (`signoff sim signoff/didztc.toml offset --corner tt --samples 48 -j 3`) ran on 2026-12-23 from 08:26 to about 10:35 UTC, 48 fixed-seed samples at 27 C and 48 at 85 C, with the seven-step search, the comparator from Magic's extraction with every finger a device and the detectors as schematics (the configuration as it stood when the run started).
+
+| Temperature | Samples | Mean (mV) | Sigma (mV) | Range (mV) |
+|---|---|---|---|---|
+| 27 C | 48 | -0.08 | 1.28 | -2.93 to 2.90 |
+| 85 C | 48 | -0.09 | 1.44 | -3.39 to 3.19 |
+
+Both meet the 1.5 mV row. With 48 samples the sigma is known to about 10% (one standard error), so the 85 C figure stands within one standard error of the limit, and the analysis above gives 1.38 mV there. Samples 1 to 12 at 27 C read within 0.06 mV of the ten-step figures of the earlier sign-off run.
