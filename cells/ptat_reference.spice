@@ -5,22 +5,29 @@ xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 xinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * CORE PMOS MIRROR
-xpa1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58   ; unit, 5 uA
-xpa2 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xpb1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xpb2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* Both sides are cascoded from pcas, so xpa and xpb see the same source-drain voltage
+* at every supply. Uncascoded, xpa's drain moved with vdd and the core current with it.
+xpa1 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58   ; unit, 5 uA
+xpa2 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpb1 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpb2 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpcasa ngate pcas pa vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 as=3.48 ad=3.48 ps=25.16 pd=25.16   ; twice the W/L of the pair of units
+xpcasb pgate pcas pb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 as=3.48 ad=3.48 ps=25.16 pd=25.16
 
 * CORE NMOS PAIR
+* xncas holds the drains of the K devices near 0.25 V. At L 0.5 their DIBL
+* raised the core current 6% from 1.62 to 1.98 V with the drains on pgate.
 xna ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64   ; W/L 80, weak inversion at 10 uA
-xnb1 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64   ; K = 8
-xnb2 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
-xnb3 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
-xnb4 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
-xnb5 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
-xnb6 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
-xnb7 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
-xnb8 pgate ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
-xres nsrc vss vss sky130_fd_pr__res_high_po_1p41 l=36   ; 8.6 kohm
+xnb1 nd ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64   ; K = 8
+xnb2 nd ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
+xnb3 nd ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
+xnb4 nd ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
+xnb5 nd ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
+xnb6 nd ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
+xnb7 nd ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
+xnb8 nd ngate nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=84.64 pd=84.64
+xncas pgate ncas nd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32
+xres nsrc vss vss sky130_fd_pr__res_high_po_1p41 l=29.8   ; 7.1 kohm
 
 * START-UP
 * Keep the pull-up at L 8 or less. The pfet_01v8 W 0.42 L 20 bin fails the
@@ -36,22 +43,36 @@ xclamp_pgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 xclamp_ngate ngate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xclamp_pbias pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xclamp_nbias nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xclamp_pcas pcas en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* CASCODE BIAS
+* pcas must be low while the core starts. The diode alone lifts it before ngate
+* rises, and the PMOS cascodes then hold the core off for about 2 us, so
+* xpcstart pulls pcas down for as long as kick is high.
+xcfeed ncas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58   ; 5 uA
+xcdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; nd 0.22 V at ss_cold to 0.33 V at ff_hot
+xpcf pcas ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32   ; 5 uA, half of xna
+xpcd pcas pcas pcs vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; 0.34 to 0.6 V across the mirror units
+xpcsw pcs en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; opens the diode with en low, so its clamp draws nothing
+xpcstart pcas kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; minimum size, to load kick as little as possible
 
 * IBIAS OUTPUT
-xout1 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 ad=3.248 ps=23.56 pd=23.56   ; L 2 for output resistance, 35 uA
-xout2 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 ad=3.248 ps=23.56 pd=23.56
-xout3 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 ad=3.248 ps=23.56 pd=23.56
-xout4 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 ad=3.248 ps=23.56 pd=23.56
-xout5 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 ad=3.248 ps=23.56 pd=23.56
-xout6 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 ad=3.248 ps=23.56 pd=23.56
-xout7 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 ad=3.248 ps=23.56 pd=23.56
-xout8 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 ad=3.248 ps=23.56 pd=23.56
-xout9 ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 nf=2 as=3.248 ad=3.248 ps=23.56 pd=23.56
-
+* The units share the core units' L, so the ratio keeps the core's temperature
+* law at every corner. The cascode gives the output resistance.
+xout1 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=1 as=1.363 ad=1.363 ps=9.98 pd=9.98   ; 4 uA each
+xout2 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=1 as=1.363 ad=1.363 ps=9.98 pd=9.98
+xout3 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=1 as=1.363 ad=1.363 ps=9.98 pd=9.98
+xout4 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=1 as=1.363 ad=1.363 ps=9.98 pd=9.98
+xout5 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=1 as=1.363 ad=1.363 ps=9.98 pd=9.98
+xout6 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=1 as=1.363 ad=1.363 ps=9.98 pd=9.98
+xout7 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=1 as=1.363 ad=1.363 ps=9.98 pd=9.98
+xout8 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=1 as=1.363 ad=1.363 ps=9.98 pd=9.98
+xout9 pout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=1 as=1.363 ad=1.363 ps=9.98 pd=9.98
+xocas ibias pcas pout vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 as=14.5 ad=14.5 ps=105 pd=105   ; W/L 100, at the current density of xpcasb
 * NBIAS
 * Three units feed three diodes at 2.5 uA per square, so the tail mirrors keep their ratio. The
 * 15 uA slews the tail gates of both detectors and the preamplifier (about 7 pF) in about 250 ns.
-* More units load pgate and slow the core start past 150 ns at ss_hot.
+* More units load pgate and slow the core start.
 xnfeed1 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58   ; 5 uA each
 xnfeed2 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xnfeed3 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
