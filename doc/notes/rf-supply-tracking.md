@@ -21,6 +21,7 @@ The RF path bench printed M1's current falling 9% from 1.62 to 1.98 V at tt (3.1
 | Reference: NMOS cascode on the K devices only (gate from an ideal source) | ibias +4.9% tt | core down to +2.6%, PMOS mirror and outputs left |
 | Reference: NMOS and PMOS cascodes in the core, cascoded L 2 um outputs | ibias +0.3% tt, M1 +6.4% tt, +8.1% ss_cold | rejected: tc_ppm 1284 at ss against 1113, because the L 2 outputs and the L 1 core units drift apart with temperature |
 | Reference cascoded, outputs L 1 um, pcas held low while kick is high (kept) | M1 +6.7% tt, +8.3% ss_cold, +6.1% ss_hot, +7.9% ff_hot | ibias within 1.0% at every corner, the rest is the fold mirror |
+| Fold mirror changed in the schematic lna_core only: PMOS 48/1 um, then also NMOS 24/6 um, or PMOS 48/2 um | +7.6%, +6.8% and +7.1% ss_cold, against +8.3% | not taken: the PMOS mirror still adds 2 to 3% and M1 against its replica 1.4%, and lna_core's layout would have to follow |
 
 ## Reference cascoded
 
@@ -37,7 +38,7 @@ The reference core and its ibias output are now cascoded, as described in PTAT r
 | gate_tau_ns | 12.0, 10.5 | 13.1, 11.9 | 17.1, 14.8 | 8.4, 6.7 |
 | startup ten_ns | 115.4, 73.8 | 133.2, 91.3 | 144.1, 77.8 | 102.2, 56.0 |
 
-The detector bench's enable_err_mv reads -0.016 mV at tt and -0.053 mV at ss_hot (-0.059 and -0.073 mV before). The gain_frozen rows and the detector bench at ss_cold and ff_hot were not run.
+The detector bench's enable_err_mv reads -0.016, -0.044, -0.053 and -0.010 mV at tt, ss_cold, ss_hot and ff_hot after the change, against -0.059 mV at tt and -0.073 mV at ss_hot before (ss_cold and ff_hot were not run before). The gain_frozen rows were not run.
 
 ## Status
 
