@@ -134,6 +134,7 @@ alterparam strobe_on = 0
 reset
 save cal mix vdd
 tran 20p 300n 0 20p
+rusage tranpoints accept rejected traniter trantime
 linearize cal mix vdd
 let half = 0.5*v(vdd)[0]
 let carrier = 2*pi*2.44g*time
@@ -162,6 +163,7 @@ alterparam phase = 0
 reset
 save xdet.filt_a xdet.filt_b
 tran 20p 2510n 0 20p
+rusage tranpoints accept rejected traniter trantime
 linearize xdet.filt_a xdet.filt_b
 let fa = v(xdet.filt_a)
 let fb = v(xdet.filt_b)
@@ -191,6 +193,7 @@ while p < 3
   reset
   save xdet.filt_a xdet.filt_b det_a det_b decision cal mix
   tran 20p 1920n 0 20p
+  rusage tranpoints accept rejected traniter trantime
   linearize xdet.filt_a xdet.filt_b det_a det_b decision cal mix
   let fa = v(xdet.filt_a)
   let fb = v(xdet.filt_b)

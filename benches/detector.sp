@@ -61,6 +61,7 @@ while k < 3
   reset
   option temp=$&temp_now
   tran 20p 600n 0 20p
+  rusage tranpoints accept rejected traniter trantime
   linearize xdet.filt_b
   let level_hi = mean(v(xdet.filt_b)[27500,30000])
   alterparam amp_start = $&amp_lo
@@ -68,6 +69,7 @@ while k < 3
   reset
   option temp=$&temp_now
   tran 20p 600n 0 20p
+  rusage tranpoints accept rejected traniter trantime
   linearize xdet.filt_b
   let slopes[k] = 1000*(level_hi - mean(v(xdet.filt_b)[27500,30000]))
   let k = k + 1
@@ -92,6 +94,7 @@ alterparam t_step = 1500n
 reset
 save xdet.filt_a xdet.filt_b xdet.hold_b
 tran 20p 3000n 0 20p
+rusage tranpoints accept rejected traniter trantime
 linearize xdet.filt_a xdet.filt_b xdet.hold_b
 let ripple = 500*(vecmax(v(xdet.filt_b)[73000,75000]) - vecmin(v(xdet.filt_b)[73000,75000]))
 let hold_ripple = 500*(vecmax(v(xdet.hold_b)[73000,75000]) - vecmin(v(xdet.hold_b)[73000,75000]))
@@ -120,6 +123,7 @@ let tick = 1/2.44g/20
 set tick_value = $&tick
 save cal mix xdet.filt_a xdet.filt_b
 tran $tick_value 2200n 0 20p
+rusage tranpoints accept rejected traniter trantime
 linearize cal mix xdet.filt_a xdet.filt_b
 let tick = 1/2.44g/20
 let diff = v(xdet.filt_b) - v(xdet.filt_a)

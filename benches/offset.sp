@@ -34,13 +34,14 @@ set num_threads=1
 save cal mix decision
 
 * The tran step is a twentieth of the carrier period, so the linearised record holds whole periods.
-* Samples 13680 to 14639 are the 48 periods before the strobe at 300 ns, and sample 16348 is 335 ns.
+* Samples 13680 to 14639 are the 48 periods before the strobe at 300 ns, and sample 15567 is 319 ns,
+* just before the edge that ends the strobe, on which the state machine reads the decision.
 let period = 1/2.44g
 let tick = period/20
 set tick_value = $&tick
 let first = 13680
 let last = 14639
-let read_index = 16348
+let read_index = 15567
 
 * SEARCH STATE
 let amp_try = 66.7m
@@ -61,7 +62,8 @@ let n = 0
 while n < 7
   alterparam amp_mix = $&amp_try
   reset
-  tran $tick_value 340n 0 20p
+  tran $tick_value 320n 0 20p
+  rusage tranpoints accept rejected traniter trantime
   linearize cal mix decision
   let phase = 2*pi*2.44g*time
   let cal_i = mean(v(cal)[first,last]*sin(phase[first,last]))

@@ -10,7 +10,7 @@ import frontend
 import measure
 
 SETTLE_AFTER_DONE = 150e-9
-GAIN_WINDOW = 200e-9
+GAIN_WINDOW = 100e-9
 STEP_POWERS_DBM = np.arange(-36.0, 7.0, 2.0)
 STEP_TIME = 5e-9
 STEP_START = 20e-9
@@ -19,6 +19,7 @@ CAL_TARGET_DB = 12.0
 LOOP_NODES = ("strobe_logic", "decision", "xfe.det_a", "xfe.det_b", "xfe.nbias", "xfe.xlna.gate")
 CAL_BITS = 5
 TRANSIENT_RELTOL = 1e-3
+TRANSIENT_MAX_STEP = 20e-12    # 40 ps moved the first strobe's pair by 0.8 mV and the tt code from 15 to 18
 
 
 def calibration_deck(corner, temp=None, gain_window=True):
@@ -63,7 +64,8 @@ set num_threads=1
 option reltol={TRANSIENT_RELTOL}
 {temperature}
 save mix en_logic done_logic strobe_logic decision {" ".join(LOOP_NODES[2:])} {code_nets}
-tran 20p {stop:.4e} 0 20p
+tran {TRANSIENT_MAX_STEP:.4e} {stop:.4e} 0 {TRANSIENT_MAX_STEP:.4e}
+rusage tranpoints accept rejected traniter trantime
 meas tran t_enable when v(en_logic)={half} rise=1
 meas tran t_done when v(done_logic)={half} rise=1
 meas tran gate_first find v(xfe.xlna.gate) when v(strobe_logic)={half} rise=1
