@@ -74,6 +74,8 @@ The runs with both changes (the same commands, 2026-12-23) gave:
 | calibrate, tt | 119,644 (was 124,962) | 3,794 | 354,836 (was 370,371) | code 15 and the five strobe pairs as before, gain_tran_db 11.283 (was 11.277), every other figure the same |
 | offset, sample 1 at 27 C | 112,377 (was 119,481) | 83 | 337,436 (was 358,782) | offset_mv 0.724227, as before |
 | offset, sample 2 at 27 C | 112,391 (was 119,497) | 90 | 337,525 (was 358,881) | offset_mv -0.138273, as before |
+| offset, sample 1 at 85 C | 112,350 (was 119,455) | 70 | 337,288 (was 358,626) | offset_mv 0.761653, as before |
+| offset, sample 2 at 85 C | 112,350 (was 119,455) | 70 | 337,290 (was 358,629) | offset_mv -0.0925394, as before |
 
 ### What is left
 
