@@ -29,7 +29,39 @@ A follower pair of W*L 240 would bring its share to 0.82 mV at 85 C and the sum 
 
 The wider gate couples more carrier onto the 4 pF hold and divides more of the tone against the 10 pF coupling cap, so k fell by 40% and the referred offset of every other term rose with it. Detector B also loaded mix with 0.3 pF and 0.23 mS more, which retunes the LNA drain. Keeping k would need the hold and coupling caps doubled as well, and the load on mix would still double. We kept W*L 120.
 
-The design therefore reaches about 1.38 mV at 85 C by analysis, inside the 1.5 mV row but short of the 1.0 mV aim. The remaining lever is a larger follower with its caps scaled, which needs the LNA drain retuned against twice the load.
+The design therefore reaches about 1.38 mV at 85 C by analysis, inside the 1.5 mV row but short of the 1.0 mV aim.
+
+## Follower area with the caps scaled
+
+We then doubled the follower with its caps, so that the divider against the coupling cap and the carrier on the hold stay as they are: W 240, L 1 in two units of 12 fingers a side, 20 pF coupling (99 um MIM), 8 pF hold (62 um), 10 kohm gate feeds to keep the feed time constant at 200 ns, 3.5 um compensation caps and the rest replica at W 6 to keep its current density on the follower's. The second case also widens the tails to W 50 (about 10.4 uA). The first was drawn in a scratch copy and passed DRC and LVS. Both, and the present design beside them, were run on the schematic with `signoff sim signoff/didztc.toml detector --corner tt --samples 0 --schematic` on 2026-12-23.
+
+The slope row is read against the source amplitude behind 80 ohm and Cout, so the table also gives the node gain, the 27 C slope over the tone at mix, relative to the present design.
+
+| Figure at tt | W*L 120 (present) | W*L 240, caps doubled | same, tails at 10.4 uA |
+|---|---|---|---|
+| slope_mv_db_m40, _27, _85 | 2.95, 2.61, 2.33 | 2.07, 1.81, 1.60 | 1.98, 1.74, 1.54 |
+| tone at mix (mV) | 55.95 | 44.30 | 43.87 |
+| node gain | 1 | 0.88 | 0.85 |
+| ripple_mv, hold node ripple (mV) | 0.073, 7.7 | 0.057, 5.9 | 0.058, 6.0 |
+| settle_err_db | 0.020 | 0.086 | 0.038 |
+| settle_pair_err_db | 0.0075 | 0.071 | 0.0048 |
+| enable_err_mv | -0.063 | -0.143 | -0.029 |
+| cin_on_ff, cin_off_ff | 469.4, 480.0 | 884.1, 858.7 | 903.5, 858.7 |
+| gin_on_us, gin_off_us | 182.3, 186.7 | 534.2, 641.9 | 522.9, 641.9 |
+
+The node gain still fell by 12 to 15% with the caps scaled, and a run of the present follower with its tails at about 15 uA (W 50, L 1.4) lost 6% of slope as well (2.46 mV/dB at 27 C, stopped after the slopes), so more tail current is no cure either. With the doubled area and a node gain of 0.88 the analysis gives 0.94 mV for the follower pair and 1.27 mV in all at 85 C, against 1.38 mV now. For that, detector B would add about 415 fF and 350 uS to mix. Most of the added conductance stays with det_en low, so it belongs to the larger gate and its channel rather than to the conduction at the peaks. The capacitance can be tuned out at the drain coil, but the conductance sits across the drain load (413 ohm, 2.4 mS, before the coil's own loss) and would cost up to about 1 dB of LNA gain. The settling row also got worse unless the tails were widened. We kept W*L 120.
+
+A larger follower therefore buys little offset at a high price on mix. The follower term is about Avt over the square root of the gate area, divided by the node gain, while the load on mix grows with the same area, so no resizing of the follower and its caps reaches 1.0 mV with the load of today.
+
+Tying the follower body to its gate (note on the follower body) added 106 fF and 224 uS on mix and did not bring the 12-sample sigma at 85 C under the row.
+
+| Design | Follower pair at 85 C (mV) | Sum at 85 C (mV) | Added on mix |
+|---|---|---|---|
+| W*L 120 (present) | 1.16 | 1.38 by analysis, 1.44 from 48 samples | |
+| W*L 240, caps doubled | 0.94 | 1.27 by analysis | 415 fF, 350 uS |
+| W*L 120, body on gate | | 1.54 from 12 samples (schematic) | 106 fF, 224 uS |
+
+The present design stays. The 1.0 mV aim needs either a larger budget on mix, agreed with the LNA drain, or a change that takes the pair's offset out of the decision, for example swapping the two detectors between cal and mix on alternate decisions. Neither was tried.
 
 ## Mismatch run
 
