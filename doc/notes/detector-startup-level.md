@@ -22,3 +22,21 @@ In the calibration transient det_a and det_b sat at 1.538 V from enable until ab
 
 - Both outputs still drift together by about 2 mV over the first microsecond. The preamplifier rejects it, so decisions do not see it, but the single-ended settling figure does unless the step waits for it.
 - Detector B loads mix more with det_en high at the calibration amplitude than the small-signal admittance shows. A short run at tt puts 99.8 mV at mix per mA of drive with the detectors off and 95.4 mV with them on, 0.39 dB apart, while cal moves by less than 0.01 dB. The loop therefore trims with mix 0.4 dB low, and the gain rises by about that much when det_en falls. The small-signal on and off admittances agree within 11 fF and 5 uS. This is not yet mended.
+
+## Gate difference in the loop
+
+The first strobe still reads the pair high. A scratch copy of the tt calibration deck of 2026-12-23 (circuit of commit cd9edb4, every drawn block extracted) with the state machine replaced by fixed sources, code 16 held, and sel_cal and det_en raised at 110 ns, gives det_b less det_a of +1.56 mV at 500 ns, -0.67 mV at 700 ns (the first strobe comes at about 690 ns), -3.44 mV at 1000 ns and -4.78 mV at 1900 ns. The filters follow the same curve divided by the preamplifier's gain, and gate_b less gate_a moves from -0.08 to -1.01 mV over the same time. The pair is therefore about 4 mV (about 1.4 trim steps) short of its settled level at the first strobe, which is why the tt calibration and samples 2 and 5 drop the MSB with the gain within two steps of the target. The carrier's shift of each follower gate differs at cal and mix and decays with a time constant near 250 ns, through the 20 kohm feeds and the shared divider node, whose own impedance (about 45 kohm) adds to the feeds'.
+
+The detector bench's enable figure (-0.06 mV at the filters, 630 ns) does not show this, because its mix feed is a resistive source and not the LNA's drain.
+
+Scratch runs of the detector bench at tt on 2026-12-23, with the schematic and the extracted netlist edited alike:
+
+| Gate feeds | Divider | settle_err_db | settle_pair_err_db | enable_err_mv | gin_on_us |
+|---|---|---|---|---|---|
+| 20 kohm | shared, 10 x 50 kohm (now) | 0.034 | 0.025 | -0.059 | 147 |
+| 5 kohm | shared, 10 x 50 kohm | 0.040 | 0.051 | 0.008 | 250 |
+| 5 kohm | shared, 10 x 10 kohm | 0.006 | 0.052 | 0.029 | 250 |
+| 5 kohm | one 10 x 10 kohm divider a detector | 0.005 | 0.034 | 0.055 | 254 |
+| 20 kohm | one 10 x 10 kohm divider a detector | -0.009 | 0.020 | -0.037 | 149 |
+
+The last row at ss_cold read 0.038 dB and a pair error of 0.092 dB (0.089 dB now). A stiff divider for each detector takes most of the single-ended tail at tt but not at ss_cold, and the pair error, which is what the comparator sees, does not improve at ss_cold. None of these was drawn or run in the loop. The fix that the loop needs is a gate bias whose carrier shift settles well inside the 580 ns wait at both inputs alike, and that is still open.
