@@ -58,7 +58,8 @@ let n = 0
 
 * BINARY SEARCH ON THE MIX AMPLITUDE
 * The first step runs near equal input amplitudes and sets the bracket to 8 mV either side of cal.
-* Seven steps leave a bracket of 0.125 mV, so the midpoint is within 0.07 mV of the trip point.
+* The first step lands about 3 mV from the trip point, not at it, so seven steps leave a bracket of
+* 0.08 to 0.17 mV and the midpoint is within 0.09 mV of the trip point.
 while n < 7
   alterparam amp_mix = $&amp_try
   reset

@@ -265,8 +265,12 @@ README.
      - M1's current moved 9% from 1.62 to 1.98 V.
      - moderate
      - That figure was a bench artefact (the code gates and ibias did not follow the
-       supply). With both fixed the current rises 12 to 17%, most of it from the
-       reference's own line sensitivity. Still open (note on supply tracking).
+       supply). With both fixed the current rose 12 to 17%, most of it from the
+       reference's own line sensitivity. The reference core, its mirror and its output
+       are now cascoded, and ibias moves 0.7 to 1.0% from 1.62 to 1.98 V; M1 still rises
+       6.1 to 8.3% (rf_path at the four corners, 2026-12-23), from lna_core's fold mirror
+       and replica, whose PMOS outputs keep about 0.2 V at ss_cold and 1.62 V. Still
+       open and listed (note on supply tracking).
      - ``rf_path`` id_m1 at both supply ends; ``gain_tc`` gain_min_db and gain_max_db over
        1.62 to 1.98 V.
    * - L9

@@ -35,7 +35,7 @@ blocks carry estimated loads.
 | antenna_switch | cells/antenna_switch.spice, layout/antenna_switch.tcl | series-shunt nfet_01v8 switch, 200 um series and 50 um shunt devices |
 | cal_pad | cells/cal_pad.spice, layout/cal_pad.tcl | matched 12 dB pi pad, three res_high_po legs an arm |
 | lna_core | cells/lna_core.spice, layout/lna_core.tcl | M1 (312.5/0.15 um, 125 fingers, 4.3 mA at tt) at the Gg zero-TC point, Cex 0.35 pF, Cdc 3 pF, follower-fed gate bias from a five-finger replica on a fold mirror, 24 fixed and 31 steered cascode units, res_high_po load, Cout |
-| ptat_reference | cells/ptat_reference.spice | weak-inversion beta multiplier (K = 8, low-Vt pair), start-up, enable, ibias, nbias and pbias outputs |
+| ptat_reference | cells/ptat_reference.spice | weak-inversion beta multiplier (K = 8, low-Vt pair) with cascoded core and output, start-up, enable, ibias, nbias and pbias outputs |
 | envelope_detectors | cells/envelope_detectors.spice, layout/envelope_detectors.tcl | twin body-tied NMOS followers, coupling and hold capacitors, output RC filters, tails from nbias, rest level preset by a replica, and a static preamplifier (gain near 6) ahead of the comparator |
 | strongarm_comparator | cells/strongarm_comparator.spice, layout/strongarm_comparator.tcl | NMOS-input StrongARM (16/2 um pair, common-centroid with dummies) with a NAND latch, fired by strobe |
 | rx_frontend | cells/rx_frontend.spice | the assembled front end with kit buffers and wire loads |

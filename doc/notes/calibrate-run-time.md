@@ -26,7 +26,7 @@ What changed:
 
 - make merged folds each group of parallel fingers of the extracted switch, comparator and lna_core into one device with the summed width, areas and perimeters, and keeps every capacitor (note on the RF path with the drawn core). The switch goes from 50 MOSFETs to 4, the comparator from 60 to 32, and lna_core from 292 to 20, which lets lna_core be simulated extracted.
 - The decision bench has a 50 minute limit, and the long benches (calibrate, decision, gain_tc, detector, offset) come first in the configuration, so the short ones fill the cores beside them.
-- The offset search stops after seven steps, with a bracket of 0.125 mV. At 27 C, samples 1 to 12 of make offset-48 read within 0.06 mV of the ten-step figures of the sign-off run.
+- The offset search stops after seven steps, with a bracket of 0.08 to 0.17 mV (the first step lands about 3 mV from the trip point). At 27 C, samples 1 to 12 of make offset-48 read within 0.06 mV of the ten-step figures of the sign-off run.
 - gain_tc ends its calibration transient 20 ns after done, since it needs only the code.
 
 One calibration at tt with all of this (`signoff sim signoff/didztc.toml calibrate --corner tt --samples 0`, 2026-12-23, about eight simulations on eight cores) took 16 minutes for the transient and 18.5 minutes in all.
