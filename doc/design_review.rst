@@ -207,10 +207,14 @@ README.
        their working level whenever vdd is up. The follower gate feeds are 20 kohm. The
        first strobe comes 29 cycles after det_en (note on the detector level at the first
        strobe).
-       Benches that judge timing take nbias from the reference. In the sign-off run of
-       2026-12-23 det_b - det_a reads +8.7 mV at the first strobe at tt (+7.8 mV in sample
-       2) at the preamplifier outputs, where one trim step is about 3 mV, so the MSB is
-       decided by the signal.
+       Benches that judge timing take nbias from the reference. Both outputs now stand
+       at their working level at the first strobe, but the pair is still about 4 mV
+       (about 1.4 trim steps at the preamplifier outputs) short of its settled level there:
+       with code 16 held in the tt calibration deck it reads -0.67 mV at 700 ns and
+       -4.78 mV at 1900 ns, because the carrier's shift of the two follower gates settles
+       with a time constant near 250 ns (note on the detector level at the first strobe).
+       In the sign-off run of 8e997ac (2026-12-23) it reads +0.49 mV at the first strobe
+       at tt and the MSB is cleared although code 16 is under the target. Still open.
      - ``calibrate`` det_a_strobeN_v, det_b_strobeN_v and det_a_drift_mv (each output's
        level at each strobe); ``decision`` bench; ``detector`` enable_err_mv.
    * - L2
@@ -227,9 +231,9 @@ README.
      - serious
      - The 2 mV was the slow, unequal recovery of the follower gates through 100 kohm feeds
        after the carrier shifted them (note on the detector level at the first strobe).
-       The feeds are 20 kohm. In the sign-off run of 2026-12-23 cal_balance_db reads -0.15
-       to -0.46 dB at every corner and in every mismatch sample read, against -0.44 to
-       -1.04 dB before. Detector B still loads mix about 0.4 dB more at the calibration
+       The feeds are 20 kohm. In the sign-off run of 8e997ac (2026-12-23) cal_balance_db
+       reads -0.21 to -0.58 dB at the corners and -0.31 to -0.93 dB in the five mismatch
+       samples, most of it from the first strobe (L1), against -0.44 to -1.04 dB before. Detector B still loads mix about 0.4 dB more at the calibration
        amplitude than when off, which the loop trims into the gain; it is listed.
      - ``calibrate`` cal_balance_db with a stretch row at plus and minus 0.3 dB;
        ``decision`` wrong decisions at plus and minus 0.8, 0.4 and 0.2 dB.

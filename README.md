@@ -81,50 +81,50 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clone of main at 4e4e53e with an empty HOME (the sign-off run, about 56 minutes on eight cores), which runs `signoff run` on every configuration in signoff/. It ended SIGNOFF FAIL, because two rows that it missed, gain_frozen_low at ff_hot and detector_offset_hot, were not yet on the pending list; both were then listed, and nothing else failed outside it. In the models configuration the antenna switch, the calibration pad, lna_core, the detectors and the comparator are simulated from their extracted netlists (capacitance only, parallel fingers merged, see `make merged`), and the reference as its schematic, with estimated loads on the wires between blocks. The real-number model is not built yet, so no figure comes from the model. The calibration figures come from the whole circuit on transistors with the state machine co-simulated in the loop, and the calibration transient runs at reltol 1e-3 (note on the calibration run time).
+Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clone of main at 8e997ac with an empty HOME (the sign-off run, about 56 minutes on eight cores), which runs `signoff run` on every configuration in signoff/. It ended SIGNOFF FAIL for one reason outside the pending list: the row gain_frozen_low was met (10.04 dB at ff_hot) while it was still listed, and its pending row was then removed. In the models configuration the antenna switch, the calibration pad, lna_core, the detectors and the comparator are simulated from their extracted netlists (capacitance only, parallel fingers merged, see `make merged`), and the reference as its schematic, with estimated loads on the wires between blocks. The real-number model is not built yet, so no figure comes from the model. The calibration figures come from the whole circuit on transistors with the state machine co-simulated in the loop, and the calibration transient runs at reltol 1e-3 (note on the calibration run time).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Gain after calibration, transient (dB) | 10 to 14 | 11.28 | 11.84 | 12.27 | 11.13 |
-| Calibrated small-signal gain (dB) | 10 to 14 | 11.40 | 12.17 | 12.33 | 11.22 |
-| Gain at code 16, untrimmed (dB) | printed | 11.55 | 11.32 | 10.12 | 11.82 |
-| Trim code chosen | printed | 15 | 20 | 27 | 13 |
-| Balance at the chosen code, .ac (dB) | stretch 0 +/- 0.3 | -0.59 | -0.32 | -0.23 | -0.26 |
+| Gain after calibration, transient (dB) | 10 to 14 | 11.29 | 11.71 | 12.20 | 11.17 |
+| Calibrated small-signal gain (dB) | 10 to 14 | 11.42 | 12.02 | 12.29 | 11.26 |
+| Gain at code 16, untrimmed (dB) | printed | 11.58 | 11.38 | 10.26 | 11.86 |
+| Trim code chosen | printed | 15 | 19 | 26 | 13 |
+| Balance at the chosen code, .ac (dB) | stretch 0 +/- 0.3 | -0.58 | -0.41 | -0.34 | -0.21 |
 | Pad attenuation as loaded (dB) | printed | 11.30 | 11.05 | 11.27 | 11.22 |
-| Noise figure at the chosen code (dB) | at most 5.5 | 4.08 | 3.33 | 4.87 | 4.54 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 (stretch -10) | -12.6 | -9.3 | -11.5 | -16.6 |
-| Input 1 dB compression (dBm) | at least -20 | +1.79 | +1.23 | -0.81 | +1.98 |
+| Noise figure at the chosen code (dB) | at most 5.5 | 4.08 | 3.37 | 4.90 | 4.53 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 (stretch -10) | -12.6 | -9.4 | -11.5 | -16.7 |
+| Input 1 dB compression (dBm) | at least -20 | +1.77 | +1.25 | -0.88 | +1.91 |
 | Least stability factor mu, 0.1 to 10 GHz | at least 1 | 1.10 | 1.07 | 1.09 | 1.12 |
 | Calibration time after enable (us) | at most 2 | 1.887 | 1.887 | 1.887 | 1.887 |
-| Supply power, detectors off (mW) | at most 10 at tt | 8.33 | 4.99 | 7.15 | 12.85 |
-| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 (stretch 500) | 1116 |  | 1095 | 1136 |
-| Lowest gain, -40 to 85 C and 1.62 to 1.98 V, code frozen (dB) | at least 10 | 10.50 |  | 11.58 | 9.79 |
-| Highest gain, the same (dB) | at most 14 | 12.53 |  | 13.82 | 11.69 |
-| Reference current after a 100 us ramp (uA) | at least 1 | 35.7 | 24.7 | 35.2 | 49.7 |
-| Reference settling after the ramp (us) | at most 10 | 0.13 | 1.34 | 0.00 | 0.00 |
-| Reference start after en (ns) | at most 150 | 115 | 133 | 144 | 102 |
-| M1 gate bias time constant (ns) | at most 20 | 12.0 | 13.1 | 17.1 | 8.4 |
+| Supply power, detectors off (mW) | at most 10 at tt | 8.36 | 5.09 | 7.39 | 12.97 |
+| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 (stretch 500) | 1017 |  | 1029 | 1012 |
+| Lowest gain, -40 to 85 C and 1.62 to 1.98 V, code frozen (dB) | at least 10 | 10.67 |  | 11.72 | 10.04 |
+| Highest gain, the same (dB) | at most 14 | 12.29 |  | 13.42 | 11.59 |
+| Reference current after a 100 us ramp (uA) | at least 1 | 36.1 | 25.7 | 36.3 | 50.6 |
+| Reference settling after the ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Reference start after en (ns) | at most 150 | 74 | 91 | 78 | 56 |
+| M1 gate bias time constant (ns) | at most 20 | 10.5 | 11.8 | 14.8 | 6.7 |
 | Gg zero-TC VGS of nfet_01v8 (V) | printed | 0.809 | 0.872 | 0.872 | 0.773 |
 | Gg zero-TC VGS less the UICM expression (mV) | printed | 77 | 133 | 133 | 49 |
 | Comparator errors at +/-0.5 mV, both orders | 0 | 0 | 0 | 0 | 0 |
-| Detector error after an 8-step change (dB) | within 0.01 | +0.0336 | +0.0889 | +0.0755 | +0.0058 |
-| Detector balance error at the first strobe (mV) | within 0.5 | -0.059 | -0.075 | -0.073 | -0.049 |
+| Detector error after an 8-step change (dB) | within 0.01 | +0.0316 | +0.0672 | +0.0655 | +0.0057 |
+| Detector balance error at the first strobe (mV) | within 0.5 | -0.016 | -0.044 | -0.053 | -0.010 |
 | Open-loop wrong decisions, three tone phases | 0 | 0 | 0 | 0 | 0 |
-| What a strobe leaves at the next strobe, pair (mV) | at most 0.1 | 0.0096 | 0.0138 | 0.0034 | 0.0024 |
-| Detector output off its working level at the first strobe (mV) | printed | 2.56 | 3.24 | 2.33 | 2.45 |
+| What a strobe leaves at the next strobe, pair (mV) | at most 0.1 | 0.0095 | 0.0308 | 0.0034 | 0.0024 |
+| Detector output off its working level at the first strobe (mV) | printed | 2.45 | 3.18 | 2.24 | 2.36 |
 
 Mismatch rows run at tt with fixed seeds:
 
 | Row | Limit | Figure |
 |---|---|---|
-| Calibrated gain, 5 samples (dB) | 10 to 14 | 11.62, 11.48, 11.79, 12.20, 11.42 |
-| Balance at the chosen code, 5 samples (dB) | stretch 0 +/- 0.3 | -0.39, -0.53, -0.19, +0.19, -0.60 |
-| Detector and comparator offset, 12 samples at 27 C (mV) | sigma at most 1.5 | sigma 1.40 |
-| The same at 85 C (mV) | sigma at most 1.5 | sigma 1.55 (missed, listed) |
+| Calibrated gain, 5 samples (dB) | 10 to 14 | 11.20, 11.70, 11.04, 11.48, 11.32 |
+| Balance at the chosen code, 5 samples (dB) | stretch 0 +/- 0.3 | -0.79, -0.31, -0.93, -0.51, -0.67 |
+| Detector and comparator offset, 12 samples at 27 C (mV) | sigma at most 1.5 | sigma 1.48 |
+| The same at 85 C (mV) | sigma at most 1.5 | sigma 1.67 (missed, listed) |
 
-`make offset-48` on the same day gave a sigma of 1.28 mV at 27 C and 1.44 mV at 85 C from 48 samples each, with the detectors as schematics and the comparator finger by finger (note on the detector offset budget).
+The cascoded reference added devices, so the fixed seeds draw another set of mismatch samples than in earlier runs. `make offset-48` gave a sigma of 1.28 mV at 27 C and 1.44 mV at 85 C from 48 samples each, with the detectors as schematics and the comparator finger by finger, before the reference changed (note on the detector offset budget).
 
-Where the calibration lands one step or more below balance (tt and samples 1, 2 and 5 at code 15), the MSB was cleared although the gain at code 16 was under the target by one or two steps. The detector outputs at the first strobe still stand about 2.5 mV off their working level (decision bench), close to one trim step at the preamplifier outputs, so an MSB decision that close to balance is not reliable. gain_tc runs at tt, ss_hot and ff_hot only, as the locked table sets, so its ss_cold column is empty. The supply power at ff_hot (12.9 mW) is printed only; the row holds at tt, 1.8 V and 27 C. Pending rows, with their best figures and attempts, are in signoff/pending, which `.ci/run` prints.
+The loop lands below balance at every corner and in every sample. Two causes are known. At the first strobe the detector pair is still about 4 mV (about 1.4 trim steps) short of its settled level, because the carrier's shift of the two follower gates settles with a time constant near 250 ns, so the MSB can be cleared while the gain at code 16 is still under the target (note on the detector level at the first strobe). The gain at balance also moves from 11.5 dB at ff_hot to 12.6 dB at ss_hot, because the pad's source impedance follows the poly corner while the antenna's does not (note on where the calibrated gain lands). gain_tc runs at tt, ss_hot and ff_hot only, as the locked table sets, so its ss_cold column is empty. The supply power at ff_hot (13.0 mW) is printed only; the row holds at tt, 1.8 V and 27 C. Pending rows, with their best figures and attempts, are in signoff/pending, which `.ci/run` prints.
 
 ## Drawn blocks
 
@@ -145,9 +145,10 @@ The planted layout fault (one follower gate wired to the other input) fails LVS 
 | Run | Time |
 |---|---|
 | The sign-off run, `.ci/run` in a fresh clone, eight cores | about 56 minutes |
-| One calibration transient with its small-signal decks, eight simulations sharing eight cores | 15 to 17 minutes |
-| One gain_tc run, the same sharing | 11 to 12 minutes |
-| One offset sample, the same sharing | about 4 to 5 minutes |
+| One calibration transient with its small-signal decks, eight simulations sharing eight cores | 11 to 13 minutes |
+| One decision bench corner, the same sharing | about 17 minutes |
+| One gain_tc run, the same sharing | about 9 minutes |
+| One offset sample, the same sharing | about 3 minutes |
 
 The plan caps the calibration transient at 6 minutes on one thread and an offset sample at 1.5 minutes, and CI aims at 30 minutes. All three are missed and listed.
 

@@ -17,4 +17,4 @@ The core's gain from rf to mix cancels between the two paths, so the gain at bal
 
 ## Consequence
 
-Centring the pad higher would lift ff_hot's lowest frozen gain (9.79 dB) but push ss_hot's highest (13.82 dB) past 14 dB. The two frozen rows can only be met together if the spread inside each corner shrinks, and most of that is M1's current following the supply (the note on supply tracking). A pad whose source impedance equals the antenna arm's at every poly corner is not possible with poly alone, so this spread is kept and booked in the gain window.
+Centring the pad higher would lift ff_hot's lowest frozen gain but push ss_hot's highest toward 14 dB. With the reference cascoded (note on supply tracking) the sign-off run of 8e997ac (2026-12-23) reads 10.04 dB lowest at ff_hot and 13.42 dB highest at ss_hot, so both frozen rows are met, the low one by 0.04 dB. More margin needs the spread inside each corner to shrink further (the fold mirror in lna_core) or a loop that lands at balance (note on the detector level at the first strobe). A pad whose source impedance equals the antenna arm's at every poly corner is not possible with poly alone, so the 1.1 dB spread of the gain at balance is kept.
