@@ -34,14 +34,14 @@ set num_threads=1
 save cal mix decision
 
 * The tran step is a twentieth of the carrier period, so the linearised record holds whole periods.
-* Samples 13680 to 14639 are the 48 periods before the strobe at 300 ns, and sample 15567 is 319 ns,
+* Samples 13680 to 14639 are the 48 periods before the strobe at 300 ns. The decision is read at 319 ns,
 * just before the edge that ends the strobe, on which the state machine reads the decision.
 let period = 1/2.44g
 let tick = period/20
 set tick_value = $&tick
 let first = 13680
 let last = 14639
-let read_index = 15567
+let read_index = floor(319n/tick)
 
 * SEARCH STATE
 let amp_try = 66.7m
