@@ -4,7 +4,7 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged
+.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged plots
 
 all: cosim layout merged
 
@@ -67,6 +67,11 @@ PYTHON_EXE ?= python3
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_CELLS)
+
+# DATASHEET CURVES, OUTSIDE CI
+# One calibration and its sweeps a corner, about 20 minutes with the four corners at once.
+plots: cosim layout merged layout-png
+	python3 scripts/plots.py 4
 
 # OFFSET SIGMA FROM 48 SAMPLES, OUTSIDE CI
 # Runs both offset rows, at 27 and at 85 C, 96 samples in all. A sample took about 5 minutes

@@ -40,3 +40,15 @@ Scratch runs of the detector bench at tt on 2026-12-23, with the schematic and t
 | 20 kohm | one 10 x 10 kohm divider a detector | -0.009 | 0.020 | -0.037 | 149 |
 
 The last row at ss_cold read 0.038 dB and a pair error of 0.092 dB (0.089 dB now). A stiff divider for each detector takes most of the single-ended tail at tt but not at ss_cold, and the pair error, which is what the comparator sees, does not improve at ss_cold. None of these was drawn or run in the loop. The fix that the loop needs is a gate bias whose carrier shift settles well inside the 580 ns wait at both inputs alike, and that is still open.
+
+## Event by event after the reference change
+
+We read det_a, det_b, strobe, decision, nbias and M1's gate from the loop_nodes file of one calibration at tt and of mismatch sample 2 (`signoff sim signoff/didztc.toml calibrate --corner tt --samples 2 -j 3`, commit 5555433, 2026-12-23), every 100 ns and at each strobe.
+
+- en rises at 105 ns, and sel_cal and det_en on the next edge. nbias reaches 0.62 V by 200 ns and 0.70 V by 400 ns, M1's gate its final level by 200 ns.
+- Both preamplifier outputs leave the supply near 300 ns, when the preamplifier's tail comes up with nbias, and stand at 1.51 V from 500 ns, 180 ns before the first strobe.
+- Each strobe pulls both outputs down by about 0.23 V, and they recover before the next 100 ns mark. The levels just before strobes 2 to 5 sit within 20 mV of the first.
+- The pair before each strobe reads +0.25, -27.35, -14.98, -8.64 and -6.20 mV at tt (code 15), and +2.49, -27.39, -14.00, -7.16 and -4.33 mV in sample 2 (code 15). The decision after each strobe follows the sign every time, so the comparator decides what it is given.
+- The first strobe reads the pair slightly positive at code 16 in both runs, while the pair at code 16 settles near -4.8 mV (section above). The MSB is cleared in both, and the later bits climb back to code 15 without reaching 16, which puts the code about two steps under balance (cal_balance_db -0.58 dB at tt, -0.31 dB in sample 2).
+
+The loop therefore behaves as the open-loop figures say. The miss at balance comes from the pair at the first strobe, which is still the carrier's shift of the follower gates settling, and not from the comparator or from strobe residue.
