@@ -4,7 +4,7 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged
+.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged sar-bench sar-reset
 
 all: cosim layout merged
 
@@ -23,6 +23,13 @@ lint:
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# STATE MACHINE TESTBENCHES IN ICARUS
+sar-bench:
+	sh scripts/icarus.sh sar_bench sim/sar_bench.sv $(RTL) model/rx_frontend_model.sv
+
+sar-reset:
+	sh scripts/icarus.sh sar_reset sim/sar_reset.sv $(RTL)
 
 # CALIBRATION AT THE TYPICAL CORNER
 sim: cosim layout merged

@@ -19,9 +19,25 @@ module calibration_sar (
     state_t     state;
     logic [COUNT_BITS-1:0] count;
     logic [2:0] bit_index;
+    logic [1:0] enable_sync;
+    logic       run;             // en, released on clk
 
+    // ENABLE SYNCHRONISER
+    // en is asynchronous to clk. Its fall resets everything at once, and its rise reaches the
+    // state machine only on the second clock edge, so the search never starts from a
+    // metastable flop.
     always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
+        if (!en)
+            enable_sync <= 2'b00;
+        else
+            enable_sync <= {enable_sync[0], 1'b1};
+    end
+
+    assign run = enable_sync[1];
+
+    // SEARCH
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) begin
             state     <= IDLE;
             count     <= '0;
             bit_index <= 3'd4;

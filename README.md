@@ -46,14 +46,17 @@ bench models in tb/. Their values are in tb/rf_loads.spice.
 
 ## Operation
 
-While en is low the trim holds code 16. When en rises, the reference starts, and on the
-next clock edge the switch selects the calibration arm and the detectors are enabled.
-After 14 cycles of the 50 MHz clock (WAIT_CYCLES), each bit from the MSB gets 16 cycles
-(BIT_CYCLES): the comparator is strobed in the last cycle, and on the edge that ends it
-the bit is cleared when the LNA output reads larger than the port. The first strobe comes
+While en is low the trim holds code 16. en is asynchronous to the clock, so it reaches the
+state machine through a two-flop synchroniser: its fall resets the state machine at once,
+and its rise releases it on the second clock edge. When en rises the reference starts, and
+on the edge after the release the switch selects the calibration arm and the detectors are
+enabled. After 14 cycles of the 50 MHz clock (WAIT_CYCLES), each bit from the MSB gets 16
+cycles (BIT_CYCLES): the comparator is strobed in the last cycle, and on the edge that ends
+it the bit is cleared when the LNA output reads larger than the port. The first strobe comes
 29 cycles after det_en rises, and the code settles for 15 cycles before each later strobe.
-About 1.89 us after en (94 cycles after the first edge) the switch returns to the
-antenna, the detectors turn off and done rises. The code is then held until en falls.
+done rises 95 cycles after the release, 96 cycles after the first edge that sees en high,
+so at most 97 cycles (1.94 us) after en whatever its phase against the clock. The switch
+then returns to the antenna, the detectors turn off, and the code is held until en falls.
 
 en must rise at least 10 us after vdd reaches its level, because the detectors' gate
 bias divider (0.5 Mohm against the coupling capacitors) settles in about that time.
@@ -64,7 +67,7 @@ the LNA input impedance, because the pad's output looks like the same 50 ohm sou
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Magic, Netgen, KLayout, Python 3
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3
 with NumPy, the sky130A kit under PDK_ROOT and `signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending, which `.ci/run` prints.
@@ -78,6 +81,8 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | `make crossings` | block benches at the crossing corners of crossings/crossings.toml, outside CI |
 | `make offset-48` | 48 offset samples at 27 and at 85 C, outside CI (note on the detector offset budget) |
 | `make layout-png` | the layout pictures in doc/layout/ |
+| `make sar-bench` | the state machine's self-checking testbench around the real-number model, in Icarus |
+| `make sar-reset` | the state machine's reset test in Icarus |
 
 ## Results
 
