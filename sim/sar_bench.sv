@@ -117,11 +117,10 @@ module sar_bench;
                 if (high_at[i][c] === 1'b1)
                     first_high[i] = c;
             for (int c = 0; c < 32; c++)
-                if (high_at[i][c] !== (c >= first_high[i]))
-                    begin
-                        fail($sformatf("%s: reference decision is not monotonic in the code (%b)", case_name(i), high_at[i]));
-                        break;
-                    end
+                if (high_at[i][c] !== (c >= first_high[i])) begin
+                    fail($sformatf("%s: reference decision is not monotonic in the code (%b)", case_name(i), high_at[i]));
+                    break;
+                end
         end
     endtask
 
@@ -216,7 +215,7 @@ module sar_bench;
             found[i] = code[i];
             if (strobe_count[i] != BITS)
                 fail($sformatf("%s, %s: %0d strobes", run_name, case_name(i), strobe_count[i]));
-            if (code[i] === 5'bx || found[i] < first_high[i] - 1 || found[i] > first_high[i] || found[i] > 31)
+            if ($isunknown(code[i]) || found[i] < first_high[i] - 1 || found[i] > first_high[i])
                 fail($sformatf("%s, %s: code %0d, where the reference turns high at %0d", run_name, case_name(i), code[i], first_high[i]));
         end
     endtask
