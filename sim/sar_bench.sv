@@ -3,7 +3,7 @@
 module sar_bench;
 
     localparam real CLOCK_NS = 20.0;
-    localparam int  PROCESSES = 9;
+    localparam int  PROCESSES = 25;
     localparam int  OFFSETS = 5;
     localparam int  CASES = PROCESSES * OFFSETS;
     localparam real OFFSET_STEP_MV = 2.25;     // -4.5 to 4.5 mV, 3 sigma of 1.5 mV
@@ -49,7 +49,7 @@ module sar_bench;
     for (genvar p = 0; p < PROCESSES; p++) begin : process
         for (genvar o = 0; o < OFFSETS; o++) begin : offset
             localparam int  INDEX = p * OFFSETS + o;
-            localparam real SPREAD_DB = -4.0 + 1.25 * p;
+            localparam real SPREAD_DB = -12.0 + 1.0 * p;    // wide enough for the model's nominal gain to move
             localparam real SCALE = 10.0 ** (SPREAD_DB / 20.0);
             localparam real OFFSET_MV = OFFSET_STEP_MV * (o - (OFFSETS - 1) / 2);
 
