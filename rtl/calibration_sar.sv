@@ -24,8 +24,8 @@ module calibration_sar (
 
     // ENABLE SYNCHRONISER
     // en is asynchronous to clk. Its fall resets everything at once, and its rise reaches the
-    // state machine only on the second clock edge, so the search never starts from a
-    // metastable flop.
+    // search only on the second clock edge, so every flop of the search leaves reset on the
+    // same edge and the first flop has a cycle to settle.
     always_ff @(posedge clk or negedge en) begin
         if (!en)
             enable_sync <= 2'b00;
