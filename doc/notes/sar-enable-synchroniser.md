@@ -24,3 +24,8 @@ edge and finds det_en after the third edge, the first strobe after the 32nd and 
 the 97th, counted from the rise of en, with failures = 0. With the synchroniser bypassed
 (run tied to en in a scratch copy) the same bench fails on det_en, strobe and done timing
 in every case.
+
+`signoff sim signoff/didztc.toml calibrate --corner tt --samples 0` on 2026-12-23, with the
+drawn blocks extracted and merged, picks code 15 with 11.29 dB of transient gain, as the
+sign-off run of 8e997ac did, and cal_time_us reads 1.927 against 1.887 there. That bench
+raises en 5 ns before a clock edge, so it shows the two added cycles and not the worst phase.
