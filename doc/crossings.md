@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair slow devices with the cold end and high passives, and fast devices with the hot end, high supply and low passives. `make crossings` runs the blocks' shortest benches once, outside CI, at the crossings that the specification's ranges also allow (crossings/crossings.toml). Every block is simulated as its schematic there. The figures below come from `signoff sim crossings/crossings.toml BENCH --corner ...` on 2026-12-23 for rf_path, comparator, startup, switch and trim. rf_path was run again after the reference mirror went to 24/1 and 12/3 um, and its rows show that run. The detector bench was run at the crossings on the same day, with its settling error read 300 ns after the step, where the next strobe comes. The pad has no supply and only resistors, so its own configuration's resistor corners cover it. The decision bench was not run at the crossings, because it takes about 25 minutes a corner on a loaded core.
+The locked corners pair slow devices with the cold end and high passives, and fast devices with the hot end, high supply and low passives. `make crossings` runs the blocks' shortest benches once, outside CI, at the crossings that the specification's ranges also allow (crossings/crossings.toml). Every block is simulated as its schematic there. The figures below come from `signoff sim crossings/crossings.toml BENCH --corner ...` on 2026-12-23 for rf_path, comparator, startup, switch and trim. rf_path was run again after the reference mirror went to 24/1 and 12/3 um, and its rows show that run. The detector bench was run at the crossings on the same day, with its settling error read 300 ns after the step, where the next strobe comes. The pad has no supply and only resistors, so its own configuration's resistor corners cover it. The decision bench was added to crossings/crossings.toml later and run at the five crossings with `signoff sim crossings/crossings.toml decision --corner ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot_low -j 5` at commit b8a3599 on 2026-12-23, with every block as its schematic, in about 12 minutes.
 
 | Corner | Process | Supply (V) | Temp (C) | res, cap |
 |---|---|---|---|---|
@@ -29,6 +29,9 @@ The locked corners pair slow devices with the cold end and high passives, and fa
 | detector error 300 ns after an 8-step change (dB) | within 0.01 | +0.0021 | -0.0000 | +0.0006 | +0.0437 | +0.0527 |
 | detector balance error at the first strobe (mV) | within 0.5 | -0.033 | -0.022 | -0.018 | -0.074 | -0.054 |
 | detector ripple (mV) | printed | 0.092 | 0.100 | 0.096 | 0.057 | 0.052 |
+| decision: wrong open-loop decisions, three tone phases | 0 | 0 | 0 | 0 | 0 | 0 |
+| decision: what a strobe leaves at the next strobe, pair (mV) | at most 0.1 | 0.0029 | 0.0053 | 0.0028 | 0.0233 | 0.0029 |
+| decision: output off its working level at the first strobe (mV) | printed | 1.93 | 2.68 | 2.17 | 2.34 | 1.81 |
 
 The trim reaches 12 dB with margin at every crossing, and the untrimmed gain at code 16 stays within the trim range, so the calibration has a code to land on everywhere.
 
