@@ -92,7 +92,7 @@ clean:
 
 # CROSSINGS, OUTSIDE CI
 CROSSING_CONFIG := crossings/crossings.toml
-CROSSING_BENCHES := rf_path detector comparator startup switch trim
+CROSSING_BENCHES := rf_path detector comparator startup switch trim decision
 CROSSING_CORNERS := ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot_low
 
 crossings: cosim
