@@ -1,0 +1,35 @@
+set period 20.0
+
+# CLOCK
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+set_clock_transition 0.15 [get_clocks clk]
+
+# DERATE
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
+
+# PORTS
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# The comparator latches decision on strobe, which rises a cycle before the edge that
+# reads it, and holds it until strobe falls after that edge.
+set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports decision]
+set_input_delay -clock clk -min 1.0 [get_ports decision]
+
+# Outputs reach the trim switches and the detectors through kit buffers.
+set_output_delay -clock clk -max [expr {0.25 * $period}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# ASYNCHRONOUS ENABLE
+# en changes at any time against clk and reaches only asynchronous clear and set pins,
+# directly or through the reset synchroniser's first two registers. Its own path gets no
+# hold or removal check and is held to one period in place of a recovery check. What the
+# synchroniser drives is timed as any register path, recovery and removal included.
+set_input_delay -clock clk 0.0 [get_ports en]
+set_max_delay $period -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]
