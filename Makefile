@@ -4,7 +4,7 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged
+.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged flow
 
 all: cosim layout merged
 
@@ -36,6 +36,11 @@ test: cosim layout merged lint unit
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# STATE MACHINE THROUGH THE STOCK ORFS FLOW
+# One thread, about two minutes. The work folder is build/flow.
+flow:
+	flow/sar_flow.sh
 
 # DRAWN BLOCKS
 LAYOUT_CELLS := antenna_switch cal_pad strongarm_comparator lna_core envelope_detectors

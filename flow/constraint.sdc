@@ -26,10 +26,11 @@ set_output_delay -clock clk -max [expr {0.25 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # ASYNCHRONOUS ENABLE
-# en changes at any time against clk and reaches only asynchronous clear and set pins,
-# directly or through the reset synchroniser's first two registers. Its own path gets no
-# hold or removal check and is held to one period in place of a recovery check. What the
-# synchroniser drives is timed as any register path, recovery and removal included.
+# en moves at any time against clk and drives only asynchronous clear and set pins. Its
+# paths get no hold or removal check, and are held to one period in place of a recovery
+# check, so that its assertion reaches every register it drives within a cycle. Registers
+# cleared by a reset synchroniser on en are timed as any register path, recovery and
+# removal included.
 set_input_delay -clock clk 0.0 [get_ports en]
 set_max_delay $period -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
