@@ -75,6 +75,7 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | `make layout` | draws the five drawn blocks into build/layout/ |
 | `make merged` | extracts the switch, comparator, lna_core and detectors and merges their parallel fingers into build/merged/, for the front end's configuration |
 | `make test` | builds everything, runs the own unit tests and `signoff run` on every configuration in signoff/, the models configuration last, as CI does |
+| `make flow` | runs the state machine through the stock sky130hd OpenROAD flow into build/flow/ and prints its slack, violations and power (the sar_flow bench; note on the state machine's flow) |
 | `make crossings` | block benches at the crossing corners of crossings/crossings.toml, outside CI |
 | `make offset-48` | 48 offset samples at 27 and at 85 C, outside CI (note on the detector offset budget) |
 | `make layout-png` | the layout pictures in doc/layout/ |
