@@ -16,8 +16,8 @@ set_timing_derate -late -net_delay 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# The comparator latches decision on strobe, which rises a cycle before the edge that
-# reads it, and holds it until strobe falls after that edge.
+# The comparator's NAND latch sets decision after strobe rises, a cycle before the edge
+# that reads it, and holds it until the next strobe.
 set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports decision]
 set_input_delay -clock clk -min 1.0 [get_ports decision]
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs the stock ORFS flow for sky130hd on the calibration state machine and prints its
-# slack at the slow and fast corners, the violations of the final layout and its power.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
