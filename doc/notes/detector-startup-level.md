@@ -52,3 +52,5 @@ We read det_a, det_b, strobe, decision, nbias and M1's gate from the loop_nodes 
 - The first strobe reads the pair slightly positive at code 16 in both runs, while the pair at code 16 settles near -4.8 mV (section above). The MSB is cleared in both, and the later bits climb back to code 15 without reaching 16, which puts the code about two steps under balance (cal_balance_db -0.58 dB at tt, -0.31 dB in sample 2).
 
 The loop therefore behaves as the open-loop figures say. The miss at balance comes from the pair at the first strobe, which is still the carrier's shift of the follower gates settling, and not from the comparator or from strobe residue.
+
+Detector A sees the calibration tone from time zero in the calibration deck, while detector B sees it only once sel_cal rises, so the two gates start from different histories. Two scratch copies of the tt calibration deck (commit 5555433, 2026-12-23) started the tone at en or at sel_cal instead. Both gave +0.54 mV at the first strobe (+0.25 mV with the tone from time zero), the same later strobes within 0.02 mV and code 15. The tone's start is therefore not the cause. What is left is the enable transient of the two gates, which relax through different networks: gate_a's coupling capacitor ends on the stiff calibration port, while gate_b's ends on mix, whose DC level is held only by the mixer's 20 kohm bias and Cout, and both feeds return to the shared divider node.
