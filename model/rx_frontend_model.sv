@@ -6,51 +6,66 @@ module rx_frontend_model #(
     parameter real VDD_V     = 1.8,
     parameter real OFFSET_MV = 0.0,       // detector pair and comparator, at the detector inputs
 
-    // Every law below is p0*(1 + t1*dT + t2*dT^2 + v1*dV + tv*dT*dV), with dT = T - 27 C and
-    // dV = vdd - 1.8 V.
+    // A law is p0*(1 + t1*dT + t2*dT^2 + v1*dV + tv*dT*dV), with dT = T - 27 C and dV = vdd - 1.8 V.
+    // The reactances, which can pass through zero, take the same terms added in ohms instead.
+    // The defaults are the typical corner's fit (signoff sim signoff/didztc.toml model --corner tt,
+    // 2026-12-23); the model bench fits every corner afresh.
     parameter real PROCESS_SCALE = 1.0,   // linear factor on the gain
 
     // TRIM LEGS
-    parameter real FIXED_SHARE = 0.4364,  // share at code 0; the 31 units share the rest evenly
+    parameter real FIXED_SHARE = 0.440894,// share at code 0; the 31 units share the rest evenly
 
     // INPUT DEVICE
-    parameter real WT_RAD_S = 4.0e10,
-    parameter real WT_T1    = 0.0,
-    parameter real WT_T2    = 0.0,
-    parameter real WT_V1    = 0.0,
-    parameter real WT_TV    = 0.0,
-    parameter real LS_H     = 0.5e-9,     // degeneration seen by the input, Re(Zin) = wT*Ls
+    parameter real WT_RAD_S = 4.85947e+10,
+    parameter real WT_T1    = 0.00012627,
+    parameter real WT_T2    = -9.42129e-07,
+    parameter real WT_V1    = 0.191254,
+    parameter real WT_TV    = -0.000521014,
+    parameter real LS_H     = 3.55529e-10,// degeneration as the input sees it, Re(Zin) = wT*Ls
 
-    // INPUT LOSS AND DETUNING
-    parameter real RLOSS_OHM = 16.5,
-    parameter real RLOSS_T1  = 0.0,
-    parameter real RLOSS_T2  = 0.0,
-    parameter real RLOSS_V1  = 0.0,
-    parameter real RLOSS_TV  = 0.0,
-    parameter real X_OHM     = 0.0,       // reactance left in the input loop
-    parameter real X_T1      = 0.0,
-    parameter real X_T2      = 0.0,
-    parameter real X_V1      = 0.0,
-    parameter real X_TV      = 0.0,
-    parameter real SOURCE_SHARE = 1.0,    // open-circuit voltage at rf over the antenna source's
+    // SOURCE AND INPUT LOSS
+    parameter real SHARE    = 0.882194,   // open-circuit voltage at rf over the antenna source's
+    parameter real SHARE_T1 = -8.07635e-05,
+    parameter real SHARE_T2 = -4.35937e-07,
+    parameter real SHARE_V1 = -0.0052476,
+    parameter real SHARE_TV = 6.67957e-05,
+    parameter real RLOSS_OHM = 5.71147,   // source resistance at rf and coil loss, less Rs
+    parameter real RLOSS_T1  = 0.00810227,
+    parameter real RLOSS_T2  = -6.59318e-06,
+    parameter real RLOSS_V1  = -0.193908,
+    parameter real RLOSS_TV  = 0.000288199,
+    parameter real X_OHM     = 11.7035,   // reactance left in the input loop
+    parameter real X_T1      = -0.0142642,
+    parameter real X_T2      = -1.45633e-05,
+    parameter real X_V1      = 0.565662,
+    parameter real X_TV      = 0.0104429,
 
     // OUTPUT LOAD
-    parameter real RL_OHM = 230.0,        // |V(mix)| over the current that the legs deliver
-    parameter real RL_T1  = 0.0,
-    parameter real RL_T2  = 0.0,
-    parameter real RL_V1  = 0.0,
-    parameter real RL_TV  = 0.0,
+    parameter real RL_OHM  = 68.7155,     // |V(mix)| over the current that the legs deliver, code 0
+    parameter real RL_T1   = -0.000440245,
+    parameter real RL_T2   = 7.97537e-07,
+    parameter real RL_V1   = -0.00738226,
+    parameter real RL_TV   = -9.55846e-06,
+    parameter real RL_CODE = 0.0224788,   // change from code 0 to 31, leg capacitance on the drain
 
     // CALIBRATION ARM
-    parameter real CAL_PORT_MV   = 56.2,  // tone amplitude at the cal node
-    parameter real CAL_SHARE     = 0.5,   // open-circuit voltage at rf over V(cal)
-    parameter real CAL_SHARE_T1  = 0.0,
-    parameter real CAL_SHARE_V1  = 0.0,
-    parameter real CAL_DR_OHM    = 0.0,   // source resistance of the arm less the antenna's
-    parameter real CAL_DR_T1     = 0.0,
-    parameter real CAL_DR_V1     = 0.0,
-    parameter real CAL_DX_OHM    = 0.0,   // source reactance of the arm less the antenna's
-    parameter real DETECTOR_LOAD = 1.0,   // load at mix with det_en high over det_en low
+    parameter real CAL_PORT_MV   = 58.2994,// tone amplitude at the cal node
+    parameter real CAL_SHARE     = 0.419895,// open-circuit voltage at rf over V(cal)
+    parameter real CAL_SHARE_T1  = -0.000132086,
+    parameter real CAL_SHARE_T2  = -3.35474e-07,
+    parameter real CAL_SHARE_V1  = -0.00850274,
+    parameter real CAL_SHARE_TV  = -2.73035e-05,
+    parameter real CAL_DR_OHM    = -4.2903,// source resistance of the arm less the antenna's
+    parameter real CAL_DR_T1     = 0.0114536,
+    parameter real CAL_DR_T2     = 3.24358e-05,
+    parameter real CAL_DR_V1     = -0.317928,
+    parameter real CAL_DR_TV     = -0.00702431,
+    parameter real CAL_DX_OHM    = 2.37767,// source reactance of the arm less the antenna's
+    parameter real CAL_DX_T1     = -0.0082272,
+    parameter real CAL_DX_T2     = -1.19239e-05,
+    parameter real CAL_DX_V1     = -0.415656,
+    parameter real CAL_DX_TV     = -0.00647385,
+    parameter real DETECTOR_LOAD = 0.986357,// load at mix with det_en high over det_en low
 
     // DETECTORS
     parameter real DETECTOR_N    = 1.6,
@@ -71,10 +86,15 @@ module rx_frontend_model #(
     // LAWS
     function automatic real law(input real p0, input real t1, input real t2, input real v1,
                                 input real tv, input real temp, input real vdd);
+        return p0 * (1.0 + offset_law(t1, t2, v1, tv, temp, vdd));
+    endfunction
+
+    function automatic real offset_law(input real t1, input real t2, input real v1,
+                                       input real tv, input real temp, input real vdd);
         real dt, dv;
         dt = temp - 27.0;
         dv = vdd - 1.8;
-        return p0 * (1.0 + t1 * dt + t2 * dt * dt + v1 * dv + tv * dt * dv);
+        return t1 * dt + t2 * dt * dt + v1 * dv + tv * dt * dv;
     endfunction
 
     function automatic real share(input integer c);
@@ -85,21 +105,26 @@ module rx_frontend_model #(
         return law(WT_RAD_S, WT_T1, WT_T2, WT_V1, WT_TV, temp, vdd);
     endfunction
 
+    function automatic real source_share(input real temp, input real vdd);
+        return law(SHARE, SHARE_T1, SHARE_T2, SHARE_V1, SHARE_TV, temp, vdd);
+    endfunction
+
     function automatic real rloss(input real temp, input real vdd);
         return law(RLOSS_OHM, RLOSS_T1, RLOSS_T2, RLOSS_V1, RLOSS_TV, temp, vdd);
     endfunction
 
     function automatic real reactance(input real temp, input real vdd);
-        return law(X_OHM, X_T1, X_T2, X_V1, X_TV, temp, vdd);
+        return X_OHM + offset_law(X_T1, X_T2, X_V1, X_TV, temp, vdd);
     endfunction
 
-    function automatic real rl(input real temp, input real vdd);
-        return law(RL_OHM, RL_T1, RL_T2, RL_V1, RL_TV, temp, vdd);
+    function automatic real rl(input integer c, input real temp, input real vdd);
+        return law(RL_OHM, RL_T1, RL_T2, RL_V1, RL_TV, temp, vdd) * (1.0 + RL_CODE * real'(c) / UNITS);
     endfunction
 
     // GAIN
-    // G = 2*f*wT*RL / (w0*(Rs + Rloss + wT*Ls)), with the residual reactance of the input
-    // loop added in quadrature, referred to half the antenna source voltage.
+    // G = 2*f*wT*RL / (w0*(Rs + Rloss + wT*Ls)), referred to half the antenna source voltage.
+    // The reactance left in the input loop is added in quadrature, and the source's share
+    // scales the voltage that reaches rf.
     function automatic real loop_ohm(input real extra_r, input real extra_x,
                                      input real temp, input real vdd);
         real r, x;
@@ -109,7 +134,7 @@ module rx_frontend_model #(
     endfunction
 
     function automatic real gain_at(input integer c, input real temp, input real vdd);
-        return PROCESS_SCALE * 2.0 * SOURCE_SHARE * share(c) * wt(temp, vdd) * rl(temp, vdd)
+        return PROCESS_SCALE * 2.0 * source_share(temp, vdd) * share(c) * wt(temp, vdd) * rl(c, temp, vdd)
                / (W0 * loop_ohm(0.0, 0.0, temp, vdd));
     endfunction
 
@@ -124,11 +149,12 @@ module rx_frontend_model #(
     // CALIBRATION PATH
     // |V(mix)| over |V(cal)| with the calibration arm selected and the detectors on
     function automatic real cal_path_at(input integer c, input real temp, input real vdd);
-        real cal_share, cal_dr;
-        cal_share = CAL_SHARE * (1.0 + CAL_SHARE_T1 * (temp - 27.0) + CAL_SHARE_V1 * (vdd - 1.8));
-        cal_dr = CAL_DR_OHM * (1.0 + CAL_DR_T1 * (temp - 27.0) + CAL_DR_V1 * (vdd - 1.8));
-        return PROCESS_SCALE * cal_share * share(c) * wt(temp, vdd) * rl(temp, vdd) * DETECTOR_LOAD
-               / (W0 * loop_ohm(cal_dr, CAL_DX_OHM, temp, vdd));
+        real cal_share, cal_dr, cal_dx;
+        cal_share = law(CAL_SHARE, CAL_SHARE_T1, CAL_SHARE_T2, CAL_SHARE_V1, CAL_SHARE_TV, temp, vdd);
+        cal_dr = CAL_DR_OHM + offset_law(CAL_DR_T1, CAL_DR_T2, CAL_DR_V1, CAL_DR_TV, temp, vdd);
+        cal_dx = CAL_DX_OHM + offset_law(CAL_DX_T1, CAL_DX_T2, CAL_DX_V1, CAL_DX_TV, temp, vdd);
+        return PROCESS_SCALE * cal_share * share(c) * wt(temp, vdd) * rl(c, temp, vdd) * DETECTOR_LOAD
+               / (W0 * loop_ohm(cal_dr, cal_dx, temp, vdd));
     endfunction
 
     // Gain of the antenna path at which the detectors balance
