@@ -293,6 +293,8 @@ def fit_parameters(corner, core, source, load):
         code_slope.append(abs(load[f"zt_{p}_c31"]) / abs(load[f"zt_{p}_c0"]))
         detector_load += [abs(load[f"ztdet_{p}_c{code}"]) / abs(load[f"zt_{p}_c{code}"]) for code in ALL_CODES]
 
+    if (corner.temp, corner.vdd) not in grid():
+        raise measure.MeasureError(f"the corner's {corner.temp} C and {corner.vdd} V are not on the fit's grid")
     corner_point = point_name(grid().index((corner.temp, corner.vdd)))
     parameters = {
         "FIXED_SHARE": model_fit.constant(fixed),
