@@ -30,6 +30,20 @@ def simulate(jobs):
         sys.exit(f"signoff sim failed:\n{result.stdout[-3000:]}")
 
 
+def simulate_model():
+    command = ["signoff", "sim", "signoff/didztc.toml", "model", "--corner", "tt", "--samples", "0",
+               "--out", str(OUT / "model")]
+    result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (OUT / "model.log").write_text(result.stdout)
+    if result.returncode != 0:
+        sys.exit(f"signoff sim of the model failed:\n{result.stdout[-3000:]}")
+    path = OUT / "model" / "spec" / "model" / "tt" / "model_gain.csv"
+    try:
+        return np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        sys.exit(f"cannot read {path}: {error}")
+
+
 def run_folder(corner):
     folder = OUT / "curves" / "spec" / "curves" / corner
     if not folder.is_dir():
@@ -118,6 +132,21 @@ def main():
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     save(figure, "gain_code.png")
+
+    model = simulate_model()
+    figure, (temp_axis, supply_axis) = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for code in (0, 8, 16, 24, 31):
+        rows = model[(model[:, 0] == code) & np.isclose(model[:, 2], 1.8)]
+        temp_axis.plot(rows[:, 1], rows[:, 3], label=f"code {code}")
+        rows = model[(model[:, 0] == code) & (model[:, 1] == 25)]
+        supply_axis.plot(rows[:, 2], rows[:, 3], marker=".", label=f"code {code}")
+    temp_axis.set(xlabel="Temperature (C)", ylabel="Gain (dB)", title="Model at tt, 1.8 V")
+    supply_axis.set(xlabel="Supply (V)", title="Model at tt, 25 C")
+    for axis in (temp_axis, supply_axis):
+        axis.axhspan(10, 14, color="green", alpha=0.08)
+        axis.grid(alpha=0.3)
+    supply_axis.legend(fontsize=8)
+    save(figure, "model_gain.png")
 
     folder = folders["tt"]
     time, loop = measure.read_columns(folder / "loop_nodes.txt", LOOP_NODES)

@@ -67,8 +67,10 @@ the LNA input impedance, because the pad's output looks like the same 50 ohm sou
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3
-with NumPy, the sky130A kit under PDK_ROOT and `signoff`, the project's sign-off command. Only a last line of
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
+Yosys and OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Python 3 with NumPy (and
+Matplotlib for `make plots` only), the sky130A kit under PDK_ROOT and `signoff`, the project's
+sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, signoff/pending, which `.ci/run` prints.
 
@@ -82,6 +84,7 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | `make crossings` | block benches at the crossing corners of crossings/crossings.toml, outside CI |
 | `make offset-48` | 48 offset samples at 27 and at 85 C, outside CI (note on the detector offset budget) |
 | `make layout-png` | the layout pictures in doc/layout/ |
+| `make plots` | the datasheet's curves in doc/plots/, from one calibration and its sweeps at each corner, outside CI |
 | `make sar-bench` | the state machine's self-checking testbench around the real-number model, in Icarus |
 | `make sar-reset` | the state machine's reset test in Icarus |
 
