@@ -4,7 +4,7 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged plots sar-bench sar-reset flow
+.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged plots sar-bench sar-reset flow cal-phases
 
 all: cosim layout merged
 
@@ -84,6 +84,10 @@ layout-png: layout
 # One calibration and its sweeps a corner, about 20 minutes with the four corners at once.
 plots: cosim layout merged layout-png
 	python3 scripts/plots.py 4
+
+# CALIBRATION AT THREE TONE PHASES, OUTSIDE CI
+cal-phases: cosim layout merged
+	signoff sim $(CONFIG) calibrate --corner tt --samples 0 --at tone_phase=0,120,240 -j 3 --out build/cal_phases
 
 # OFFSET SIGMA FROM 48 SAMPLES, OUTSIDE CI
 # Runs both offset rows, at 27 and at 85 C, 96 samples in all. A sample took about 5 minutes

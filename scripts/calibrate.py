@@ -2,6 +2,7 @@
 """Calibration of the whole front end with its state machine, then its small-signal figures."""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -32,6 +33,14 @@ def calibration_deck(corner, temp=None, gain_window=True):
     codes = " ".join(f"d_c{bit}" for bit in range(4, -1, -1))
     code_nets = " ".join(f"code{bit}_logic" for bit in range(4, -1, -1))
     temperature = f"option temp={temp}" if temp is not None else ""
+    # make cal-phases moves the tone against the clock (--at tone_phase=DEGREES). The tone is
+    # delayed and starts at a zero crossing, because a sine that starts off zero puts a DC step
+    # on the coupling capacitors of detector A that decays through the first strobes.
+    phase = float(os.environ.get("SIGNOFF_TONE_PHASE", "0"))
+    tone = f"sin(2*pi*{frontend.FREQUENCY}*time)"
+    if phase:
+        delay = phase / 360 / frontend.FREQUENCY
+        tone = f"sin(2*pi*{frontend.FREQUENCY}*(time - {delay:.6e}))*(time > {delay:.6e} ? 1 : 0)"
     sources = f"""* bench clock and enable, 50 ohm and 100 ps edges
 Vclk clk_source 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 Rclk clk_source clk 50
@@ -39,7 +48,7 @@ Ven en_source 0 PULSE(0 {vdd} {frontend.ENABLE_TIME} 100p 100p 1 2)
 Ren en_source en_logic 50
 
 * calibration tone, removed by the tester once done rises
-Bcal cal_source 0 V = {cal_amplitude}*sin(2*pi*{frontend.FREQUENCY}*time)*(v(done_logic) < {half} ? 1 : 0)
+Bcal cal_source 0 V = {cal_amplitude}*{tone}*(v(done_logic) < {half} ? 1 : 0)
 Rcal cal_source cal 50
 
 * antenna test tone

@@ -17,6 +17,12 @@ simulated from their extracted netlists (capacitance only), with the parallel fi
 each device merged into one. The reference is still a schematic, and the wires between
 blocks carry estimated loads.
 
+A real-number SystemVerilog model (model/rx_frontend_model.sv) gives the gain against
+code, temperature and supply, with its parameters fitted at each corner from block
+simulations, and models the detectors and the comparator as far as the state machine
+needs them. The state machine has a self-checking testbench around the model, a reset
+test in Icarus and a script that takes it through the stock sky130hd OpenROAD flow.
+
 ## Block diagram
 
 ```
@@ -82,6 +88,7 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | `make test` | builds everything, runs the own unit tests and `signoff run` on every configuration in signoff/, the models configuration last, as CI does |
 | `make flow` | runs the state machine through the stock sky130hd OpenROAD flow into build/flow/ and prints its slack, violations and power (the sar_flow bench; note on the state machine's flow) |
 | `make crossings` | block benches at the crossing corners of crossings/crossings.toml, outside CI |
+| `make cal-phases` | the calibration at tt with the calibration tone at 0, 120 and 240 degrees against the clock, outside CI |
 | `make offset-48` | 48 offset samples at 27 and at 85 C, outside CI (note on the detector offset budget) |
 | `make layout-png` | the layout pictures in doc/layout/ |
 | `make plots` | the datasheet's curves in doc/plots/, from one calibration and its sweeps at each corner, outside CI |
@@ -90,7 +97,7 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clone of main at 8e997ac with an empty HOME (the sign-off run, about 56 minutes on eight cores), which runs `signoff run` on every configuration in signoff/. It ended SIGNOFF FAIL for one reason outside the pending list: the row gain_frozen_low was met (10.04 dB at ff_hot) while it was still listed, and its pending row was then removed. In the models configuration the antenna switch, the calibration pad, lna_core, the detectors and the comparator are simulated from their extracted netlists (capacitance only, parallel fingers merged, see `make merged`), and the reference as its schematic, with estimated loads on the wires between blocks. The real-number model is not built yet, so no figure comes from the model. The calibration figures come from the whole circuit on transistors with the state machine co-simulated in the loop, and the calibration transient runs at reltol 1e-3 (note on the calibration run time).
+Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clone of main at 78a4990 with an empty HOME (the sign-off run, 24.5 minutes on the eight cores of this machine), which runs `signoff run` on every configuration in signoff/. Every block configuration ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN with exit 0: every row that failed is on the pending list. In the models configuration the antenna switch, the calibration pad, lna_core, the detectors and the comparator are simulated from their extracted netlists (capacitance only, parallel fingers merged, see `make merged`), and the reference as its schematic, with estimated loads on the wires between blocks, so signoff labels these figures as schematic. The calibration figures come from the whole circuit on transistors with the state machine co-simulated in the loop, and the calibration transient runs at reltol 1e-3 (note on the calibration run time). The rows marked "model" come from the real-number model, fitted at each corner from block simulations in the same run (note on the model). The Gg zero-TC rows and the comparator row are device and block benches on the kit's models.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -102,13 +109,16 @@ Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clon
 | Pad attenuation as loaded (dB) | printed | 11.30 | 11.05 | 11.27 | 11.22 |
 | Noise figure at the chosen code (dB) | at most 5.5 | 4.08 | 3.37 | 4.90 | 4.53 |
 | Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 (stretch -10) | -12.6 | -9.4 | -11.5 | -16.7 |
-| Input 1 dB compression (dBm) | at least -20 | +1.77 | +1.25 | -0.88 | +1.91 |
+| Input 1 dB compression (dBm) | at least -20 | 1.77 | 1.25 | -0.88 | 1.91 |
 | Least stability factor mu, 0.1 to 10 GHz | at least 1 | 1.10 | 1.07 | 1.09 | 1.12 |
-| Calibration time after enable (us) | at most 2 | 1.887 | 1.887 | 1.887 | 1.887 |
+| Calibration time after enable (us) | at most 2 | 1.927 | 1.927 | 1.927 | 1.927 |
 | Supply power, detectors off (mW) | at most 10 at tt | 8.36 | 5.09 | 7.39 | 12.97 |
 | Gain TC, code frozen at 27 C (ppm/C) | at most 1500 (stretch 500) | 1017 |  | 1029 | 1012 |
 | Lowest gain, -40 to 85 C and 1.62 to 1.98 V, code frozen (dB) | at least 10 | 10.67 |  | 11.72 | 10.04 |
 | Highest gain, the same (dB) | at most 14 | 12.29 |  | 13.42 | 11.59 |
+| Model against transistors, worst of codes 4, 16, 28 (dB) | at most 0.5 | 0.138 | 0.115 | 0.096 | 0.116 |
+| Lowest gain after one trim at a range end, model (dB) | at least 10 | 10.29 | 10.76 | 10.76 | 9.58 |
+| Highest gain after one trim at a range end, model (dB) | at most 14 | 13.78 | 14.35 | 14.35 | 13.10 |
 | Reference current after a 100 us ramp (uA) | at least 1 | 36.1 | 25.7 | 36.3 | 50.6 |
 | Reference settling after the ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 |
 | Reference start after en (ns) | at most 150 | 74 | 91 | 78 | 56 |
@@ -116,7 +126,7 @@ Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clon
 | Gg zero-TC VGS of nfet_01v8 (V) | printed | 0.809 | 0.872 | 0.872 | 0.773 |
 | Gg zero-TC VGS less the UICM expression (mV) | printed | 77 | 133 | 133 | 49 |
 | Comparator errors at +/-0.5 mV, both orders | 0 | 0 | 0 | 0 | 0 |
-| Detector error after an 8-step change (dB) | within 0.01 | +0.0316 | +0.0672 | +0.0655 | +0.0057 |
+| Detector error after an 8-step change (dB) | within 0.01 | 0.0316 | 0.0672 | 0.0655 | 0.0057 |
 | Detector balance error at the first strobe (mV) | within 0.5 | -0.016 | -0.044 | -0.053 | -0.010 |
 | Open-loop wrong decisions, three tone phases | 0 | 0 | 0 | 0 | 0 |
 | What a strobe leaves at the next strobe, pair (mV) | at most 0.1 | 0.0095 | 0.0308 | 0.0034 | 0.0024 |
@@ -126,14 +136,28 @@ Mismatch rows run at tt with fixed seeds:
 
 | Row | Limit | Figure |
 |---|---|---|
-| Calibrated gain, 5 samples (dB) | 10 to 14 | 11.20, 11.70, 11.04, 11.48, 11.32 |
-| Balance at the chosen code, 5 samples (dB) | stretch 0 +/- 0.3 | -0.79, -0.31, -0.93, -0.51, -0.67 |
+| Calibrated gain, 5 samples (dB) | 10 to 14 | 11.20, 11.70, 11.04, 11.48, 11.66 |
+| Trim code, 5 samples | printed | 13, 15, 15, 15, 17 |
+| Balance at the chosen code, 5 samples (dB) | stretch 0 +/- 0.3 | -0.79, -0.31, -0.93, -0.51, -0.33 |
 | Detector and comparator offset, 12 samples at 27 C (mV) | sigma at most 1.5 | sigma 1.48 |
 | The same at 85 C (mV) | sigma at most 1.5 | sigma 1.67 (missed, listed) |
 
-The cascoded reference added devices, so the fixed seeds draw another set of mismatch samples than in earlier runs. `make offset-48` gave a sigma of 1.28 mV at 27 C and 1.44 mV at 85 C from 48 samples each, with the detectors as schematics and the comparator finger by finger, before the reference changed (note on the detector offset budget).
+`make offset-48` gave a sigma of 1.28 mV at 27 C and 1.44 mV at 85 C from 48 samples each, with the detectors as schematics and the comparator finger by finger, before the reference was cascoded (note on the detector offset budget).
 
-The loop lands below balance at every corner and in every sample. Two causes are known. At the first strobe the detector pair is still about 4 mV (about 1.4 trim steps) short of its settled level, because the carrier's shift of the two follower gates settles with a time constant near 250 ns, so the MSB can be cleared while the gain at code 16 is still under the target (note on the detector level at the first strobe). The gain at balance also moves from 11.5 dB at ff_hot to 12.6 dB at ss_hot, because the pad's source impedance follows the poly corner while the antenna's does not (note on where the calibrated gain lands). gain_tc runs at tt, ss_hot and ff_hot only, as the locked table sets, so its ss_cold column is empty. The supply power at ff_hot (13.0 mW) is printed only; the row holds at tt, 1.8 V and 27 C. Pending rows, with their best figures and attempts, are in signoff/pending, which `.ci/run` prints.
+The state machine, in the same run:
+
+| Row | Limit | Figure |
+|---|---|---|
+| Failures of the self-checking testbench around the model (sar_bench, 125 process and offset cases) | 0 | 0 |
+| Unknown outputs after reset in Icarus (sar_reset) | 0 | 0 |
+| Worst slack, slow corner ss_100C_1v60, 5% derate (ns) | at least 0 | 0.289 (hold; setup 8.81) |
+| Worst slack, fast corner ff_n40C_1v95, 5% derate (ns) | at least 0 | 0.114 (hold; setup 9.54) |
+| Routing and DRC violations of the routed state machine | 0 | 0 |
+| State machine power from the flow's report, slow corner, default activity (uW) | printed | 86.1 |
+
+The supply power row (8.36 mW at tt) is the transistor figure of the analog front end with the detectors off; the state machine adds about 0.09 mW by the flow's estimate. The three planted faults of the models configuration (start-up drain, MSB pair at the LSB's size, decision read on the strobe edge) each failed their row, and the planted layout fault failed LVS in the detectors' configuration.
+
+The loop lands below balance at every corner and in every sample. Two causes are known. At the first strobe the detector pair is still about 4 mV (about 1.4 trim steps) short of its settled level, because the enable transient of the two follower gates settles with a time constant near 250 ns, so the MSB can be cleared while the gain at code 16 is still under the target (note on the detector level at the first strobe). The gain at balance also moves from 11.5 dB at ff_hot to 12.6 dB at ss_hot, because the pad's source impedance follows the poly corner while the antenna's does not (note on where the calibrated gain lands). The model's gain window after one trim at an end of the temperature and supply ranges misses at ss (14.35 dB) and ff (9.58 dB), because the frozen code's swing of 1.5 to 1.7 dB over the ranges adds to that spread of the balance point. gain_tc runs at tt, ss_hot and ff_hot only, as the locked table sets, so its ss_cold column is empty, and the model rows at ss_cold and ss_hot agree because they share the process and the trims run over the same ranges. The supply power at the other corners is printed by the calibrate bench only (13.0 mW at ff_hot, 1.98 V); the row holds at tt, 1.8 V and 27 C. Pending rows, with their best figures and attempts, are in signoff/pending, which `.ci/run` prints. The datasheet (doc/datasheet.md) repeats these results with its curves.
 
 ## Drawn blocks
 
@@ -151,18 +175,25 @@ The planted layout fault (one follower gate wired to the other input) fails LVS 
 
 ## Run times
 
+From the sign-off run (eight cores of this machine, eight simulations at once), read from the run folders' times:
+
 | Run | Time |
 |---|---|
-| The sign-off run, `.ci/run` in a fresh clone, eight cores | about 56 minutes |
-| One calibration transient with its small-signal decks, eight simulations sharing eight cores | 11 to 13 minutes |
-| One decision bench corner, the same sharing | about 17 minutes |
-| One gain_tc run, the same sharing | about 9 minutes |
-| One offset sample, the same sharing | about 3 minutes |
+| The sign-off run, `.ci/run` in a fresh clone | 24.5 minutes |
+| The models configuration's rows | 21.7 minutes |
+| One calibration transient with its small-signal decks | about 4.5 minutes |
+| One decision bench corner | about 8.6 minutes |
+| One gain_tc run | about 3.6 minutes |
+| One detector bench corner | about 5.2 minutes |
+| One offset sample | about 2 minutes |
+| The model bench at one corner, and the state machine's flow | under half a minute, and about 2 minutes |
 
-The plan caps the calibration transient at 6 minutes on one thread and an offset sample at 1.5 minutes, and CI aims at 30 minutes. All three are missed and listed.
+The same benches took two to three times as long on the machine of the earlier sign-off runs (56 minutes for the whole run), and CI took 53 minutes on commit 5555433, so CI's 30 minute aim is met here but not shown to hold on every machine (listed under calibrate_run_time). An offset sample still takes longer than the plan's 1.5 minutes with eight simulations sharing the cores.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with the pins, operating conditions, results at every
+  corner and the main curves (doc/plots/, made by `make plots`).
 - doc/design_review.rst: the findings of both plan reviews and of the review of the
   first landing, their fixes and the runs that cover them.
 - doc/crossings.md: the block benches at the crossing corners, run once outside CI.
