@@ -9,8 +9,8 @@ open-loop decisions of the detectors and comparator at the state machine's caden
 
 * SUPPLY, CLOCK TIMES AND ENABLE
 * Clock edges fall at 10 ns + k*20 ns. en rises at 25 ns, so det_en follows on the 30 ns edge, as the
-* state machine raises it on the first edge after en. With WAIT_CYCLES = 14 and BIT_CYCLES = 16 the
-* strobes rise 29 cycles after that edge and every 16 cycles after, and each decision is read on the
+* state machine raises it on the first edge after en. With WAIT_CYCLES = 24 and BIT_CYCLES = 14 the
+* strobes rise 37 cycles after that edge and every 14 cycles after, and each decision is read on the
 * edge that ends the strobe, where the trim steps the gain.
 vsup vdd 0 {vdd}
 ven en_src 0 pwl(0 0 25n 0 25.1n {vdd})
@@ -20,10 +20,10 @@ rdet det_en_src det_en 100
 
 * STROBE
 * A 100 ohm source with 100 ps edges stands in for the kit buffer.
-vstb strobe_src 0 pwl(0 0 610n 0 610.1n {vdd*strobe_on} 630n {vdd*strobe_on} 630.1n 0
-+ 930n 0 930.1n {vdd*strobe_on} 950n {vdd*strobe_on} 950.1n 0
-+ 1250n 0 1250.1n {vdd*strobe_on} 1270n {vdd*strobe_on} 1270.1n 0
-+ 1570n 0 1570.1n {vdd*strobe_on} 1590n {vdd*strobe_on} 1590.1n 0
+vstb strobe_src 0 pwl(0 0 770n 0 770.1n {vdd*strobe_on} 790n {vdd*strobe_on} 790.1n 0
++ 1050n 0 1050.1n {vdd*strobe_on} 1070n {vdd*strobe_on} 1070.1n 0
++ 1330n 0 1330.1n {vdd*strobe_on} 1350n {vdd*strobe_on} 1350.1n 0
++ 1610n 0 1610.1n {vdd*strobe_on} 1630n {vdd*strobe_on} 1630.1n 0
 + 1890n 0 1890.1n {vdd*strobe_on} 1910n {vdd*strobe_on} 1910.1n 0)
 rstb strobe_src strobe 100
 
@@ -54,8 +54,8 @@ cwrf rf 0 30f
 * the front end (lna_core xrl1, rf_loads XLd). The drain capacitance of the cascode legs is left out.
 * Cout couples to mix, which carries the mixer quad. The amplitude steps by the levels d1 to d6, each
 * taking 1 ns, as a code change does, at the edge that ends each strobe.
-vamp amp 0 pwl(0 {d1} 630n {d1} 631n {d2} 950n {d2} 951n {d3} 1270n {d3} 1271n {d4}
-+ 1590n {d4} 1591n {d5} 1910n {d5} 1911n {d6})
+vamp amp 0 pwl(0 {d1} 790n {d1} 791n {d2} 1070n {d2} 1071n {d3} 1350n {d3} 1351n {d4}
++ 1630n {d4} 1631n {d5} 1910n {d5} 1911n {d6})
 bdrive drain 0 i = {drive}*v(amp)*v(ramp)*sin(2*pi*freq*time + {phase}*pi/180)
 xrl drain vdd 0 sky130_fd_pr__res_high_po_5p73 l=6
 xld vdd drain coil l=4.5n
@@ -101,10 +101,10 @@ let level6 = 10^(steps[5]/20)
 
 * STROBE TIMES
 let strobes = vector(5)
-let strobes[0] = 610n
-let strobes[1] = 930n
-let strobes[2] = 1250n
-let strobes[3] = 1570n
+let strobes[0] = 770n
+let strobes[1] = 1050n
+let strobes[2] = 1330n
+let strobes[3] = 1610n
 let strobes[4] = 1890n
 let tick = 20p
 

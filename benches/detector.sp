@@ -82,8 +82,8 @@ echo "slope_mv_db_27 = $&slope_27"
 echo "slope_mv_db_85 = $&slope_85"
 
 * RIPPLE AND SETTLING AT THE CORNER TEMPERATURE
-* The amplitude falls by 1.7 dB at 1.5 us, the slow direction for a peak detector. The error 300 ns
-* later, where the next strobe comes 15 cycles after a code change, is averaged over 24 carrier periods and
+* The amplitude falls by 1.7 dB at 1.5 us, the slow direction for a peak detector. The error 260 ns
+* later, where the next strobe comes 13 cycles after a code change, is averaged over 24 carrier periods and
 * referred through the 27 C slope. The reference starts at time zero, and the step waits 1.5 us
 * because both outputs still drift together by about 1 mV over the first microsecond. The pair
 * error, B less A with A at a steady tone, is printed beside it.
@@ -100,9 +100,9 @@ let ripple = 500*(vecmax(v(xdet.filt_b)[73000,75000]) - vecmin(v(xdet.filt_b)[73
 let hold_ripple = 500*(vecmax(v(xdet.hold_b)[73000,75000]) - vecmin(v(xdet.hold_b)[73000,75000]))
 let level_final = mean(v(xdet.filt_b)[147500,150000])
 let step_mv = 1000*(mean(v(xdet.filt_b)[74000,75000]) - level_final)
-let settle = 1000*(mean(v(xdet.filt_b)[89500,90000]) - level_final)/slopes[1]
+let settle = 1000*(mean(v(xdet.filt_b)[87500,88000]) - level_final)/slopes[1]
 let pair = v(xdet.filt_b) - v(xdet.filt_a)
-let pair_settle = 1000*(mean(pair[89500,90000]) - mean(pair[147500,150000]))/slopes[1]
+let pair_settle = 1000*(mean(pair[87500,88000]) - mean(pair[147500,150000]))/slopes[1]
 echo "settle_pair_err_db = $&pair_settle"
 echo "ripple_mv = $&ripple"
 echo "settle_err_db = $&settle"
@@ -110,7 +110,7 @@ echo hold node ripple $&hold_ripple mV, step $&step_mv mV, final level $&level_f
 
 * ENABLE
 * en rises at 45 ns, det_en at 50 ns, and det_en falls at 1650 ns with both tones on. The first strobe
-* comes 580 ns after det_en rises. The step is sampled 20 times a carrier period, so 20 samples
+* comes 740 ns after det_en rises. The step is sampled 20 times a carrier period, so 20 samples
 * average one period. The pair is read at the detector outputs, ahead of the preamplifier.
 alterparam amp_start = $&amp0
 alterparam amp_end = $&amp0
@@ -127,7 +127,7 @@ rusage tranpoints accept rejected traniter trantime
 linearize cal mix xdet.filt_a xdet.filt_b
 let tick = 1/2.44g/20
 let diff = v(xdet.filt_b) - v(xdet.filt_a)
-let k_strobe = floor(630n/tick)
+let k_strobe = floor(790n/tick)
 let k_settled = floor(1600n/tick)
 let settled = mean(diff[k_settled-2000,k_settled])
 let enable_err = 1000*(diff[k_strobe] - settled)

@@ -10,8 +10,10 @@ module calibration_sar (
     output logic       done
 );
 
-    localparam int WAIT_CYCLES = 14;
-    localparam int BIT_CYCLES  = 16;
+    // The first strobe waits 37 cycles after det_en, because the detector gates settle from
+    // enable with a time constant near 250 ns; later bits see smaller steps and get 13 cycles.
+    localparam int WAIT_CYCLES = 24;
+    localparam int BIT_CYCLES  = 14;
     localparam int COUNT_BITS  = $clog2(BIT_CYCLES > WAIT_CYCLES ? BIT_CYCLES : WAIT_CYCLES);
 
     typedef enum logic [1:0] {IDLE, WAIT, TRIAL, FINISHED} state_t;
