@@ -214,7 +214,10 @@ README.
        -4.78 mV at 1900 ns, because the carrier's shift of the two follower gates settles
        with a time constant near 250 ns (note on the detector level at the first strobe).
        In the sign-off run of 8e997ac (2026-12-23) it reads +0.49 mV at the first strobe
-       at tt and the MSB is cleared although code 16 is under the target. Still open.
+       at tt and the MSB is cleared although code 16 is under the target. The state
+       machine now waits 24 cycles and gives each bit 14, so the first strobe comes 37
+       cycles (740 ns) after det_en, and the tt calibration keeps the MSB and picks code
+       17. The gate settling itself is still open.
      - ``calibrate`` det_a_strobeN_v, det_b_strobeN_v and det_a_drift_mv (each output's
        level at each strobe); ``decision`` bench; ``detector`` enable_err_mv.
    * - L2

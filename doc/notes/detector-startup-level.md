@@ -54,3 +54,23 @@ We read det_a, det_b, strobe, decision, nbias and M1's gate from the loop_nodes 
 The loop therefore behaves as the open-loop figures say. The miss at balance comes from the pair at the first strobe, which is still the carrier's shift of the follower gates settling, and not from the comparator or from strobe residue.
 
 Detector A sees the calibration tone from time zero in the calibration deck, while detector B sees it only once sel_cal rises, so the two gates start from different histories. Two scratch copies of the tt calibration deck (commit 5555433, 2026-12-23) started the tone at en or at sel_cal instead. Both gave +0.54 mV at the first strobe (+0.25 mV with the tone from time zero), the same later strobes within 0.02 mV and code 15. The tone's start is therefore not the cause. What is left is the enable transient of the two gates, which relax through different networks: gate_a's coupling capacitor ends on the stiff calibration port, while gate_b's ends on mix, whose DC level is held only by the mixer's 20 kohm bias and Cout, and both feeds return to the shared divider node.
+
+## Longer wait, shorter bits
+
+The state machine's budget of 95 cycles from its release to done is kept, but the split moved from 14 cycles of wait and 16 a bit to 24 and 14 (WAIT_CYCLES, BIT_CYCLES). The first strobe now comes 37 cycles (740 ns) after det_en, 160 ns later, so about 1.5 mV of the pair's 4 mV shortfall is left at the MSB decision, and each later bit settles for 260 ns instead of 300 ns. The later bits follow steps of eight trim steps or less, which the gates' slow tail scales with, while the first decision follows the whole enable transient.
+
+Calibrations at tt with five samples and at the other three corners (`signoff sim signoff/didztc.toml calibrate --corner tt --samples 5 -j 6` and `--corner ss_cold,ss_hot,ff_hot --samples 0 -j 3`, on a branch of commit 6e3e1dc with only the two counts changed, 2026-12-23) gave:
+
+| Run | Code, 14/16 | Code, 24/14 | cal_balance_db, 14/16 | cal_balance_db, 24/14 | Pair at the first strobe, 24/14 (mV) |
+|---|---|---|---|---|---|
+| tt | 15 | 17 | -0.58 | -0.21 | -2.27 |
+| sample 1 | 13 | 13 | -0.79 | -0.79 | +4.37 |
+| sample 2 | 15 | 15 | -0.31 | -0.31 | -0.32 |
+| sample 3 | 15 | 15 | -0.93 | -0.93 | -2.94 |
+| sample 4 | 15 | 17 | -0.51 | -0.12 | -2.60 |
+| sample 5 | 17 | 17 | -0.33 | -0.33 | -3.71 |
+| ss_cold | 19 | 19 | -0.41 | -0.41 | -10.53 |
+| ss_hot | 26 | 26 | -0.34 | -0.34 | -23.39 |
+| ff_hot | 13 | 13 | -0.21 | -0.21 | +6.87 |
+
+The 14/16 columns are the sign-off run of 78a4990. Sample 1 reads +4.4 mV at the first strobe and clears the MSB. Sample 3 reads -2.9 mV and still clears it, so its comparator's own offset is larger than that. The rest of their miss is the offset of the detector pair and comparator, which the budget allows up to 0.6 dB at three sigma.

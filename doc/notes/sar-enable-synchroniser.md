@@ -29,3 +29,5 @@ in every case.
 drawn blocks extracted and merged, picks code 15 with 11.29 dB of transient gain, as the
 sign-off run of 8e997ac did, and cal_time_us reads 1.927 against 1.887 there. That bench
 raises en 5 ns before a clock edge, so it shows the two added cycles and not the worst phase.
+
+These runs had 14 cycles of wait and 16 a bit. With 24 and 14 (note on the detector level at the first strobe) the bench expects the first strobe after the 40th edge and done, as before, after the 97th, and `signoff sim signoff/didztc.toml sar_bench --corner tt --samples 0` on 2026-12-23 gave failures = 0.
