@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair slow devices with the cold end and high passives, and fast devices with the hot end, high supply and low passives. `make crossings` runs the blocks' shortest benches once, outside CI, at the crossings that the specification's ranges also allow (crossings/crossings.toml). Every block is simulated as its schematic there. The figures below come from `signoff sim crossings/crossings.toml BENCH --corner ...` on 2026-12-23 for rf_path, comparator, startup, switch and trim. rf_path was run again after the reference mirror went to 24/1 and 12/3 um, and its rows show that run. The detector bench was run at the crossings on the same day, with its settling error read 300 ns after the step, where the next strobe comes. The pad has no supply and only resistors, so its own configuration's resistor corners cover it. The decision bench was added to crossings/crossings.toml later and run at the five crossings with `signoff sim crossings/crossings.toml decision --corner ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot_low -j 5` at commit b8a3599 on 2026-12-23, with every block as its schematic, in about 12 minutes.
+The locked corners pair slow devices with the cold end and high passives, and fast devices with the hot end, high supply and low passives. `make crossings` runs the blocks' shortest benches once, outside CI, at the crossings that the specification's ranges also allow (crossings/crossings.toml). Every block is simulated as its schematic there. The figures below come from `signoff sim crossings/crossings.toml BENCH --corner ...` on 2026-12-23 for rf_path, comparator, startup, switch and trim. rf_path was run again after the reference mirror went to 24/1 and 12/3 um, and its rows show that run. The detector bench was run at the crossings on the same day, with its settling error read 300 ns after the step, where the next strobe comes. All of these crossing runs used the state machine's earlier split of 14 cycles of wait and 16 a bit, with the detector's settling read 300 ns after the step and the decision bench's strobes at that cadence; they were not repeated after the split moved to 24 and 14. The pad has no supply and only resistors, so its own configuration's resistor corners cover it. The decision bench was added to crossings/crossings.toml later and run at the five crossings with `signoff sim crossings/crossings.toml decision --corner ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot_low -j 5` at commit b8a3599 on 2026-12-23, with every block as its schematic, in about 12 minutes.
 
 | Corner | Process | Supply (V) | Temp (C) | res, cap |
 |---|---|---|---|---|
