@@ -63,8 +63,8 @@ def write_kit_cells(directory):
     return path
 
 
-def circuit(corner, sources):
-    """The front end in its bench, with the sources given as netlist lines."""
+def includes(corner):
+    """Models, cells, kit buffers and bench models for a deck at the corner."""
     kit = write_kit_cells(corner.directory)
     return f"""* models and cells
 .include {corner.header}
@@ -73,7 +73,12 @@ def circuit(corner, sources):
 .include {ROOT}/tb/coil.spice
 .include {ROOT}/tb/mixer_quad.spice
 .include {ROOT}/tb/rf_loads.spice
-.include {ROOT}/cells/rx_frontend.spice
+"""
+
+
+def circuit(corner, sources):
+    """The front end in its bench, with the sources given as netlist lines."""
+    return includes(corner) + f""".include {ROOT}/cells/rx_frontend.spice
 
 * front end and its loads
 Xfe ant cal rf lg src drain mix en_logic sel_cal_logic det_en_logic strobe_logic

@@ -46,15 +46,7 @@ def point_name(index):
 
 
 def header(corner):
-    kit = frontend.write_kit_cells(corner.directory)
-    return f"""* models and cells
-.include {corner.header}
-.include {corner.netlist}
-.include {kit}
-.include {ROOT}/tb/coil.spice
-.include {ROOT}/tb/mixer_quad.spice
-.include {ROOT}/tb/rf_loads.spice
-"""
+    return frontend.includes(corner)
 
 
 def trim_lines(vdd):

@@ -79,6 +79,19 @@ def codes(folder):
     return time[settled], value[settled]
 
 
+def gain_sweep(folders, name, xlabel, title):
+    """Gain from a two-column sweep file of every corner, with the window shaded."""
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner, folder in folders.items():
+        data = table(folder / f"{name}.txt")
+        axis.plot(data[:, 0], 20 * np.log10(data[:, 1]), marker=".", label=corner)
+    axis.axhspan(10, 14, color="green", alpha=0.08)
+    axis.set(xlabel=xlabel, ylabel="Gain (dB)", title=title)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, f"{name}.png")
+
+
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 4
     OUT.mkdir(parents=True, exist_ok=True)
@@ -112,26 +125,9 @@ def main():
         axis.legend(fontsize=8)
     save(figure, "nf_s11_frequency.png")
 
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    for corner, folder in folders.items():
-        data = table(folder / "gain_temperature.txt")
-        axis.plot(data[:, 0], 20 * np.log10(data[:, 1]), marker=".", label=corner)
-    axis.axhspan(10, 14, color="green", alpha=0.08)
-    axis.set(xlabel="Temperature (C)", ylabel="Gain (dB)",
-             title="Gain at 2.44 GHz, code frozen after calibration at the corner")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, "gain_temperature.png")
-
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    for corner, folder in folders.items():
-        data = table(folder / "gain_code.txt")
-        axis.plot(data[:, 0], 20 * np.log10(data[:, 1]), marker=".", label=corner)
-    axis.axhline(12, color="grey", linewidth=0.8)
-    axis.set(xlabel="Trim code", ylabel="Gain (dB)", title="Gain at 2.44 GHz against trim code")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, "gain_code.png")
+    gain_sweep(folders, "gain_temperature", "Temperature (C)",
+               "Gain at 2.44 GHz, code frozen after calibration at the corner")
+    gain_sweep(folders, "gain_code", "Trim code", "Gain at 2.44 GHz against trim code")
 
     model = simulate_model()
     figure, (temp_axis, supply_axis) = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
