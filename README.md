@@ -100,25 +100,25 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clone of main at 78a4990 with an empty HOME (the sign-off run, 24.5 minutes on the eight cores of this machine), which runs `signoff run` on every configuration in signoff/. Every block configuration ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN with exit 0: every row that failed is on the pending list. In the models configuration the antenna switch, the calibration pad, lna_core, the detectors and the comparator are simulated from their extracted netlists (capacitance only, parallel fingers merged, see `make merged`), and the reference as its schematic, with estimated loads on the wires between blocks, so signoff labels these figures as schematic. The calibration figures come from the whole circuit on transistors with the state machine co-simulated in the loop, and the calibration transient runs at reltol 1e-3 (note on the calibration run time). The rows marked "model" come from the real-number model, fitted at each corner from block simulations in the same run (note on the model). The Gg zero-TC rows and the comparator row are device and block benches on the kit's models.
+Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clone of main at def8186 with an empty HOME (the sign-off run, 26.0 minutes on the eight cores of this machine), which runs `signoff run` on every configuration in signoff/. Every block configuration ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN with exit 0: every row that failed is on the pending list. In the models configuration the antenna switch, the calibration pad, lna_core, the detectors and the comparator are simulated from their extracted netlists (capacitance only, parallel fingers merged, see `make merged`), and the reference as its schematic, with estimated loads on the wires between blocks, so signoff labels these figures as schematic. The calibration figures come from the whole circuit on transistors with the state machine co-simulated in the loop, and the calibration transient runs at reltol 1e-3 (note on the calibration run time). The rows marked "model" come from the real-number model, fitted at each corner from block simulations in the same run (note on the model). The Gg zero-TC rows and the comparator row are device and block benches on the kit's models.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Gain after calibration, transient (dB) | 10 to 14 | 11.29 | 11.71 | 12.20 | 11.17 |
-| Calibrated small-signal gain (dB) | 10 to 14 | 11.42 | 12.02 | 12.29 | 11.26 |
+| Gain after calibration, transient (dB) | 10 to 14 | 11.66 | 11.71 | 12.20 | 11.17 |
+| Calibrated small-signal gain (dB) | 10 to 14 | 11.80 | 12.02 | 12.29 | 11.26 |
 | Gain at code 16, untrimmed (dB) | printed | 11.58 | 11.38 | 10.26 | 11.86 |
-| Trim code chosen | printed | 15 | 19 | 26 | 13 |
-| Balance at the chosen code, .ac (dB) | stretch 0 +/- 0.3 | -0.58 | -0.41 | -0.34 | -0.21 |
-| Pad attenuation as loaded (dB) | printed | 11.30 | 11.05 | 11.27 | 11.22 |
-| Noise figure at the chosen code (dB) | at most 5.5 | 4.08 | 3.37 | 4.90 | 4.53 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 (stretch -10) | -12.6 | -9.4 | -11.5 | -16.7 |
-| Input 1 dB compression (dBm) | at least -20 | 1.77 | 1.25 | -0.88 | 1.91 |
+| Trim code chosen | printed | 17 | 19 | 26 | 13 |
+| Balance at the chosen code, .ac (dB) | stretch 0 +/- 0.3 | -0.21 | -0.41 | -0.34 | -0.21 |
+| Pad attenuation as loaded (dB) | printed | 11.29 | 11.05 | 11.27 | 11.22 |
+| Noise figure at the chosen code (dB) | at most 5.5 | 3.97 | 3.37 | 4.90 | 4.53 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 (stretch -10) | -12.5 | -9.4 | -11.5 | -16.7 |
+| Input 1 dB compression (dBm) | at least -20 | 1.61 | 1.25 | -0.88 | 1.91 |
 | Least stability factor mu, 0.1 to 10 GHz | at least 1 | 1.10 | 1.07 | 1.09 | 1.12 |
 | Calibration time after enable (us) | at most 2 | 1.927 | 1.927 | 1.927 | 1.927 |
 | Supply power, detectors off (mW) | at most 10 at tt | 8.36 | 5.09 | 7.39 | 12.97 |
 | Gain TC, code frozen at 27 C (ppm/C) | at most 1500 (stretch 500) | 1017 |  | 1029 | 1012 |
-| Lowest gain, -40 to 85 C and 1.62 to 1.98 V, code frozen (dB) | at least 10 | 10.67 |  | 11.72 | 10.04 |
-| Highest gain, the same (dB) | at most 14 | 12.29 |  | 13.42 | 11.59 |
+| Lowest gain, -40 to 85 C and 1.62 to 1.98 V, code frozen (dB) | at least 10 | 11.05 |  | 11.72 | 10.04 |
+| Highest gain, the same (dB) | at most 14 | 12.67 |  | 13.42 | 11.59 |
 | Model against transistors, worst of codes 4, 16, 28 (dB) | at most 0.5 | 0.138 | 0.115 | 0.096 | 0.116 |
 | Lowest gain after one trim at a range end, model (dB) | at least 10 | 10.29 | 10.76 | 10.76 | 9.58 |
 | Highest gain after one trim at a range end, model (dB) | at most 14 | 13.78 | 14.35 | 14.35 | 13.10 |
@@ -129,19 +129,19 @@ Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clon
 | Gg zero-TC VGS of nfet_01v8 (V) | printed | 0.809 | 0.872 | 0.872 | 0.773 |
 | Gg zero-TC VGS less the UICM expression (mV) | printed | 77 | 133 | 133 | 49 |
 | Comparator errors at +/-0.5 mV, both orders | 0 | 0 | 0 | 0 | 0 |
-| Detector error after an 8-step change (dB) | within 0.01 | 0.0316 | 0.0672 | 0.0655 | 0.0057 |
-| Detector balance error at the first strobe (mV) | within 0.5 | -0.016 | -0.044 | -0.053 | -0.010 |
+| Detector error after an 8-step change (dB) | within 0.01 | 0.0555 | 0.1066 | 0.1026 | 0.0182 |
+| Detector balance error at the first strobe (mV) | within 0.5 | 0.007 | 0.013 | 0.006 | 0.003 |
 | Open-loop wrong decisions, three tone phases | 0 | 0 | 0 | 0 | 0 |
-| What a strobe leaves at the next strobe, pair (mV) | at most 0.1 | 0.0095 | 0.0308 | 0.0034 | 0.0024 |
-| Detector output off its working level at the first strobe (mV) | printed | 2.45 | 3.18 | 2.24 | 2.36 |
+| What a strobe leaves at the next strobe, pair (mV) | at most 0.1 | 0.0052 | 0.0276 | 0.0051 | 0.0042 |
+| Detector output off its working level at the first strobe (mV) | printed | 2.00 | 2.59 | 1.84 | 1.90 |
 
 Mismatch rows run at tt with fixed seeds:
 
 | Row | Limit | Figure |
 |---|---|---|
-| Calibrated gain, 5 samples (dB) | 10 to 14 | 11.20, 11.70, 11.04, 11.48, 11.66 |
-| Trim code, 5 samples | printed | 13, 15, 15, 15, 17 |
-| Balance at the chosen code, 5 samples (dB) | stretch 0 +/- 0.3 | -0.79, -0.31, -0.93, -0.51, -0.33 |
+| Calibrated gain, 5 samples (dB) | 10 to 14 | 11.20, 11.70, 11.04, 11.87, 11.66 |
+| Trim code, 5 samples | printed | 13, 15, 15, 17, 17 |
+| Balance at the chosen code, 5 samples (dB) | stretch 0 +/- 0.3 | -0.79, -0.31, -0.93, -0.12, -0.33 |
 | Detector and comparator offset, 12 samples at 27 C (mV) | sigma at most 1.5 | sigma 1.48 |
 | The same at 85 C (mV) | sigma at most 1.5 | sigma 1.67 (missed, listed) |
 
@@ -153,14 +153,14 @@ The state machine, in the same run:
 |---|---|---|
 | Failures of the self-checking testbench around the model (sar_bench, 125 process and offset cases) | 0 | 0 |
 | Unknown outputs after reset in Icarus (sar_reset) | 0 | 0 |
-| Worst slack, slow corner ss_100C_1v60, 5% derate (ns) | at least 0 | 0.289 (hold; setup 8.81) |
-| Worst slack, fast corner ff_n40C_1v95, 5% derate (ns) | at least 0 | 0.114 (hold; setup 9.54) |
+| Worst slack, slow corner ss_100C_1v60, 5% derate (ns) | at least 0 | 0.283 (hold) |
+| Worst slack, fast corner ff_n40C_1v95, 5% derate (ns) | at least 0 | 0.122 (hold) |
 | Routing and DRC violations of the routed state machine | 0 | 0 |
-| State machine power from the flow's report, slow corner, default activity (uW) | printed | 86.1 |
+| State machine power from the flow's report, slow corner, default activity (uW) | printed | 102 |
 
-The supply power row (8.36 mW at tt) is the transistor figure of the analog front end with the detectors off; the state machine adds about 0.09 mW by the flow's estimate. The three planted faults of the models configuration (start-up drain, MSB pair at the LSB's size, decision read on the strobe edge) each failed their row, and the planted layout fault failed LVS in the detectors' configuration.
+The supply power row (8.36 mW at tt) is the transistor figure of the analog front end with the detectors off; the state machine adds about 0.1 mW by the flow's estimate. The three planted faults of the models configuration (start-up drain, MSB pair at the LSB's size, decision read on the strobe edge) each failed their row, and the planted layout fault failed LVS in the detectors' configuration.
 
-The loop lands below balance at every corner and in every sample. Two causes are known. At the first strobe the detector pair is still about 4 mV (about 1.4 trim steps) short of its settled level, because the enable transient of the two follower gates settles with a time constant near 250 ns, so the MSB can be cleared while the gain at code 16 is still under the target (note on the detector level at the first strobe). The gain at balance also moves from 11.5 dB at ff_hot to 12.6 dB at ss_hot, because the pad's source impedance follows the poly corner while the antenna's does not (note on where the calibrated gain lands). The model's gain window after one trim at an end of the temperature and supply ranges misses at ss (14.35 dB) and ff (9.58 dB), because the frozen code's swing of 1.5 to 1.7 dB over the ranges adds to that spread of the balance point. gain_tc runs at tt, ss_hot and ff_hot only, as the locked table sets, so its ss_cold column is empty, and the model rows at ss_cold and ss_hot agree because they share the process and the trims run over the same ranges. The supply power at the other corners is printed by the calibrate bench only (13.0 mW at ff_hot, 1.98 V); the row holds at tt, 1.8 V and 27 C. Pending rows, with their best figures and attempts, are in signoff/pending, which `.ci/run` prints. The datasheet (doc/datasheet.md) repeats these results with its curves.
+The loop lands below balance at every corner and in every sample, within 0.5 dB at the four corners and in samples 2, 4 and 5, and 0.79 and 0.93 dB low in samples 1 and 3. Three causes are known. At the first strobe, 740 ns after det_en, the detector pair is still about 1.5 mV short of its settled level, because the enable transient of the two follower gates settles with a time constant near 250 ns (note on the detector level at the first strobe). The state machine's wait was lengthened and its bits shortened for this, which moved the tt calibration from code 15 (-0.58 dB) to 17 (-0.21 dB) and sample 4 from -0.51 to -0.12 dB, and the detector's settling error, now read 260 ns after a code change, grew from 0.03 to 0.06 dB at tt and from 0.07 to 0.11 dB at ss_cold. In samples 1 and 3 the offset of the detector pair and comparator decides the MSB. The gain at balance also moves from 11.5 dB at ff_hot to 12.6 dB at ss_hot, because the pad's source impedance follows the poly corner while the antenna's does not (note on where the calibrated gain lands). The model's gain window after one trim at an end of the temperature and supply ranges misses at ss (14.35 dB) and ff (9.58 dB), because the frozen code's swing of 1.5 to 1.7 dB over the ranges adds to that spread of the balance point. gain_tc runs at tt, ss_hot and ff_hot only, as the locked table sets, so its ss_cold column is empty, and the model rows at ss_cold and ss_hot agree because they share the process and the trims run over the same ranges. The supply power at the other corners is printed by the calibrate bench only (13.0 mW at ff_hot, 1.98 V); the row holds at tt, 1.8 V and 27 C. Pending rows, with their best figures and attempts, are in signoff/pending, which `.ci/run` prints. The datasheet (doc/datasheet.md) repeats these results with its curves.
 
 ## Drawn blocks
 
@@ -178,18 +178,18 @@ The planted layout fault (one follower gate wired to the other input) fails LVS 
 
 ## Run times
 
-From the sign-off run (eight cores of this machine, eight simulations at once), read from the run folders' times:
+From the sign-off run (eight cores of this machine, eight simulations at once), read from the run folders' file times:
 
 | Run | Time |
 |---|---|
-| The sign-off run, `.ci/run` in a fresh clone | 24.5 minutes |
-| The models configuration's rows | 21.7 minutes |
-| One calibration transient with its small-signal decks | about 4.5 minutes |
-| One decision bench corner | about 8.6 minutes |
-| One gain_tc run | about 3.6 minutes |
-| One detector bench corner | about 5.2 minutes |
-| One offset sample | about 2 minutes |
-| The model bench at one corner, and the state machine's flow | under half a minute, and about 2 minutes |
+| The sign-off run, `.ci/run` in a fresh clone | 26.0 minutes |
+| The models configuration's rows | 22.9 minutes |
+| One calibration transient with its small-signal decks | 4.6 to 5.2 minutes |
+| One decision bench corner | 8.5 to 8.8 minutes |
+| One gain_tc run | 3.6 to 3.9 minutes |
+| One detector bench corner | about 5.5 minutes |
+| One offset sample | 1.6 to 2.1 minutes |
+| The model bench at one corner, and the state machine's flow | under half a minute, and 1.9 minutes |
 
 The same benches took two to three times as long on the machine of the earlier sign-off runs (56 minutes for the whole run), and CI took 53 minutes on commit 5555433, so CI's 30 minute aim is met here but not shown to hold on every machine (listed under calibrate_run_time). An offset sample still takes longer than the plan's 1.5 minutes with eight simulations sharing the cores.
 
