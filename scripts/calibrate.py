@@ -97,6 +97,13 @@ def code_lines(code, vdd):
     return "\n".join(f"alter vcode{bit} dc={level}" for bit, level in enumerate(frontend.code_levels(code, vdd)))
 
 
+def held_logic(code, vdd):
+    """Logic sources of the front end held in antenna mode at a code, detectors off."""
+    lines = [f"Ven en_logic 0 {vdd}", "Vsel sel_cal_logic 0 0", "Vdet det_en_logic 0 0", "Vstrobe strobe_logic 0 0"]
+    lines += [f"Vcode{bit} code{bit}_logic 0 {level}" for bit, level in enumerate(frontend.code_levels(code, vdd))]
+    return "\n".join(lines)
+
+
 def supply_lines(code, vdd):
     """alter lines that move the supply and every logic level held high with it."""
     return f"alter vdd dc={vdd}\nalter ven dc={vdd}\n" + code_lines(code, vdd)
@@ -109,7 +116,6 @@ def small_signal_deck(corner, code, temps=None, supplies=None):
     the supplies when they are given (gain_at_SUPPLY_TEMP, both indices).
     """
     vdd = corner.vdd
-    lines = [f"Vcode{bit} code{bit}_logic 0 {level}" for bit, level in enumerate(frontend.code_levels(code, vdd))]
     set_mid_code = code_lines(frontend.MID_CODE, vdd)
     restore_code = code_lines(code, vdd)
     envelope = []
@@ -119,11 +125,7 @@ def small_signal_deck(corner, code, temps=None, supplies=None):
         envelope.append(f"{start:.4e} {amplitude:.6e} {start + STEP_TIME - 50e-12:.4e} {amplitude:.6e}")
     stop = STEP_START + len(STEP_POWERS_DBM) * STEP_TIME
     sources = f"""* logic held at the trimmed state
-Ven en_logic 0 {vdd}
-Vsel sel_cal_logic 0 0
-Vdet det_en_logic 0 0
-Vstrobe strobe_logic 0 0
-{chr(10).join(lines)}
+{held_logic(code, vdd)}
 
 * antenna port, stepped tone in series for compression
 Venvelope envelope 0 PWL(0 0 {STEP_START - 50e-12:.4e} 0 {' '.join(envelope)})

@@ -15,6 +15,7 @@ import model_fit
 ROOT = frontend.ROOT
 MODEL = ROOT / "model" / "rx_frontend_model.sv"
 SAR = ROOT / "rtl" / "calibration_sar.sv"
+ICARUS = ROOT / "scripts" / "icarus.sh"
 
 TEMPS = (-40.0, 27.0, 85.0)
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -43,10 +44,6 @@ def grid():
 
 def point_name(index):
     return f"p{index}"
-
-
-def header(corner):
-    return frontend.includes(corner)
 
 
 def trim_lines(vdd):
@@ -78,7 +75,7 @@ def sweep(points, body, supply_sources=("vdd", "ven")):
 # with Ls and the drain current is the transconductor's, share f(code) of M1's.
 def core_deck(corner, coils):
     netlist = f"""M1 and the trim legs of lna_core, input impedance and current gain
-{header(corner)}
+{frontend.includes(corner)}
 Vdd vdd 0 {corner.vdd}
 Ven en 0 {corner.vdd}
 Xref en ibias nbias pbias vdd 0 ptat_reference
@@ -118,7 +115,7 @@ set num_threads=1
 # cal node held, and its share is referred to V(cal).
 def input_deck(corner, coils, loads):
     netlist = f"""Antenna switch, calibration pad and input coils: sources seen from rf
-{header(corner)}
+{frontend.includes(corner)}
 Vdd vdd 0 {corner.vdd}
 Ven en 0 {corner.vdd}
 Vlow low 0 0
@@ -187,7 +184,7 @@ set num_threads=1
 # cascode legs drive, with Ld, Cout, the mixer quad and detector B, off and then on.
 def load_deck(corner, loads):
     netlist = f"""Load at mix: drain current to mixer input, detectors off and on
-{header(corner)}
+{frontend.includes(corner)}
 Vdd vdd 0 {corner.vdd}
 Ven en 0 {corner.vdd}
 Vdet det_en_logic 0 0
@@ -229,13 +226,8 @@ set num_threads=1
 # WHOLE FRONT END, THE REFERENCE
 def reference_deck(corner):
     vdd = corner.vdd
-    lines = [f"Vcode{bit} code{bit}_logic 0 {level}" for bit, level in enumerate(frontend.code_levels(0, vdd))]
     sources = f"""* logic held in antenna mode
-Ven en_logic 0 {vdd}
-Vsel sel_cal_logic 0 0
-Vdet det_en_logic 0 0
-Vstrobe strobe_logic 0 0
-{chr(10).join(lines)}
+{calibrate.held_logic(0, vdd)}
 
 * antenna port driven, calibration port terminated
 Vant ant 0 dc 0 ac 1 portnum 1 z0 50
@@ -404,16 +396,12 @@ def run_model(corner, parameters):
     table = directory / "model_gain.csv"
     bench = directory / "model_bench.sv"
     bench.write_text(testbench(corner, parameters, table))
-    compiled = directory / "model_bench.vvp"
-    steps = [["iverilog", "-g2012", "-o", str(compiled), str(MODEL), str(SAR), str(bench)],
-             ["vvp", "-n", str(compiled)]]
-    output = ""
-    for step in steps:
-        result = subprocess.run(step, cwd=directory, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True)
-        output = result.stdout
-        if result.returncode != 0 or re.search(r"\berror\b|fatal", output, re.I):
-            raise SystemExit(f"{step[0]} failed:\n{output[-2000:]}")
+    result = subprocess.run(["sh", str(ICARUS), "model_bench", str(MODEL), str(SAR), str(bench)],
+                            cwd=directory, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    output = result.stdout
+    if result.returncode != 0 or re.search(r"\berror\b|fatal", output, re.I):
+        raise SystemExit(f"the model run failed:\n{output[-2000:]}")
     return output
 
 

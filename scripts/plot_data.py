@@ -16,7 +16,6 @@ CODE_NETS = " ".join(f"v(code{bit}_logic)" for bit in range(5))
 def sweep_deck(corner, code):
     """Frequency, temperature and code sweeps at the corner's supply, code frozen."""
     vdd = corner.vdd
-    levels = frontend.code_levels(code, vdd)
     temperatures = "\n".join(f"""option temp={temp}
 ac lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}
 let gain_{index} = mag(v(mix))*2
@@ -26,11 +25,7 @@ ac lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}
 let code_gain_{trial} = mag(v(mix))*2
 print code_gain_{trial}""" for trial in CODES)
     sources = f"""* logic held at the trimmed state
-Ven en_logic 0 {vdd}
-Vsel sel_cal_logic 0 0
-Vdet det_en_logic 0 0
-Vstrobe strobe_logic 0 0
-{chr(10).join(f"Vcode{bit} code{bit}_logic 0 {level}" for bit, level in enumerate(levels))}
+{calibrate.held_logic(code, vdd)}
 
 * antenna port, mixer-side port for .sp only, calibration port terminated
 Vant ant 0 dc 0 ac 1 portnum 1 z0 50
