@@ -4,7 +4,7 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged plots sar-bench sar-reset flow cal-phases
+.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged plots sar-bench sar-reset flow cal-phases retrim-ends
 
 all: cosim layout merged
 
@@ -88,6 +88,11 @@ plots: cosim layout merged layout-png
 # CALIBRATION AT THREE TONE PHASES, OUTSIDE CI
 cal-phases: cosim layout merged
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0 --at tone_phase=0,120,240 -j 3 --out build/cal_phases
+
+# ONE TRIM AT EACH END OF THE RANGES AND AT 27 C, OUTSIDE CI
+# Five calibrations and their sweeps a corner, one corner a core.
+retrim-ends: cosim layout merged
+	signoff sim $(CONFIG) retrim --corner tt,ss_hot,ff_hot --at trim_set=5 -j 3 --out build/retrim_ends
 
 # OFFSET SIGMA FROM 48 SAMPLES, OUTSIDE CI
 # Runs both offset rows, at 27 and at 85 C, 96 samples in all. A sample took about 5 minutes

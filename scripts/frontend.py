@@ -8,6 +8,7 @@ from pathlib import Path
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "frontend"
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "calibration_sar_cosim.so"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2")
 
@@ -19,6 +20,10 @@ ENABLE_TIME = 105e-9
 CAL_CYCLES = 97    # en to done at most: one to the first edge, one through the synchroniser, one to det_en, 24 waiting, 14 a bit
 MID_CODE = 16
 SUPPLY_RANGE = (1.62, 1.98)
+
+# grid of benches/frontend/frozen_sweep.sp, which prints gain_at_K with K = 10*supply + temperature index
+SWEEP_SUPPLIES = (1.62, 1.8, 1.98)
+SWEEP_TEMPS = (-40, -15, 10, 35, 60, 85)
 
 # Mismatch draws printed by every deck, so that two decks of one sample can be shown
 # to hold the same circuit. Only devices of blocks simulated as schematics can be
@@ -88,6 +93,39 @@ Vdd vdd 0 {corner.vdd}
 
 {sources}
 """
+
+
+def deck(corner, name, parameters=None):
+    """A plain deck of benches/frontend with the corner's models and cells and its parameters put ahead of the circuit.
+
+    supply and run_temp default to the corner's. Each parameter is also a vector in .control (.csparam).
+    """
+    path = DECKS / f"{name}.sp"
+    try:
+        title, _, body = path.read_text().partition("\n")
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error}")
+    values = {"supply": corner.vdd, "run_temp": corner.temp}
+    values.update(parameters or {})
+    lines = [f".param {key}={value:.10g}" for key, value in values.items()]
+    lines += [f".csparam {key}={{{key}}}" for key in values]
+    return (f"{title}\n{includes(corner)}.include {ROOT}/cells/rx_frontend.spice\n\n* bench parameters\n"
+            + "\n".join(lines) + "\n" + body.replace("$ROOT", str(ROOT)))
+
+
+def code_bits(code):
+    """Trim bits as the decks' parameters code_b0 to code_b4, LSB first."""
+    if not 0 <= code < 32:
+        raise ValueError(f"trim code {code} out of range")
+    return {f"code_b{bit}": code >> bit & 1 for bit in range(5)}
+
+
+def read_sweep(text):
+    """Linear gains of frozen_sweep.sp by (supply, temperature)."""
+    names = {(supply, temp): f"gain_at_{10 * row + column}"
+             for row, supply in enumerate(SWEEP_SUPPLIES) for column, temp in enumerate(SWEEP_TEMPS)}
+    figures = measure.read_figures(text, list(names.values()))
+    return {point: figures[name] for point, name in names.items()}
 
 
 def code_levels(code, vdd):

@@ -49,23 +49,58 @@ class KitCells(unittest.TestCase):
         self.assertEqual(text.count(".ends"), len(frontend.KIT_CELLS))
 
 
-class SupplyStep(unittest.TestCase):
-    def test_supply_and_high_bits_move_together(self):
-        lines = calibrate.supply_lines(5, 1.98).splitlines()
-        self.assertIn("alter vdd dc=1.98", lines)
-        self.assertIn("alter ven dc=1.98", lines)
-        self.assertEqual([line for line in lines if line.startswith("alter vcode")],
-                         ["alter vcode0 dc=1.98", "alter vcode1 dc=0", "alter vcode2 dc=1.98",
-                          "alter vcode3 dc=0", "alter vcode4 dc=0"])
+class PlainDecks(unittest.TestCase):
+    def corner(self, directory):
+        return type("CornerStub", (), {"vdd": 1.8, "temp": 27.0, "header": "h", "netlist": "n",
+                                       "directory": Path(directory)})()
 
-    def test_sweep_deck_names_each_supply_and_temperature(self):
+    def test_parameters_go_ahead_of_the_circuit(self):
         with tempfile.TemporaryDirectory() as directory:
-            corner = type("CornerStub", (), {"vdd": 1.8, "header": "h", "netlist": "n", "directory": Path(directory)})()
-            deck = calibrate.small_signal_deck(corner, 16, temps=(-40, 85), supplies=[1.8, 1.62])
-        for name in ("gain_at_0_0", "gain_at_0_1", "gain_at_1_0", "gain_at_1_1"):
-            self.assertIn(f"print {name}", deck)
-        self.assertLess(deck.index("alter vdd dc=1.8"), deck.index("gain_at_0_0"))
-        self.assertLess(deck.index("alter vdd dc=1.62"), deck.index("gain_at_1_0"))
+            deck = frontend.deck(self.corner(directory), "frozen_sweep", {"supply": 1.62, **frontend.code_bits(5)})
+        lines = deck.splitlines()
+        self.assertTrue(lines[0].startswith("Gain of the front end"))
+        self.assertIn(".param supply=1.62", lines)
+        self.assertNotIn(".param supply=1.8", lines)
+        self.assertIn(".param run_temp=27", lines)
+        self.assertIn(".csparam code_b0={code_b0}", lines)
+        self.assertEqual([line for line in lines if line.startswith(".param code_b")],
+                         [".param code_b0=1", ".param code_b1=0", ".param code_b2=1", ".param code_b3=0", ".param code_b4=0"])
+        self.assertLess(deck.index(".param supply"), deck.index("Xfe ant"))
+
+    def test_root_is_filled_in(self):
+        with tempfile.TemporaryDirectory() as directory:
+            deck = frontend.deck(self.corner(directory), "calibration", {})
+        self.assertNotIn("$ROOT", deck)
+        self.assertIn(f'simulation="{frontend.ROOT}/build/cosim/', deck)
+
+    def test_missing_deck_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            with self.assertRaises(SystemExit):
+                frontend.deck(self.corner(directory), "nodeck", {})
+
+    def test_code_out_of_range_fails(self):
+        with self.assertRaises(ValueError):
+            frontend.code_bits(32)
+
+
+class Sweep(unittest.TestCase):
+    def log(self, skip=None):
+        lines = []
+        for row, supply in enumerate(frontend.SWEEP_SUPPLIES):
+            for column, temp in enumerate(frontend.SWEEP_TEMPS):
+                if (supply, temp) != skip:
+                    lines.append(f"gain_at_{10 * row + column} = {supply * 10 + temp / 100:.6g}")
+        return "\n".join(lines)
+
+    def test_each_point_read_at_its_supply_and_temperature(self):
+        gains = frontend.read_sweep(self.log())
+        self.assertEqual(len(gains), len(frontend.SWEEP_SUPPLIES) * len(frontend.SWEEP_TEMPS))
+        self.assertAlmostEqual(gains[1.98, -40], 19.4)
+        self.assertAlmostEqual(gains[1.62, 85], 17.05)
+
+    def test_missing_point_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            frontend.read_sweep(self.log(skip=(1.8, 35)))
 
 
 class SteppedPower(unittest.TestCase):
