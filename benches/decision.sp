@@ -66,7 +66,7 @@ vcm vcm 0 0.3
 cwmix mix 0 40f
 
 * DETECTORS AND COMPARATOR
-xdet cal mix det_a det_b nbias det_en vdd 0 envelope_detectors
+xdet cal mix det_a det_b en nbias det_en vdd 0 envelope_detectors
 xcmp det_b det_a strobe decision vdd 0 strongarm_comparator
 cwdeta det_a 0 15f
 cwdetb det_b 0 15f

@@ -35,7 +35,7 @@ vcm mix_cm 0 dc 0.3 ac 1
 cmix mix 0 0.5p
 vprobe mix mix_det 0
 
-xdet cal mix_det det_a det_b nbias det_en vdd 0 envelope_detectors
+xdet cal mix_det det_a det_b en nbias det_en vdd 0 envelope_detectors
 
 .control
 set num_threads=1

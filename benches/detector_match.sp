@@ -4,8 +4,9 @@ detector pair balance with equal tones at cal and mix, referred to the detector 
 .param amp_cal=61m amp_mix=66.7m
 
 * SUPPLY AND ENABLE
-* det_en is high from the start, so the operating point is the enabled one.
+* en and det_en are high from the start, so the operating point is the enabled one.
 vsup vdd 0 {vdd}
+ven en 0 {vdd}
 vdet det_en 0 {vdd}
 
 * BIAS
@@ -22,7 +23,7 @@ rcal cal_src cal 50
 vmix mix_src 0 sin(0.3 {amp_mix} {freq})
 rmix mix_src mix 80
 
-xdet cal mix det_a det_b nbias det_en vdd 0 envelope_detectors
+xdet cal mix det_a det_b en nbias det_en vdd 0 envelope_detectors
 
 .control
 set num_threads=1

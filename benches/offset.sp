@@ -26,7 +26,7 @@ rmix mix_src mix 80
 vstb strobe_src 0 pulse(0 {vdd} 300n 100p 100p 20n 1)
 rstb strobe_src strobe 100
 
-xdet cal mix det_a det_b nbias det_en vdd 0 envelope_detectors
+xdet cal mix det_a det_b en nbias det_en vdd 0 envelope_detectors
 xcmp det_b det_a strobe decision vdd 0 strongarm_comparator
 
 .control

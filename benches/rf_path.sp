@@ -29,7 +29,7 @@ xloads rf lg src drain mix vdd 0 rf_loads
 * Detector B hangs on mix through its coupling capacitor and tunes the drain
 * node, and its off-state load depends on nbias, so both come from the front end.
 vdeten deten 0 0
-xdet 0 mix deta detb nbias deten vdd 0 envelope_detectors
+xdet 0 mix deta detb en nbias deten vdd 0 envelope_detectors
 
 * PORT INJECTION FOR TWO-PORT PARAMETERS
 ip1 0 ant dc 0 ac {iport1}

@@ -1,14 +1,19 @@
-.subckt envelope_detectors cal mix det_a det_b nbias det_en vdd vss
+.subckt envelope_detectors cal mix det_a det_b en nbias det_en vdd vss
 
 * ENABLE
 xenp det_en_b det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xenn det_en_b det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xfep en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfen en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * GATE BIAS DIVIDER
 * The divider stays on with det_en low, so the gates never move and det_en does not kick mix or cal
-* through the coupling caps. At 0.5 Mohm it draws about 3.6 uA and settles with the gates in about
-* 1 us after vdd comes up.
-xdiv0 vdd gbias vss sky130_fd_pr__res_high_po_0p35 l=50    ; 50 kohm each
+* through the coupling caps. At 0.5 Mohm it draws about 3.6 uA, so en cuts it at both ends, and the
+* keeper below holds gbias at the same ratio meanwhile. Cut at one end only, the chain would pull
+* gbias to that end's rail.
+xdivtop div_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; about 0.5 kohm, 0.1% of the chain
+xdivbot div_bot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdiv0 div_top gbias vss sky130_fd_pr__res_high_po_0p35 l=50    ; 50 kohm each
 xdiv1 gbias div1 vss sky130_fd_pr__res_high_po_0p35 l=50
 xdiv2 div1 div2 vss sky130_fd_pr__res_high_po_0p35 l=50
 xdiv3 div2 div3 vss sky130_fd_pr__res_high_po_0p35 l=50
@@ -17,7 +22,31 @@ xdiv5 div4 div5 vss sky130_fd_pr__res_high_po_0p35 l=50
 xdiv6 div5 div6 vss sky130_fd_pr__res_high_po_0p35 l=50
 xdiv7 div6 div7 vss sky130_fd_pr__res_high_po_0p35 l=50
 xdiv8 div7 div8 vss sky130_fd_pr__res_high_po_0p35 l=50
-xdiv9 div8 vss vss sky130_fd_pr__res_high_po_0p35 l=50
+xdiv9 div8 div_bot vss sky130_fd_pr__res_high_po_0p35 l=50
+
+* KEEPER
+* 10 Mohm at the divider's ratio, always on, so gbias and the gates stay in place with en low.
+* It draws about 0.2 uA and sets the least delay from vdd to en.
+xkeep0 vdd keep1 vss sky130_fd_pr__res_high_po_0p35 l=500    ; 0.5 Mohm each
+xkeep1 keep1 gbias vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep2 gbias keep3 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep3 keep3 keep4 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep4 keep4 keep5 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep5 keep5 keep6 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep6 keep6 keep7 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep7 keep7 keep8 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep8 keep8 keep9 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep9 keep9 keep10 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep10 keep10 keep11 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep11 keep11 keep12 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep12 keep12 keep13 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep13 keep13 keep14 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep14 keep14 keep15 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep15 keep15 keep16 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep16 keep16 keep17 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep17 keep17 keep18 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep18 keep18 keep19 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep19 keep19 vss vss sky130_fd_pr__res_high_po_0p35 l=500
 xcbias gbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * REST LEVEL REPLICA

@@ -18,13 +18,18 @@ set header_w 4       ;# xhdra, xhdrb
 set header_l 0.5
 set rep_w 3          ;# xrep
 set rep_l 1
-set logic_w 1        ;# xenp, xshta, xshtb, xclpa, xclpb
-set enn_w 0.5        ;# xenn
+set logic_w 1        ;# xenp, xfep, xshta, xshtb, xclpa, xclpb
+set enn_w 0.5        ;# xenn, xfen
 set logic_l 0.15
+set divtop_w 4       ;# xdivtop
+set divbot_w 2       ;# xdivbot
 set div_l 50         ;# xdiv0 to xdiv9, one leg each
 set div_legs 10
 set rest_l 500       ;# xrrest0 to xrrest10
 set rest_legs 11
+set keep_l 500       ;# xkeep0 to xkeep19
+set keep_legs 20
+set keep_tap 1       ;# gbias at the joint after xkeep1
 set iso_l 20         ;# xrisoa, xrisob
 set filt_l 2         ;# xrfilta, xrfiltb
 set load_l 120       ;# xrloada, xrloadb
@@ -294,6 +299,10 @@ set x [pre b 1 $x]
 # SHARED DEVICES
 set x [place [list single xenn nfet_01v8 $enn_w $logic_l X det_en_b det_en vss] $x]
 set x [place [list single xenp pfet_01v8 $logic_w $logic_l X det_en_b det_en vdd] $x]
+set x [place [list single xfen nfet_01v8 $enn_w $logic_l X en_b en vss] $x]
+set x [place [list single xfep pfet_01v8 $logic_w $logic_l X en_b en vdd] $x]
+set x [place [list single xdivbot nfet_01v8 $divbot_w $logic_l X div_bot en vss] $x]
+set x [place [list single xdivtop pfet_01v8 $divtop_w $logic_l X div_top en_b vdd] $x]
 set x [isolated [list single xrep nfet_01v8 $rep_w $rep_l X hold_rest gbias vdd hold_rest] $x]
 set x [place [list banded xpsw nfet_01v8 $switch_w $switch_l $switch_nf X ptail1 det_en ptail] $x]
 set x [place [list banded xptail nfet_01v8 $ptail_w $ptail_l $ptail_nf X vss nbias ptail1] $x]
@@ -315,11 +324,11 @@ set middle [expr {($row_x0 + $row_x1) / 2.0}]
 # Every A net has its B twin on the next track up. Nets of the device row alone run low
 # and nets of the upper row high, so fewer columns from above have to dodge.
 set tracks {
-    nbias 0.5  det_en 0.5  ptail 1.0  ptail1 0.5
+    nbias 0.5  det_en 0.5  en 0.5  en_b 0.5  ptail 1.0  ptail1 0.5
     tail_a0 0.5 tail_b0 0.5 tail_a1 0.5 tail_b1 0.5 tail_a2 0.5 tail_b2 0.5
     tail_a3 0.5 tail_b3 0.5 tail_a4 0.5 tail_b4 0.5 tail_a5 0.5 tail_b5 0.5
     det_en_b 0.5  hold_rest 0.5  filt_a 0.5 filt_b 0.5  drain_a 1.0 drain_b 1.0
-    det_a 1.0 det_b 1.0  hold_a 1.0 hold_b 1.0  gbias 0.5  gate_a 1.0 gate_b 1.0
+    det_a 1.0 det_b 1.0  hold_a 1.0 hold_b 1.0  div_top 0.5 div_bot 0.5  gbias 0.5  gate_a 1.0 gate_b 1.0
     vdd 2.0  cal 2.0 mix 2.0  vss 2.0
 }
 set top 0
@@ -446,15 +455,21 @@ proc bank {name l legs x nets ring_leg} {
     return [expr {$x1 + $::cap_spacing}]
 }
 
-# The rest string as one bank turned on its side above the upper row, so its 500 um legs
+# A long string as one bank turned on its side above the upper row, so its 500 um legs
 # run along the block. After the turn leg k lies at y + width - 0.74 - k*pitch with its
-# lower head on the left. The chain starts at the left end of the top leg, and the last
-# leg ends on the ring's lower side, which ties to vss at the left end.
-proc rest_bank {name l legs x y} {
+# lower head on the left. The chain starts at the left end of the top leg on net first,
+# and the last leg ends on the ring's lower side, which ties to vss at the left end. A tap
+# after an odd leg sits on the left joint too, so it rises to a metal2 strip over the
+# leg bodies and leaves on a column 1.2 um right of the first one.
+proc side_bank {name l legs x y first {tap_leg {}} {tap_net {}}} {
     set pitch 0.83
     set width [expr {1.48 + ($legs - 1) * $pitch}]
     set length [expr {$l + 5.29}]
-    set x [shift_clear $x [list 1.65 0.5 hold_rest 4.0 0.5 vss]]
+    set columns [list 1.65 0.5 $first 4.0 0.5 vss]
+    if {$tap_leg ne {}} {
+        lappend columns 2.85 0.5 $tap_net
+    }
+    set x [shift_clear $x $columns]
     box $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $legs guard 1
     select cell $name
@@ -469,7 +484,14 @@ proc rest_bank {name l legs x y} {
     }
     set first_y [expr {$y + $width - 0.74}]
     via_stack $low_x $first_y 4
-    drop $low_x $first_y hold_rest
+    drop $low_x $first_y $first
+    if {$tap_leg ne {}} {
+        set tap_y [expr {$first_y - ($tap_leg + 0.5) * $pitch}]
+        via_stack $low_x $tap_y 2
+        paint_box metal2 [expr {$low_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$low_x + 1.5}] [expr {$tap_y + 0.3}]
+        via_stack [expr {$low_x + 1.2}] $tap_y 4 2
+        drop [expr {$low_x + 1.2}] $tap_y $tap_net
+    }
     set last_y [expr {$y + 0.74}]
     set end_x [expr {($legs - 1) % 2 == 0 ? $high_x : $low_x}]
     paint_box metal1 [expr {$end_x - 0.5}] [expr {$y - 0.2}] [expr {$end_x + 0.5}] [expr {$last_y + 0.125}]
@@ -502,7 +524,7 @@ proc load {name x low high} {
 }
 
 # The loads stand at the ends of the caps, which follow in mirror order about the bias
-# cap, and the divider closes the row. The rest string lies above it all.
+# cap, and the divider closes the row. The rest string and the keeper lie above it all.
 set side_width [expr {$cin_size + $hold_size + $cdr_size + $cfilt_size + $cout_size + $comp_size + 6 * (1.86 + $cap_spacing) + 2.805 + $cap_spacing}]
 set x [expr {$middle - $side_width - $cbias_size / 2.0 - 1.86 - $cap_spacing}]
 set rest_x [expr {$x - 8.0}]
@@ -521,8 +543,11 @@ set x [mim xcdrb $cdr_size $x drain_b hold_b 3]
 set x [mim xholdb $hold_size $x hold_b vss 6]
 set x [mim xcinb $cin_size $x mix gate_b 8]
 set x [load xrloadb $x vdd det_b]
-bank xdiv $div_l $div_legs [expr {$x + 2.0}] [list 0 low vdd 1 high gbias [expr {$div_legs - 1}] low vss] 2
-rest_bank xrrest $rest_l $rest_legs $rest_x [expr {$upper_y + $load_l + 5.29 + 3.0}]
+bank xdiv $div_l $div_legs [expr {$x + 2.0}] [list 0 low div_top 1 high gbias [expr {$div_legs - 1}] low div_bot] 2
+set rest_y [expr {$upper_y + $load_l + 5.29 + 3.0}]
+side_bank xrrest $rest_l $rest_legs $rest_x $rest_y hold_rest
+set keep_y [expr {$rest_y + 1.48 + ($rest_legs - 1) * 0.83 + 3.0}]
+side_bank xkeep $keep_l $keep_legs $rest_x $keep_y vdd $keep_tap gbias
 
 # COLUMNS AND TRACKS
 foreach item $drops {
@@ -543,7 +568,7 @@ foreach {net width} $tracks {
 
 # PORTS
 set index 1
-foreach net {cal mix det_a det_b nbias det_en vdd vss} {
+foreach net {cal mix det_a det_b en nbias det_en vdd vss} {
     lassign $track($net) ty tw
     port_label $net metal3 $low($net) [expr {$ty - $tw / 2.0}] [expr {$low($net) + 0.5}] [expr {$ty + $tw / 2.0}] $index
     incr index
