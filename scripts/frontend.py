@@ -98,7 +98,8 @@ Vdd vdd 0 {corner.vdd}
 def deck(corner, name, parameters=None):
     """A plain deck of benches/frontend with the corner's models and cells and its parameters put ahead of the circuit.
 
-    supply and run_temp default to the corner's. Each parameter is also a vector in .control (.csparam).
+    supply and run_temp default to the corner's. A value is a number or a SPICE value such as 7.5n.
+    Each parameter is also a vector in .control (.csparam).
     """
     path = DECKS / f"{name}.sp"
     try:
@@ -107,7 +108,7 @@ def deck(corner, name, parameters=None):
         raise SystemExit(f"cannot read {path}: {error}")
     values = {"supply": corner.vdd, "run_temp": corner.temp}
     values.update(parameters or {})
-    lines = [f".param {key}={value:.10g}" for key, value in values.items()]
+    lines = [f".param {key}={value if isinstance(value, str) else format(value, '.10g')}" for key, value in values.items()]
     lines += [f".csparam {key}={{{key}}}" for key in values]
     return (f"{title}\n{includes(corner)}.include {ROOT}/cells/rx_frontend.spice\n\n* bench parameters\n"
             + "\n".join(lines) + "\n" + body.replace("$ROOT", str(ROOT)))

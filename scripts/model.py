@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 
-import calibrate
 import frontend
 import measure
 import model_fit
@@ -17,13 +16,13 @@ MODEL = ROOT / "model" / "rx_frontend_model.sv"
 SAR = ROOT / "rtl" / "calibration_sar.sv"
 ICARUS = ROOT / "scripts" / "icarus.sh"
 
-TEMPS = (-40.0, 27.0, 85.0)
+TEMPS = (-40.0, 27.0, 85.0)    # the grid of the model_core, model_input and model_load decks
 SUPPLIES = (1.62, 1.8, 1.98)
-CHECK_CODES = (4, 16, 28)
+CHECK_CODES = (4, 16, 28)    # the codes of model_reference.sp
 TRIM_CONDITIONS = tuple(itertools.product((-40.0, 85.0), (1.62, 1.98)))
 HOLD_TEMP_STEP = 5
 HOLD_SUPPLY_STEPS = 4
-ALL_CODES = (0, 31)
+ALL_CODES = (0, 31)    # the codes of the block decks
 RS_OHM = 50.0
 
 
@@ -46,207 +45,31 @@ def point_name(index):
     return f"p{index}"
 
 
-def trim_lines(vdd):
-    """Kit buffers driving the cascode gates, as in the assembled front end."""
-    lines = []
-    for bit, level in enumerate(frontend.code_levels(0, vdd)):
-        lines.append(f"Vcode{bit} code{bit}_logic 0 {level}")
-        lines.append(f"Xbuf_c{bit} code{bit}_logic 0 0 vdd vdd c{bit} sky130_fd_sc_hd__buf_2")
-        lines.append(f"Xinv_c{bit} code{bit}_logic 0 0 vdd vdd c{bit}b sky130_fd_sc_hd__inv_2")
-    return "\n".join(lines)
+def coil_and_wire_parameters(coils, loads):
+    """The bench's coils and the front end's wire loads, as the block decks take them."""
+    return {"lg": coils["XLg"], "ls": coils["XLs"], "cw_rf": loads["rf"], "cw_pad_out": loads["pad_out"],
+            "cw_cal": loads["cal"], "cw_mix": loads["mix"], "cw_det_a": loads.get("det_a", "0"),
+            "cw_det_b": loads.get("det_b", "0")}
 
 
-def printed(name, expression):
-    return f"let {name}_re = real({expression})\nlet {name}_im = imag({expression})\nprint {name}_re\nprint {name}_im"
+# BLOCK DECKS
+# Plain decks in benches/frontend, each swept over the grid of TEMPS and SUPPLIES in its
+# own control block, point 3*T + S, at the codes of ALL_CODES.
+def core_deck(corner, parameters):
+    return frontend.deck(corner, "model_core", parameters)
 
 
-def sweep(points, body, supply_sources=("vdd", "ven")):
-    """Control lines that run body at each temperature and supply of the grid."""
-    steps = []
-    for index, (temp, vdd) in enumerate(points):
-        steps.append(f"option temp={temp}")
-        steps += [f"alter {source} dc={vdd}" for source in supply_sources]
-        steps.append(body(point_name(index), vdd))
-    return "\n".join(steps)
+def input_deck(corner, parameters):
+    return frontend.deck(corner, "model_input", parameters)
 
 
-# M1 AND THE TRIM
-# Current is fed into lg and the drain is held at vdd, so V(lg) is the input impedance
-# with Ls and the drain current is the transconductor's, share f(code) of M1's.
-def core_deck(corner, coils):
-    netlist = f"""M1 and the trim legs of lna_core, input impedance and current gain
-{frontend.includes(corner)}
-Vdd vdd 0 {corner.vdd}
-Ven en 0 {corner.vdd}
-Xref en ibias nbias pbias vdd 0 ptat_reference
-Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ibias vdd 0 lna_core
-{trim_lines(corner.vdd)}
-XLs src 0 coil l={coils['XLs']}
-Iin 0 lg dc 0 ac 1
-Rlg lg 0 1e9
-Rrf rf 0 50
-Vdrain vdd drain 0
-Rmix mix 0 233
-"""
-
-    def body(name, vdd):
-        lines = []
-        for code in ALL_CODES:
-            lines.append(calibrate.code_lines(code, vdd))
-            lines.append(f"ac lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}")
-            lines.append(printed(f"zin_{name}_c{code}", "v(lg)"))
-            lines.append(printed(f"h21_{name}_c{code}", "i(vdrain)"))
-        return "\n".join(lines)
-
-    sources = ["vdd", "ven"]
-    return netlist + f"""
-.control
-set num_threads=1
-{sweep(grid(), body, sources)}
-.endc
-.end
-"""
+def load_deck(corner, parameters):
+    return frontend.deck(corner, "model_load", parameters)
 
 
-# SWITCH, CALIBRATION PAD AND COILS
-# Each arm of the switch is simulated on its own copy: the open-circuit voltage at rf,
-# then the source impedance seen from rf with the source quiet. The detectors compare
-# mix with the cal node itself, so the calibration arm's impedance is taken with the
-# cal node held, and its share is referred to V(cal).
-def input_deck(corner, coils, loads):
-    netlist = f"""Antenna switch, calibration pad and input coils: sources seen from rf
-{frontend.includes(corner)}
-Vdd vdd 0 {corner.vdd}
-Ven en 0 {corner.vdd}
-Vlow low 0 0
-
-* antenna arm selected, cal port terminated
-Xsel_a low 0 0 vdd vdd sel_cal_a sky130_fd_sc_hd__buf_2
-Xinv_a low 0 0 vdd vdd sel_ant_a sky130_fd_sc_hd__inv_2
-Vant ant_source 0 dc 0 ac 1
-Rant ant_source ant_a 50
-Xswitch_a ant_a pad_out_a rf_a sel_ant_a sel_cal_a 0 antenna_switch
-Xpad_a cal_a pad_out_a 0 cal_pad
-Rcal_a cal_a 0 50
-Cw_rf_a rf_a 0 {loads['rf']}
-Cw_pad_a pad_out_a 0 {loads['pad_out']}
-Cw_cal_a cal_a 0 {loads['cal']}
-Itest_a 0 rf_a dc 0 ac 0
-
-* calibration arm selected, antenna terminated
-Xsel_c en 0 0 vdd vdd sel_cal_c sky130_fd_sc_hd__buf_2
-Xinv_c en 0 0 vdd vdd sel_ant_c sky130_fd_sc_hd__inv_2
-Vcal cal_source 0 dc 0 ac 1
-Rcal cal_source cal_c 50
-Xswitch_c ant_c pad_out_c rf_c sel_ant_c sel_cal_c 0 antenna_switch
-Xpad_c cal_c pad_out_c 0 cal_pad
-Rant_c ant_c 0 50
-Cw_rf_c rf_c 0 {loads['rf']}
-Cw_pad_c pad_out_c 0 {loads['pad_out']}
-Cw_cal_c cal_c 0 {loads['cal']}
-Itest_c 0 rf_c dc 0 ac 0
-
-* bench coils
-Ilg 0 lg_coil dc 0 ac 1
-XLg lg_coil 0 coil l={coils['XLg']}
-Ils 0 ls_coil dc 0 ac 1
-XLs ls_coil 0 coil l={coils['XLs']}
-"""
-
-    def body(name, vdd):
-        return "\n".join([
-            f"ac lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}",
-            printed(f"share_{name}", "v(rf_a)"),
-            printed(f"calshare_{name}", "v(rf_c)/v(cal_c)"),
-            printed(f"calport_{name}", "v(cal_c)"),
-            printed(f"zlg_{name}", "v(lg_coil)"),
-            printed(f"zls_{name}", "v(ls_coil)"),
-            "alter vant acmag=0", "alter vcal acmag=0", "alter itest_a acmag=1", "alter itest_c acmag=1",
-            "alter rcal resistance=1e-6",
-            f"ac lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}",
-            printed(f"zant_{name}", "v(rf_a)"),
-            printed(f"zcal_{name}", "v(rf_c)"),
-            "alter vant acmag=1", "alter vcal acmag=1", "alter itest_a acmag=0", "alter itest_c acmag=0",
-            "alter rcal resistance=50",
-        ])
-
-    return netlist + f"""
-.control
-set num_threads=1
-{sweep(grid(), body)}
-.endc
-.end
-"""
-
-
-# LOAD AT MIX
-# Current is fed into the drain with the input quiet: V(mix) over it is the load that the
-# cascode legs drive, with Ld, Cout, the mixer quad and detector B, off and then on.
-def load_deck(corner, loads):
-    netlist = f"""Load at mix: drain current to mixer input, detectors off and on
-{frontend.includes(corner)}
-Vdd vdd 0 {corner.vdd}
-Ven en 0 {corner.vdd}
-Vdet det_en_logic 0 0
-Xref en ibias nbias pbias vdd 0 ptat_reference
-Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ibias vdd 0 lna_core
-{trim_lines(corner.vdd)}
-Xloads rf lg src drain mix vdd 0 rf_loads
-Rrf rf 0 50
-Xbuf_det det_en_logic 0 0 vdd vdd det_en sky130_fd_sc_hd__buf_2
-Xdetectors cal mix det_a det_b nbias det_en vdd 0 envelope_detectors
-Rcal cal 0 50
-Cw_mix mix 0 {loads['mix']}
-Cw_det_a det_a 0 {loads.get('det_a', 0)}
-Cw_det_b det_b 0 {loads.get('det_b', 0)}
-Iinj 0 drain dc 0 ac 1
-"""
-
-    def body(name, vdd):
-        lines = []
-        for code in ALL_CODES:
-            lines.append(calibrate.code_lines(code, vdd))
-            lines.append("alter vdet dc=0")
-            lines.append(f"ac lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}")
-            lines.append(printed(f"zt_{name}_c{code}", "v(mix)"))
-            lines.append(f"alter vdet dc={vdd}")
-            lines.append(f"ac lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}")
-            lines.append(printed(f"ztdet_{name}_c{code}", "v(mix)"))
-        return "\n".join(lines)
-
-    return netlist + f"""
-.control
-set num_threads=1
-{sweep(grid(), body)}
-.endc
-.end
-"""
-
-
-# WHOLE FRONT END, THE REFERENCE
 def reference_deck(corner):
-    vdd = corner.vdd
-    sources = f"""* logic held in antenna mode
-{calibrate.held_logic(0, vdd)}
-
-* antenna port driven, calibration port terminated
-Vant ant 0 dc 0 ac 1 portnum 1 z0 50
-Vcal cal 0 dc 0 ac 0 portnum 2 z0 50
-"""
-    steps = []
-    for code in CHECK_CODES:
-        steps += [calibrate.code_lines(code, vdd),
-                  f"ac lin 1 {frontend.FREQUENCY} {frontend.FREQUENCY}",
-                  f"let gain_code{code} = mag(v(mix))*2",
-                  f"print gain_code{code}"]
-    control = f"""
-.control
-set num_threads=1
-{chr(10).join(steps)}
-.endc
-.end
-"""
-    return "gain of the whole front end at three codes\n" + frontend.circuit(corner, sources) + control
+    """The whole front end at the codes of CHECK_CODES."""
+    return frontend.deck(corner, "model_reference")
 
 
 # FIT
@@ -408,16 +231,16 @@ def run_model(corner, parameters):
 def main():
     corner = frontend.Corner()
     directory = corner.directory
-    coils, loads = bench_parts()
+    parameters = coil_and_wire_parameters(*bench_parts())
 
-    log = frontend.run(core_deck(corner, coils), "core", directory)
+    log = frontend.run(core_deck(corner, parameters), "core", directory)
     names = [f"{kind}_{point_name(i)}_c{code}" for i in range(len(grid())) for kind in ("zin", "h21") for code in ALL_CODES]
     core = model_fit.read_complex(log, names)
-    log = frontend.run(input_deck(corner, coils, loads), "input", directory)
+    log = frontend.run(input_deck(corner, parameters), "input", directory)
     names = [f"{kind}_{point_name(i)}" for i in range(len(grid()))
              for kind in ("share", "calshare", "calport", "zlg", "zls", "zant", "zcal")]
     source = model_fit.read_complex(log, names)
-    log = frontend.run(load_deck(corner, loads), "load", directory)
+    log = frontend.run(load_deck(corner, parameters), "load", directory)
     names = [f"{kind}_{point_name(i)}_c{code}" for i in range(len(grid())) for kind in ("zt", "ztdet") for code in ALL_CODES]
     load = model_fit.read_complex(log, names)
 
