@@ -56,9 +56,10 @@ foreach level 1.62 1.8 1.98
   foreach temperature -40 -15 10 35 60 85
     option temp=$temperature
     ac lin 1 2.44e9 2.44e9
-    let gain = mag(v(mix))*2
     let point = 10*floor(($level - 1.62)/0.18 + 0.5) + ($temperature + 40)/25
-    echo "gain_at_$&point = $&gain"
+    set point = "$&point"
+    let gain_at_{$point} = mag(v(mix))*2
+    print gain_at_{$point}
     destroy
   end
 end
