@@ -59,6 +59,9 @@ xdc3b c3b vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xdc4b c4b vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * LOAD AND OUTPUT
-xrl1 drain vdd vss sky130_fd_pr__res_high_po_5p73 l=6     ; 413 ohm
+* The load is n+ diffusion, whose +1400 ppm/C is the steepest positive law among the kit's
+* resistors. With Ld tuning the drain near 2.44 GHz the load sets most of the drain
+* conductance, so the gain rises hot against the input loss and Ld's falling Q.
+xrl1 drain vdd vss sky130_fd_pr__res_generic_nd w=6 l=7    ; 141 ohm
 xcout drain mix sky130_fd_pr__cap_mim_m3_1 w=50 l=50      ; Cout 5 pF
 .ends lna_core

@@ -19,7 +19,8 @@ set pmos_w 24        ;# xpfold, xprep1 to xprep5
 set pmos_l 1
 set pmos_nf 4
 set rg_l 2.05        ;# res_high_po_0p35
-set rl_l 6           ;# res_high_po_5p73
+set rl_w 6           ;# res_generic_nd
+set rl_l 7
 set cex_size 13.2
 set cdc_size 38.7
 set cout_size 50
@@ -131,19 +132,28 @@ proc single {name type w l x left gate right} {
     return $dev
 }
 
-# A kit high-resistance poly resistor standing in its guard ring, tied to the row rail.
-# The heads sit over each other, so the lower one leaves sideways on metal1 to a stack
-# right of the ring.
-proc resistor {name type l x low high} {
+# A kit resistor standing in its guard ring, tied to the row rail. The heads of the
+# narrow poly resistor sit over each other, so its lower one leaves sideways on metal1 to
+# a stack right of the ring.
+proc resistor {name type l x low high {w {}}} {
     box $x 0 $x 0
-    magic::gencell sky130::sky130_fd_pr__$type $name l $l guard 1
+    if {$w eq ""} {
+        magic::gencell sky130::sky130_fd_pr__$type $name l $l guard 1
+    } else {
+        magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l guard 1
+    }
     select cell $name
     lassign [box values] bx0 - bx1 -
     select clear
     set x1 [expr {$bx1 - 0.265}]
     set center [expr {($bx0 + $bx1) / 2.0}]
-    set low_y 1.65
-    set high_y [expr {3.64 + $l}]
+    if {$type eq "res_generic_nd"} {
+        set low_y 0.77
+        set high_y [expr {1.31 + $l}]
+    } else {
+        set low_y 1.65
+        set high_y [expr {3.64 + $l}]
+    }
     if {$type eq "res_high_po_0p35"} {
         paint_box metal1 [expr {$center - 0.125}] 1.4 [expr {$x1 + 1.25}] 1.9
         via_stack [expr {$x1 + 1.0}] $low_y 4
@@ -232,7 +242,7 @@ foreach band $cas_devices {
 }
 
 # LOAD
-set dev [resistor xrl1 res_high_po_5p73 $rl_l $x drain vdd]
+set dev [resistor xrl1 res_generic_nd $rl_l $x drain vdd $rl_w]
 set x [next_x $dev]
 
 # REPLICA, FOLLOWER LOAD AND REFERENCE MIRROR

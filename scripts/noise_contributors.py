@@ -14,6 +14,8 @@ SOURCE = "rs"
 PATTERNS = (
     re.compile(r"^onoise\.m\.(?P<device>.+)\.(?P<part>msky130_fd_pr__\w+?)(\.\w+)?$"),
     re.compile(r"^onoise_r\.(?P<device>.+)\.x0\.(?P<part>r(body|head))(_thermal|_1overf)?$"),
+    re.compile(r"^onoise_r\.(?P<device>.+)\.(?P<part>r0)(_thermal|_1overf)?$"),
+    re.compile(r"^onoise_d\.(?P<device>.+)\.(?P<part>xd\d+\.d\w+?)(_id|_rs|_1overf)?$"),
     re.compile(r"^onoise_r\.(?P<device>.+?)(?P<part>)(_thermal|_1overf)?$"),
     re.compile(r"^onoise_(?P<device>[^.]+?)(?P<part>)(_thermal|_1overf)?$"),
 )

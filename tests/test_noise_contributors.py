@@ -37,6 +37,18 @@ class Shares(unittest.TestCase):
         hot = dict(noise_contributors.shares(PLOT, 85.0))
         self.assertAlmostEqual(hot["xlna.xm1"], 4.0 * 358.15 / 290.0, places=6)
 
+    def test_diffusion_resistor_with_its_diodes(self):
+        lines = [
+            "onoise_r.xlna.x152.r0 = 1.000000e-09",
+            "onoise_r.xlna.x152.r0_thermal = 1.000000e-09",
+            "onoise_d.xlna.x152.xd0.dsky130_fd_pr__diode_pw2nd_05v5 = 1.000000e-09",
+            "onoise_d.xlna.x152.xd0.dsky130_fd_pr__diode_pw2nd_05v5_id = 1.000000e-09",
+            "onoise_d.xlna.x152.xd1.dsky130_fd_pr__diode_pw2nd_05v5_rs = 1.000000e-09",
+        ]
+        ranked = dict(noise_contributors.shares(PLOT + "\n".join(lines) + "\n", 16.85))
+        self.assertAlmostEqual(ranked["xlna.x152"], 3.0, places=6)
+        self.assertNotIn("xlna.x152.r0", ranked)
+
     def test_missing_source_fails(self):
         text = "\n".join(line for line in PLOT.splitlines() if not line.startswith("onoise_rs"))
         with self.assertRaises(measure.MeasureError):
