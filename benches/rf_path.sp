@@ -61,12 +61,26 @@ rb4b b4bn c4b 500
 
 * LOSS PROBES
 * A copy of the switch and a second rf_loads carry 1 mA DC, so the series
-* resistance of the switch, Lg and Ls reads directly from the operating point.
+* resistance of the switch, Lg, Ls and Ld reads directly from the operating point.
+* A copy of lna_core's load resistor does the same. The switch copies, the second
+* mixer and a copy of the detectors take 1 A AC with the drain's, for the switch's
+* admittance from each side with the other grounded and the input admittance of the
+* mixer and detector. The detector's input is a coupling capacitor, so 1 Gohm gives
+* its node a DC level.
 xswr antr padr 0 selant selcal 0 antenna_switch
-ir 0 antr 1m
-xloadr lgr 0 lsr vdd mixr vdd 0 rf_loads
+ir 0 antr dc 1m ac {iload}
+xsws 0 pads rfs selant selcal 0 antenna_switch
+irs 0 rfs dc 0 ac {iload}
+xloadr lgr 0 lsr ldr mixr vdd 0 rf_loads
 ilg 0 lgr 1m
 ils 0 lsr 1m
+ild 0 ldr 1m
+xrlr rlr 0 0 sky130_fd_pr__res_generic_nd w=6 l=7    ; as xrl1 in lna_core
+irl 0 rlr 1m
+imr 0 mixr dc 0 ac {iload}
+xdetr 0 detr detar detbr nbias deten vdd 0 envelope_detectors
+rdetr detr 0 1g
+idr 0 detr dc 0 ac {iload}
 
 .control
 set num_threads=1
@@ -219,11 +233,17 @@ print mu_min
 destroy all
 
 * GAIN TC BUDGET AT CODE 16
-* The reference sets ibias at each temperature. With Rin = Rs at the match the
-* gain goes as f*gm*|Zd|/(Rs + Rloss + wT*Ls), so gm acts with the weight
-* (Rs + Rloss)/(Rs + Rloss + wT*Ls), |Zd| fully and Rloss through the denominator.
-* Each term is its swing from -40 to 85 C over 125 C. The rest is what the three
-* terms leave of the gain's own swing (match, Cgs and the mixer's capacitance).
+* The gain splits as G = 2*f*gm*|vgs/vs|*|Zd|*|H| with vs the open-circuit source.
+* The switch is a pi of Ron with shunts Ya at ant and Yb at rf, which gives the source
+* seen from rf, Vth and Zth. Into Lg the path is
+*   Zin = RLg + RLs + gm*Ls/Ct + j*(X - 1/(w*Ct) - gm*RLs/(w*Ct)),  vgs = Vth/((Zth + Zin)*j*w*Ct)
+*   1/Zd = 1/Rl + 1/(RLd + j*w*Ld) + 1/(Zc + 1/(Ymixer + Ydet)) + Yrest
+*   H = 1/(1 + Zc*(Ymixer + Ydet))
+* gm and M1's gate-source capacitance come from its operating point, every loss and
+* admittance from the probes. Ct (less M1's share), X, Zc, Yrest and f are fitted to the
+* simulated path at 27 C and held. Each term is the swing that one quantity's own law
+* gives the equation from -40 to 85 C, the others held at 27 C, over 125 C. The rest is
+* the gain's own slope less the sum of the terms.
 alterparam iport2=0
 alterparam rsrc=50
 foreach t -40 27 85
@@ -232,54 +252,279 @@ foreach t -40 27 85
   else
     set tname = $t
   end
+
+  * losses and M1's operating point
   alterparam iload=1
   alterparam vac=0
   reset
   option temp=$t
   op
-  let rloss = v(antr)/1m + v(lgr)/1m + v(lsr)/1m
-  let rls = @r.xloads.xls.r1[resistance]
-  set rloss_$tname = "$&rloss"
-  set rls_now = "$&rls"
+  let gm = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[gm]
+  let cgs = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[cgso] - @m.xlna.xm1.msky130_fd_pr__nfet_01v8[cgs]
+  let rsw = v(antr)/1m
+  let rlg = v(lgr)/1m
+  let rls = v(lsr)/1m
+  let rl = v(rlr)/1m
+  let rld = (v(ldr) - v(vdd))/1m
+  let gds1 = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[gds]
+  * every cascode unit, fixed, steered and dumped, at the cas node
+  let yc = 0
+  let yc = yc + @m.xlna.xmfix.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xmfix.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xmfix.msky130_fd_pr__nfet_01v8[gds]
+  let yc = yc + @m.xlna.xml0.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xml0.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xml0.msky130_fd_pr__nfet_01v8[gds]
+  let yc = yc + @m.xlna.xml1.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xml1.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xml1.msky130_fd_pr__nfet_01v8[gds]
+  let yc = yc + @m.xlna.xml2.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xml2.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xml2.msky130_fd_pr__nfet_01v8[gds]
+  let yc = yc + @m.xlna.xml3.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xml3.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xml3.msky130_fd_pr__nfet_01v8[gds]
+  let yc = yc + @m.xlna.xml4.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xml4.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xml4.msky130_fd_pr__nfet_01v8[gds]
+  let yc = yc + @m.xlna.xmd0.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xmd0.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xmd0.msky130_fd_pr__nfet_01v8[gds]
+  let yc = yc + @m.xlna.xmd1.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xmd1.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xmd1.msky130_fd_pr__nfet_01v8[gds]
+  let yc = yc + @m.xlna.xmd2.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xmd2.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xmd2.msky130_fd_pr__nfet_01v8[gds]
+  let yc = yc + @m.xlna.xmd3.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xmd3.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xmd3.msky130_fd_pr__nfet_01v8[gds]
+  let yc = yc + @m.xlna.xmd4.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xmd4.msky130_fd_pr__nfet_01v8[gmbs] + @m.xlna.xmd4.msky130_fd_pr__nfet_01v8[gds]
+  let gm_op_ms = gm*1000
+  let rloss = rsw + rlg + rls
+  echo "gm_op_ms_$tname = $&gm_op_ms"
   echo "rloss_ohm_$tname = $&rloss"
+  echo "rload_ohm_$tname = $&rl"
+  echo "rld_ohm_$tname = $&rld"
+  set gm_$tname = "$&gm"
+  set cgs_$tname = "$&cgs"
+  set rsw_$tname = "$&rsw"
+  set rlg_$tname = "$&rlg"
+  set rls_$tname = "$&rls"
+  set rl_$tname = "$&rl"
+  set rld_$tname = "$&rld"
+  set gm_now = "$&gm"
+  set gds1_$tname = "$&gds1"
+  set yc_$tname = "$&yc"
+  set rsw_now = "$&rsw"
+  let rls_now = @r.xloads.xls.r1[resistance]
+  set rls_now = "$&rls_now"
+
+  * admittances of the switch, drain, mixer and detector
   ac lin 1 2.44e9 2.44e9
-  let rl = 1/real(1/v(drain))
   let zd = mag(v(drain))
-  set zd_$tname = "$&zd"
-  echo "rl_ohm_$tname = $&rl"
   echo "zd_ohm_$tname = $&zd"
+  let zd_re = real(v(drain))
+  let zd_im = imag(v(drain))
+  let ya_re = real(1/v(antr)) - 1/$rsw_now
+  let ya_im = imag(1/v(antr))
+  let yb_re = real(1/v(rfs)) - 1/$rsw_now
+  let yb_im = imag(1/v(rfs))
+  let ymx_re = real(1/v(mixr))
+  let ymx_im = imag(1/v(mixr))
+  let ydt_re = real(1/v(detr))
+  let ydt_im = imag(1/v(detr))
+  set zd_re_now = "$&zd_re"
+  set zd_im_now = "$&zd_im"
+  set zd_re_$tname = "$&zd_re"
+  set zd_im_$tname = "$&zd_im"
+  set ya_re_$tname = "$&ya_re"
+  set ya_im_$tname = "$&ya_im"
+  set yb_re_$tname = "$&yb_re"
+  set yb_im_$tname = "$&yb_im"
+  set ymx_re_$tname = "$&ymx_re"
+  set ymx_im_$tname = "$&ymx_im"
+  set ydt_re_$tname = "$&ydt_re"
+  set ydt_im_$tname = "$&ydt_im"
+
+  * the path itself
   alterparam iload=0
   alterparam vac=1
   reset
   option temp=$t
   ac lin 1 2.44e9 2.44e9
   let gain = vm(mix)/0.5
-  set gain_$tname = "$&gain"
-  * gm from the source current through Ls; the gate capacitances carry only its imaginary part
-  let source_current = (v(src) - v(xloads.xls.mid))/$rls_now
-  let gm = real(source_current/(v(xlna.gate) - v(src)))*1000
-  set gm_$tname = "$&gm"
-  echo "gm_ms_$tname = $&gm"
   let gain_db = db(gain)
   echo "gain_db_$tname = $&gain_db"
+  let vgs = v(xlna.gate) - v(src)
+  let vgs_re = real(vgs)
+  let vgs_im = imag(vgs)
+  let h_re = real(v(mix)/v(drain))
+  let h_im = imag(v(mix)/v(drain))
+  let zd_now = $zd_re_now + j($zd_im_now)
+  let f_eff = -v(drain)/(zd_now*$gm_now*vgs)
+  let f_re = real(f_eff)
+  let f_im = imag(f_eff)
+  * the real part of Ls's current over vgs, with Ls's loss at its nominal value, is not gm
+  let source_current = (v(src) - v(xloads.xls.mid))/$rls_now
+  let gm_ls_ms = real(source_current/vgs)*1000
+  echo "gm_ls_ms_$tname = $&gm_ls_ms"
+  set gain_$tname = "$&gain"
+  set vgs_re_$tname = "$&vgs_re"
+  set vgs_im_$tname = "$&vgs_im"
+  set h_re_$tname = "$&h_re"
+  set h_im_$tname = "$&h_im"
+  set f_re_$tname = "$&f_re"
+  set f_im_$tname = "$&f_im"
 end
-let gains = vector(3)
-let gains[0] = $gain_m40
-let gains[1] = $gain_27
-let gains[2] = $gain_85
-let tc_ppm = 1e6*(vecmax(gains) - vecmin(gains))/(125*mean(gains))
-let wt_ls = 50 - $rloss_27
-let weight_gm = (50 + $rloss_27)/(50 + $rloss_27 + wt_ls)
-let swing_gm = weight_gm*($gm_85 - $gm_m40)/$gm_27
-let swing_zd = ($zd_85 - $zd_m40)/$zd_27
-let swing_rloss = -($rloss_85 - $rloss_m40)/(50 + $rloss_27 + wt_ls)
-let swing_gain = ($gain_85 - $gain_m40)/$gain_27
-let swing_rest = swing_gain - swing_gm - swing_zd - swing_rloss
-let tc_gm_ppm = 1e6*swing_gm/125
-let tc_zd_ppm = 1e6*swing_zd/125
-let tc_rloss_ppm = 1e6*swing_rloss/125
-let tc_rest_ppm = 1e6*swing_rest/125
-let tc_slope_ppm = 1e6*swing_gain/125
-print weight_gm tc_gm_ppm tc_zd_ppm tc_rloss_ppm tc_rest_ppm tc_slope_ppm tc_ppm
+let ls = @l.xloads.xls.l1[inductance]
+let ld = @l.xloads.xld.l1[inductance]
+let w = 2*pi*2.44e9
+
+* quantities at -40, 27 and 85 C
+let t_gain = vector(3)
+let t_gain[0] = $gain_m40
+let t_gain[1] = $gain_27
+let t_gain[2] = $gain_85
+let t_gm = vector(3)
+let t_gm[0] = $gm_m40
+let t_gm[1] = $gm_27
+let t_gm[2] = $gm_85
+let t_cgs = vector(3)
+let t_cgs[0] = $cgs_m40
+let t_cgs[1] = $cgs_27
+let t_cgs[2] = $cgs_85
+let t_rsw = vector(3)
+let t_rsw[0] = $rsw_m40
+let t_rsw[1] = $rsw_27
+let t_rsw[2] = $rsw_85
+let t_rlg = vector(3)
+let t_rlg[0] = $rlg_m40
+let t_rlg[1] = $rlg_27
+let t_rlg[2] = $rlg_85
+let t_rls = vector(3)
+let t_rls[0] = $rls_m40
+let t_rls[1] = $rls_27
+let t_rls[2] = $rls_85
+let t_rl = vector(3)
+let t_rl[0] = $rl_m40
+let t_rl[1] = $rl_27
+let t_rl[2] = $rl_85
+let t_rld = vector(3)
+let t_rld[0] = $rld_m40
+let t_rld[1] = $rld_27
+let t_rld[2] = $rld_85
+let t_gds1 = vector(3)
+let t_gds1[0] = $gds1_m40
+let t_gds1[1] = $gds1_27
+let t_gds1[2] = $gds1_85
+let t_yc = vector(3)
+let t_yc[0] = $yc_m40
+let t_yc[1] = $yc_27
+let t_yc[2] = $yc_85
+let t_f = vector(3) + j(0)
+let t_f[0] = $f_re_m40 + j($f_im_m40)
+let t_f[1] = $f_re_27 + j($f_im_27)
+let t_f[2] = $f_re_85 + j($f_im_85)
+let t_ya = vector(3) + j(0)
+let t_ya[0] = $ya_re_m40 + j($ya_im_m40)
+let t_ya[1] = $ya_re_27 + j($ya_im_27)
+let t_ya[2] = $ya_re_85 + j($ya_im_85)
+let t_yb = vector(3) + j(0)
+let t_yb[0] = $yb_re_m40 + j($yb_im_m40)
+let t_yb[1] = $yb_re_27 + j($yb_im_27)
+let t_yb[2] = $yb_re_85 + j($yb_im_85)
+let t_ymx = vector(3) + j(0)
+let t_ymx[0] = $ymx_re_m40 + j($ymx_im_m40)
+let t_ymx[1] = $ymx_re_27 + j($ymx_im_27)
+let t_ymx[2] = $ymx_re_85 + j($ymx_im_85)
+let t_ydt = vector(3) + j(0)
+let t_ydt[0] = $ydt_re_m40 + j($ydt_im_m40)
+let t_ydt[1] = $ydt_re_27 + j($ydt_im_27)
+let t_ydt[2] = $ydt_re_85 + j($ydt_im_85)
+let t_zd = vector(3) + j(0)
+let t_zd[0] = $zd_re_m40 + j($zd_im_m40)
+let t_zd[1] = $zd_re_27 + j($zd_im_27)
+let t_zd[2] = $zd_re_85 + j($zd_im_85)
+let t_vgs = vector(3) + j(0)
+let t_vgs[0] = $vgs_re_m40 + j($vgs_im_m40)
+let t_vgs[1] = $vgs_re_27 + j($vgs_im_27)
+let t_vgs[2] = $vgs_re_85 + j($vgs_im_85)
+let t_h = vector(3) + j(0)
+let t_h[0] = $h_re_m40 + j($h_im_m40)
+let t_h[1] = $h_re_27 + j($h_im_27)
+let t_h[2] = $h_re_85 + j($h_im_85)
+
+* fitted at 27 C
+let zth = 50/(1 + 50*t_ya[1]) + t_rsw[1]
+let vth = 1/((1 + 50*t_ya[1])*(1 + zth*t_yb[1]))
+let zth = zth/(1 + zth*t_yb[1])
+let m = vth/(j(w)*t_vgs[1])
+let ct27 = (real(m) - t_gm[1]*ls)/real(zth + t_rlg[1] + t_rls[1])
+let ct_other = ct27 - t_cgs[1]
+let x_other = (imag(m) + (1 + t_gm[1]*t_rls[1])/w)/ct27 - imag(zth)
+let zm27 = 1/(t_ymx[1] + t_ydt[1])
+let zc = zm27*(1/t_h[1] - 1)
+let yrest = 1/t_zd[1] - 1/t_rl[1] - 1/(t_rld[1] + j(w*ld)) - 1/(zc + zm27)
+let share = (t_yc[1] + t_gds1[1])/real(t_yc[1]/t_f[1])
+let ccas = share*imag(t_yc[1]/t_f[1])/w
+
+* one term at a time through the equation, then all at once
+let tc_terms_ppm = 0
+foreach term gm cgs gds1 yc rsw ya yb rlg rls rl rld ymx ydt
+  let e_gm = t_gm*0 + t_gm[1]
+  let e_cgs = t_cgs*0 + t_cgs[1]
+  let e_rsw = t_rsw*0 + t_rsw[1]
+  let e_ya = t_ya*0 + t_ya[1]
+  let e_yb = t_yb*0 + t_yb[1]
+  let e_rlg = t_rlg*0 + t_rlg[1]
+  let e_rls = t_rls*0 + t_rls[1]
+  let e_rl = t_rl*0 + t_rl[1]
+  let e_rld = t_rld*0 + t_rld[1]
+  let e_ymx = t_ymx*0 + t_ymx[1]
+  let e_ydt = t_ydt*0 + t_ydt[1]
+  let e_gds1 = t_gds1*0 + t_gds1[1]
+  let e_yc = t_yc*0 + t_yc[1]
+  let e_$term = t_$term
+  let zth = 50/(1 + 50*e_ya) + e_rsw
+  let vth = 1/((1 + 50*e_ya)*(1 + zth*e_yb))
+  let zth = zth/(1 + zth*e_yb)
+  let ct = ct_other + e_cgs
+  let zin = e_rlg + e_rls + e_gm*ls/ct + j(x_other - (1 + e_gm*e_rls)/(w*ct))
+  let vgs = vth/((zth + zin)*j(w)*ct)
+  let zm = 1/(e_ymx + e_ydt)
+  let yd = 1/e_rl + 1/(e_rld + j(w*ld)) + 1/(zc + zm) + yrest
+  let f = share*e_yc/(e_yc + e_gds1 + j(w*ccas))
+  let g = 2*mag(f)*e_gm*mag(vgs)*mag(zm/(zm + zc))/mag(yd)
+  let tc_$term = 1e6*(g[2] - g[0])/(125*t_gain[1])
+  let tc_terms_ppm = tc_terms_ppm + tc_$term
+end
+let e_gm = t_gm
+let e_cgs = t_cgs
+let e_rsw = t_rsw
+let e_ya = t_ya
+let e_yb = t_yb
+let e_rlg = t_rlg
+let e_rls = t_rls
+let e_rl = t_rl
+let e_rld = t_rld
+let e_ymx = t_ymx
+let e_ydt = t_ydt
+let e_gds1 = t_gds1
+let e_yc = t_yc
+let zth = 50/(1 + 50*e_ya) + e_rsw
+let vth = 1/((1 + 50*e_ya)*(1 + zth*e_yb))
+let zth = zth/(1 + zth*e_yb)
+let ct = ct_other + e_cgs
+let zin = e_rlg + e_rls + e_gm*ls/ct + j(x_other - (1 + e_gm*e_rls)/(w*ct))
+let vgs = vth/((zth + zin)*j(w)*ct)
+let zm = 1/(e_ymx + e_ydt)
+let yd = 1/e_rl + 1/(e_rld + j(w*ld)) + 1/(zc + zm) + yrest
+let f = share*e_yc/(e_yc + e_gds1 + j(w*ccas))
+let g = 2*mag(f)*e_gm*mag(vgs)*mag(zm/(zm + zc))/mag(yd)
+let tc_all = 1e6*(g[2] - g[0])/(125*t_gain[1])
+let g_check = g[1]/t_gain[1]
+
+let tc_gm_ppm = tc_gm
+let tc_cgs_ppm = tc_cgs
+let tc_cascode_ppm = tc_gds1 + tc_yc
+let tc_switch_ppm = tc_rsw + tc_ya + tc_yb
+let tc_lg_ppm = tc_rlg
+let tc_ls_ppm = tc_rls
+let tc_load_ppm = tc_rl
+let tc_ld_ppm = tc_rld
+let tc_mixer_ppm = tc_ymx
+let tc_detector_ppm = tc_ydt
+let tc_slope_ppm = 1e6*(t_gain[2] - t_gain[0])/(125*t_gain[1])
+let tc_rest_ppm = tc_slope_ppm - tc_terms_ppm
+let tc_joint_ppm = tc_all - tc_terms_ppm
+let tc_ppm = 1e6*(vecmax(t_gain) - vecmin(t_gain))/(125*mean(t_gain))
+
+* what the fitted parts leave: input, drain, output and the cascode's share
+let rest_input_ppm = 1e6*((mag(t_vgs[2]) - mag(t_vgs[0]))/mag(t_vgs[1]) - (mag(vgs[2]) - mag(vgs[0]))/mag(vgs[1]))/125
+let rest_drain_ppm = 1e6*((mag(t_zd[2]) - mag(t_zd[0]))/mag(t_zd[1]) - (1/mag(yd[2]) - 1/mag(yd[0]))*mag(yd[1]))/125
+let rest_cascode_ppm = 1e6*((mag(t_f[2]) - mag(t_f[0]))/mag(t_f[1]) - (mag(f[2]) - mag(f[0]))/mag(f[1]))/125
+print tc_gm_ppm tc_cgs_ppm tc_cascode_ppm tc_switch_ppm tc_lg_ppm tc_ls_ppm tc_load_ppm tc_ld_ppm tc_mixer_ppm tc_detector_ppm
+print g_check tc_terms_ppm tc_joint_ppm tc_rest_ppm rest_input_ppm rest_drain_ppm rest_cascode_ppm tc_slope_ppm tc_ppm
 .endc
 .end
