@@ -65,20 +65,24 @@ rb4b b4bn c4b 500
 * A copy of lna_core's load resistor does the same. The switch copies, the second
 * mixer and a copy of the detectors take 1 A AC with the drain's, for the switch's
 * admittance from each side with the other grounded and the input admittance of the
-* mixer and detector. The detector's input is a coupling capacitor, so 1 Gohm gives
-* its node a DC level.
+* mixer and detector. The detector copy has a reference and a supply of its own,
+* because a second load on nbias moves the detector on mix, and its input is a
+* coupling capacitor, so 1 Gohm gives its node a DC level.
 xswr antr padr 0 selant selcal 0 antenna_switch
 ir 0 antr dc 1m ac {iload}
 xsws 0 pads rfs selant selcal 0 antenna_switch
 irs 0 rfs dc 0 ac {iload}
-xloadr lgr 0 lsr ldr mixr vdd 0 rf_loads
+xloadr lgr 0 lsr ldr mixr 0 0 rf_loads
 ilg 0 lgr 1m
 ils 0 lsr 1m
 ild 0 ldr 1m
 xrlr rlr 0 0 sky130_fd_pr__res_generic_nd w=6 l=7    ; as xrl1 in lna_core
 irl 0 rlr 1m
 imr 0 mixr dc 0 ac {iload}
-xdetr 0 detr detar detbr nbias deten vdd 0 envelope_detectors
+vddr vddr 0 {vsup}
+xrefr en ibiasr nbiasr pbiasr vddr 0 ptat_reference
+xmibr ibiasr ibiasr 0 0 sky130_fd_pr__nfet_01v8 w=12 l=3 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74    ; as lna_core's mirror input
+xdetr 0 detr detar detbr nbiasr deten vddr 0 envelope_detectors
 rdetr detr 0 1g
 idr 0 detr dc 0 ac {iload}
 
@@ -265,7 +269,7 @@ foreach t -40 27 85
   let rlg = v(lgr)/1m
   let rls = v(lsr)/1m
   let rl = v(rlr)/1m
-  let rld = (v(ldr) - v(vdd))/1m
+  let rld = v(ldr)/1m
   let gds1 = @m.xlna.xm1.msky130_fd_pr__nfet_01v8[gds]
   * every cascode unit, fixed, steered and dumped, at the cas node
   let yc = 0
