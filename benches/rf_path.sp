@@ -243,11 +243,13 @@ destroy all
 *   Zin = RLg + RLs + gm*Ls/Ct + j*(X - 1/(w*Ct) - gm*RLs/(w*Ct)),  vgs = Vth/((Zth + Zin)*j*w*Ct)
 *   1/Zd = 1/Rl + 1/(RLd + j*w*Ld) + 1/(Zc + 1/(Ymixer + Ydet)) + Yrest
 *   H = 1/(1 + Zc*(Ymixer + Ydet))
-* gm and M1's gate-source capacitance come from its operating point, every loss and
-* admittance from the probes. Ct (less M1's share), X, Zc, Yrest and f are fitted to the
-* simulated path at 27 C and held. Each term is the swing that one quantity's own law
-* gives the equation from -40 to 85 C, the others held at 27 C, over 125 C. The rest is
-* the gain's own slope less the sum of the terms.
+*   f = share*Yc/(Yc + gds + j*w*Ccas)
+* gm, gds and the gate-source capacitance come from M1's operating point, Yc (gm, gmbs
+* and gds of every cascode unit) from theirs, and every loss and admittance from the
+* probes. Ct less M1's share, X, Zc, Yrest, share and Ccas are fitted to the simulated
+* path at 27 C and held. Each term is the swing that one quantity's own law gives the
+* equation from -40 to 85 C, the others held at 27 C, over 125 C. The rest is the
+* gain's own slope less the sum of the terms.
 alterparam iport2=0
 alterparam rsrc=50
 foreach t -40 27 85
