@@ -51,14 +51,16 @@ cwrf rf 0 30f
 
 * LNA OUTPUT
 * The cascode is a current source into the drain node, which carries the load resistor and Ld of
-* the front end (lna_core xrl1, rf_loads XLd). The drain capacitance of the cascode legs is left out.
+* the front end (lna_core xrl1, rf_loads XLd). xcleg stands in for the cascode legs' drain
+* capacitance, about 0.19 pF from the front end's drain admittance at code 16, tt.
 * Cout couples to mix, which carries the mixer quad. The amplitude steps by the levels d1 to d6, each
 * taking 1 ns, as a code change does, at the edge that ends each strobe.
 vamp amp 0 pwl(0 {d1} 790n {d1} 791n {d2} 1070n {d2} 1071n {d3} 1350n {d3} 1351n {d4}
 + 1630n {d4} 1631n {d5} 1910n {d5} 1911n {d6})
 bdrive drain 0 i = {drive}*v(amp)*v(ramp)*sin(2*pi*freq*time + {phase}*pi/180)
-xrl drain vdd 0 sky130_fd_pr__res_high_po_5p73 l=6
-xld vdd drain coil l=4.5n
+xrl drain vdd 0 sky130_fd_pr__res_generic_nd w=6 l=7
+xld vdd drain coil l=5.5n
+xcleg drain 0 sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 xcout drain mix sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xmixer mix vlo vcm 0 mixer_quad
 vlo vlo 0 1.2

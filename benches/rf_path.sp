@@ -82,7 +82,7 @@ imr 0 mixr dc 0 ac {iload}
 vddr vddr 0 {vsup}
 xrefr en ibiasr nbiasr pbiasr vddr 0 ptat_reference
 xmibr ibiasr ibiasr 0 0 sky130_fd_pr__nfet_01v8 w=12 l=3 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74    ; as lna_core's mirror input
-xdetr 0 detr detar detbr nbiasr deten vddr 0 envelope_detectors
+xdetr 0 detr detar detbr en nbiasr deten vddr 0 envelope_detectors
 rdetr detr 0 1g
 idr 0 detr dc 0 ac {iload}
 
