@@ -22,7 +22,7 @@ vselcal selcal 0 0
 * REFERENCE AND PATH
 xref en ibias nbias pbias vdd 0 ptat_reference
 xsw ant pad_out rf selant selcal 0 antenna_switch
-xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ibias vdd 0 lna_core
+xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd 0 lna_core
 xloads rf lg src drain mix vdd 0 rf_loads
 
 * DETECTORS, OFF

@@ -1,4 +1,4 @@
-.subckt lna_core rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ibias vdd vss
+.subckt lna_core rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd vss
 
 * INPUT DEVICE
 xm1 cas gate src vss sky130_fd_pr__nfet_01v8 w=312.5 l=0.15 nf=125 as=90.62 ad=90.62 ps=697.5 pd=697.5   ; 125 fingers of 2.5 um, 4.3 mA at tt
@@ -18,6 +18,11 @@ xprep2 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.9
 xprep3 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
 xprep4 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
 xprep5 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+* pfold starts near vdd and ibias alone slews it down. While rdrain is still low,
+* xkick pulls pfold down as well, and it turns off as rdrain rises to its level.
+* xkicksw opens it with en low, when rdrain is held at vss.
+xkick pfold rdrain kick vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xkicksw kick en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * GATE BIAS
 * The follower supplies the charge for Cdc, Cex and Cgs from vdd, because the
@@ -28,6 +33,14 @@ xmrepc rdrain vdd rcas vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=3 as=2.175 ad
 xmfol vdd rdrain gbias gbias sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 as=23.2 ad=23.2 ps=169.28 pd=169.28
 xmsink gbias gbias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 as=0.3625 ad=0.3625 ps=3.08 pd=3.08   ; follower load, half a finger
 xrg gbias gate vss sky130_fd_pr__res_high_po_0p35 l=2.05    ; 3 kohm
+
+* DISABLE
+* With en low rdrain is held low, so the follower stays off, and gbias is pulled
+* down with M1's gate behind Rg. Left floating, the gate kept 0.4 V for tens of us.
+xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffr rdrain en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffg gbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * FIXED CASCODE, 24 UNITS
 xmfix drain vdd cas vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 as=17.4 ad=17.4 ps=133.92 pd=133.92

@@ -12,6 +12,9 @@ set fol_w 80         ;# xmfol
 set fol_nf 16
 set fol_split 1.78   ;# band heights that leave the via1 cuts their end enclosure
 set sink_w 1.25      ;# xmsink
+set switch_w 1       ;# xinvp, xinvn, xoffr, xoffg, xkicksw
+set kick_w 2         ;# xkick
+set kick_l 0.5
 set mirror_w 12      ;# xmin, xmfold
 set mirror_l 3
 set mirror_nf 3
@@ -245,7 +248,18 @@ set x [expr {[next_x $dev] + 1.0}]
 set dev [banded xmin nfet_01v8 $mirror_w $mirror_l $mirror_nf $x ibias ibias vss]
 set x [next_x $dev]
 set dev [banded xmfold nfet_01v8 $mirror_w $mirror_l $mirror_nf $x pfold ibias vss]
-set rail_x1 [expr {[dict get $dev x1] + 1.0}]
+set x [expr {[next_x $dev] + 1.0}]
+
+# DISABLE
+set dev [single xinvn nfet_01v8 $switch_w $rf_l $x vss en en_b]
+set x [expr {[next_x $dev] + 1.0}]
+set dev [single xoffr nfet_01v8 $switch_w $rf_l $x vss en_b rdrain]
+set x [expr {[next_x $dev] + 1.0}]
+set dev [single xoffg nfet_01v8 $switch_w $rf_l $x vss en_b gbias]
+set x [expr {[next_x $dev] + 1.0}]
+set dev [single xkicksw nfet_01v8 $switch_w $rf_l $x vss en kick]
+# The rail's stack keeps clear of the last device's sideways stack.
+set rail_x1 [expr {[dict get $dev x1] + 2.0}]
 paint_box metal1 $rail_x0 -0.25 $rail_x1 0.2
 via_stack [expr {$rail_x0 + 0.25}] 0 4
 drop [expr {$rail_x0 + 0.25}] 0 vss
@@ -282,7 +296,11 @@ foreach index {1 2 3 4 5} {
     set dev [banded xprep$index pfet_01v8 $pmos_w $pmos_l $pmos_nf $x rdrain pfold vdd]
     set x [next_x $dev]
 }
-set row_end [expr {[dict get $dev x1] + 1.0}]
+set x [expr {$x + 1.0}]
+set dev [single xinvp pfet_01v8 $switch_w $rf_l $x vdd en en_b]
+set x [expr {[next_x $dev] + 1.0}]
+set dev [single xkick pfet_01v8_lvt $kick_w $kick_l $x kick rdrain pfold]
+set row_end [expr {[dict get $dev x1] + 2.0}]
 paint_box metal1 $pmos_x0 -0.25 $row_end 0.2
 via_stack [expr {$row_end - 0.25}] 0 4
 drop [expr {$row_end - 0.25}] 0 vdd
@@ -290,7 +308,7 @@ drop [expr {$row_end - 0.25}] 0 vdd
 # CHANNEL
 set tracks {
     src 3.0  gate 2.0  lg 3.0  rf 0.5  vss 2.0  gbias 0.5  rcas 0.5  rdrain 0.5
-    pfold 0.5  ibias 0.5  drain 3.0  mix 3.0  vdd 2.0
+    pfold 0.5  ibias 0.5  en 0.5  en_b 0.5  kick 0.5  drain 3.0  mix 3.0  vdd 2.0
     c4 0.5 c4b 0.5 c3 0.5 c3b 0.5 c2 0.5 c2b 0.5 c1 0.5 c1b 0.5 c0 0.5 c0b 0.5
 }
 set top 0
@@ -396,7 +414,7 @@ foreach {net width} $tracks {
 
 # PORTS
 set index 1
-foreach net {rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ibias vdd vss} {
+foreach net {rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd vss} {
     lassign $track($net) ty tw
     port_label $net metal3 $low($net) [expr {$ty - $tw / 2.0}] [expr {$low($net) + 0.5}] [expr {$ty + $tw / 2.0}] $index
     incr index

@@ -79,7 +79,7 @@ def core_deck(corner, coils):
 Vdd vdd 0 {corner.vdd}
 Ven en 0 {corner.vdd}
 Xref en ibias nbias pbias vdd 0 ptat_reference
-Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ibias vdd 0 lna_core
+Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd 0 lna_core
 {trim_lines(corner.vdd)}
 XLs src 0 coil l={coils['XLs']}
 Iin 0 lg dc 0 ac 1
@@ -189,7 +189,7 @@ Vdd vdd 0 {corner.vdd}
 Ven en 0 {corner.vdd}
 Vdet det_en_logic 0 0
 Xref en ibias nbias pbias vdd 0 ptat_reference
-Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ibias vdd 0 lna_core
+Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd 0 lna_core
 {trim_lines(corner.vdd)}
 Xloads rf lg src drain mix vdd 0 rf_loads
 Rrf rf 0 50
