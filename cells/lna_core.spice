@@ -6,40 +6,43 @@ xcex gate src sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2      ; Cex 0.35 pF
 xcdc lg gate sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7       ; Cdc 3 pF
 
 * REFERENCE MIRROR
-* ibias is folded once and multiplied by five, so the replica can be five fingers
-* of M1 at M1's current density. The PMOS gate node sets how fast the gate bias
-* follows ibias, so the PMOS are kept at L 1 and the NMOS at L 3. Longer devices
-* hold the ratio about 1% better over the supply but put M1's gate past 20 ns.
-xmin ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74   ; W/L 4, 36 um2 of gate against 64 at 16/4
-xmfold pfold ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74
-xpfold pfold pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32   ; W/L 24 as at 48/2, a quarter of its gate
-xprep1 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
-xprep2 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
-xprep3 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
-xprep4 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
-xprep5 rdrain pfold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
-* pfold starts near vdd and ibias alone slews it down. While rdrain is still low,
-* xkick pulls pfold down as well, and it turns off as rdrain rises to its level.
-* xkicksw opens it with en low, when rdrain is held at vss.
-xkick pfold rdrain kick vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xkicksw kick en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* ibias is copied once into ycmp, where it meets a fifth of the replica current. Each
+* NMOS is a self-cascode, a low-Vt upper device over an L 3 lower one, so the copy
+* holds while ycmp moves with vdd. No node of the chain needs more than one VGS of
+* headroom below vdd.
+xmin ibias ibias nmid vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 as=13.92 ad=13.92 ps=99.48 pd=99.48   ; W/L 48, upper
+xminb nmid ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74   ; W/L 4, lower
+xmfold ycmp ibias fmid vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 as=13.92 ad=13.92 ps=99.48 pd=99.48
+xmfoldb fmid ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74
+
+* REPLICA MIRROR
+* Five diode units carry the replica current and xprc copies one of them into ycmp.
+* rdrain and ycmp both sit one low-Vt VSG below vdd at the same current density, so
+* xprc and its diode see the same source-drain voltage at every supply.
+xprd1 rdrain rdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32   ; one unit, ibias
+xprd2 rdrain rdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xprd3 rdrain rdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xprd4 rdrain rdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xprd5 rdrain rdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xprc ycmp rdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
 
 * GATE BIAS
-* The follower supplies the charge for Cdc, Cex and Cgs from vdd, because the
-* replica current alone would slew the gate for tens of ns. Its body is tied to
-* its source in an isolated p-well.
+* xpu charges Cdc, Cex and Cgs from vdd, driven by ycmp, so the gate does not slew on
+* ibias. It carries the sink's current, one finger of M1, so it runs at the density of
+* the diode units and holds ycmp at rdrain's level. The replica drain stays on a vdd
+* referred node, as M1's cascodes do.
 xmrep rcas gbias vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=5 as=3.625 ad=3.625 ps=27.9 pd=27.9   ; five fingers of M1
 xmrepc rdrain vdd rcas vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=3 as=2.175 ad=2.175 ps=16.74 pd=16.74   ; holds rcas near cas
-xmfol vdd rdrain gbias gbias sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 as=23.2 ad=23.2 ps=169.28 pd=169.28
-xmsink gbias gbias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 as=0.3625 ad=0.3625 ps=3.08 pd=3.08   ; follower load, half a finger
-xrg gbias gate vss sky130_fd_pr__res_high_po_0p35 l=2.05    ; 3 kohm
+xpu gbias ycmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xmsink gbias gbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58   ; one finger of M1, also keeps gbias a low impedance for the loop
+xrg gbias gate vss sky130_fd_pr__res_high_po_0p35 l=1.5    ; 2.5 kohm, its RC sets the tail of the gate settling
 
 * DISABLE
-* With en low rdrain is held low, so the follower stays off, and gbias is pulled
-* down with M1's gate behind Rg. Left floating, the gate kept 0.4 V for tens of us.
+* With en low ycmp is held at vdd, so xpu is off, and gbias is pulled down with M1's
+* gate behind Rg. Left floating, the gate kept 0.4 V for tens of us.
 xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xoffr rdrain en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffy ycmp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xoffg gbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * FIXED CASCODE, 24 UNITS

@@ -8,20 +8,18 @@ set rep_w 12.5       ;# xmrep
 set rep_nf 5
 set repc_w 7.5       ;# xmrepc
 set repc_nf 3
-set fol_w 80         ;# xmfol
-set fol_nf 16
-set fol_split 1.78   ;# band heights that leave the via1 cuts their end enclosure
-set sink_w 1.25      ;# xmsink
-set switch_w 1       ;# xinvp, xinvn, xoffr, xoffg, xkicksw
-set kick_w 2         ;# xkick
-set kick_l 0.5
-set mirror_w 12      ;# xmin, xmfold
+set sink_w 2.5       ;# xmsink, one finger
+set switch_w 1       ;# xinvp, xinvn, xoffy, xoffg
+set upper_w 48       ;# xmin, xmfold, low-Vt upper halves
+set upper_l 1
+set upper_nf 6
+set mirror_w 12      ;# xminb, xmfoldb
 set mirror_l 3
 set mirror_nf 3
-set pmos_w 24        ;# xpfold, xprep1 to xprep5
+set pmos_w 24        ;# xprd1 to xprd5, xprc, xpu
 set pmos_l 1
 set pmos_nf 4
-set rg_l 2.05        ;# res_high_po_0p35
+set rg_l 1.5        ;# res_high_po_0p35
 set rl_l 6           ;# res_high_po_5p73
 set cex_size 13.2
 set cdc_size 38.7
@@ -238,26 +236,26 @@ foreach band $cas_devices {
 set dev [resistor xrl1 res_high_po_5p73 $rl_l $x drain vdd]
 set x [next_x $dev]
 
-# REPLICA, FOLLOWER LOAD AND REFERENCE MIRROR
+# REPLICA, SINK AND REFERENCE MIRROR
 set dev [banded xmrep nfet_01v8 $rep_w $rf_l $rep_nf $x rcas gbias vss]
 set x [next_x $dev]
 set dev [banded xmrepc nfet_01v8 $repc_w $rf_l $repc_nf $x rdrain vdd rcas]
 set x [expr {[next_x $dev] + 1.0}]
 set dev [single xmsink nfet_01v8 $sink_w $rf_l $x vss gbias gbias]
 set x [expr {[next_x $dev] + 1.0}]
-set dev [banded xmin nfet_01v8 $mirror_w $mirror_l $mirror_nf $x ibias ibias vss]
+set dev [banded xmin nfet_01v8_lvt $upper_w $upper_l $upper_nf $x ibias ibias nmid]
 set x [next_x $dev]
-set dev [banded xmfold nfet_01v8 $mirror_w $mirror_l $mirror_nf $x pfold ibias vss]
+set dev [banded xminb nfet_01v8 $mirror_w $mirror_l $mirror_nf $x nmid ibias vss]
+set x [next_x $dev]
+set dev [banded xmfold nfet_01v8_lvt $upper_w $upper_l $upper_nf $x ycmp ibias fmid]
+set x [next_x $dev]
+set dev [banded xmfoldb nfet_01v8 $mirror_w $mirror_l $mirror_nf $x fmid ibias vss]
 set x [expr {[next_x $dev] + 1.0}]
 
 # DISABLE
 set dev [single xinvn nfet_01v8 $switch_w $rf_l $x vss en en_b]
 set x [expr {[next_x $dev] + 1.0}]
-set dev [single xoffr nfet_01v8 $switch_w $rf_l $x vss en_b rdrain]
-set x [expr {[next_x $dev] + 1.0}]
 set dev [single xoffg nfet_01v8 $switch_w $rf_l $x vss en_b gbias]
-set x [expr {[next_x $dev] + 1.0}]
-set dev [single xkicksw nfet_01v8 $switch_w $rf_l $x vss en kick]
 # The rail's stack keeps clear of the last device's sideways stack.
 set rail_x1 [expr {[dict get $dev x1] + 2.0}]
 paint_box metal1 $rail_x0 -0.25 $rail_x1 0.2
@@ -267,39 +265,20 @@ via_stack [expr {$rail_x1 - 0.25}] 0 4
 drop [expr {$rail_x1 - 0.25}] 0 vss
 set x [expr {[dict get $dev x1] + 8.0}]
 
-# FOLLOWER IN DEEP N-WELL
-# Its p-well is isolated, so its ring is the body and ties to gbias. The n-well ring
-# around it ties to vdd on its lower side.
-set fol [banded xmfol nfet_01v8_lvt $fol_w $rf_l $fol_nf $x vdd rdrain gbias gbias $fol_split]
-set well_x0 [expr {[dict get $fol x0] - 3.0}]
-set well_y0 -3.0
-set well_x1 [expr {[dict get $fol x1] + 2.5}]
-set well_y1 [expr {[dict get $fol y1] + 2.5}]
-# The kit procedure reads the box in internal units.
-box $well_x0 $well_y0 $well_x1 $well_y1
-units internal
-sky130::deep_nwell_draw
-units microns
-set tie_y [expr {$well_y0 - 0.03}]
-via mcon [expr {$well_x0 + 0.5}] [expr {$tie_y - 0.085}] [expr {$well_x1 - 0.5}] [expr {$tie_y + 0.085}]
-paint_box metal1 [expr {$well_x0 + 0.3}] [expr {$tie_y - 0.2}] [expr {$well_x1 - 0.3}] [expr {$tie_y + 0.2}]
-via_stack [expr {$well_x0 + 1.0}] $tie_y 4
-drop [expr {$well_x0 + 1.0}] $tie_y vdd
-set x [expr {$well_x1 + 8.0}]
-
-# PMOS MIRROR
+# PMOS ROW
 # The n-well rings join on a vdd rail of their own.
 set pmos_x0 [expr {$x - 1.0}]
-set dev [banded xpfold pfet_01v8 $pmos_w $pmos_l $pmos_nf $x pfold pfold vdd]
-set x [next_x $dev]
 foreach index {1 2 3 4 5} {
-    set dev [banded xprep$index pfet_01v8 $pmos_w $pmos_l $pmos_nf $x rdrain pfold vdd]
+    set dev [banded xprd$index pfet_01v8_lvt $pmos_w $pmos_l $pmos_nf $x rdrain rdrain vdd]
     set x [next_x $dev]
 }
-set x [expr {$x + 1.0}]
+set dev [banded xprc pfet_01v8_lvt $pmos_w $pmos_l $pmos_nf $x ycmp rdrain vdd]
+set x [next_x $dev]
+set dev [banded xpu pfet_01v8_lvt $pmos_w $pmos_l $pmos_nf $x gbias ycmp vdd]
+set x [expr {[next_x $dev] + 1.0}]
 set dev [single xinvp pfet_01v8 $switch_w $rf_l $x vdd en en_b]
 set x [expr {[next_x $dev] + 1.0}]
-set dev [single xkick pfet_01v8_lvt $kick_w $kick_l $x kick rdrain pfold]
+set dev [single xoffy pfet_01v8 $switch_w $rf_l $x vdd en ycmp]
 set row_end [expr {[dict get $dev x1] + 2.0}]
 paint_box metal1 $pmos_x0 -0.25 $row_end 0.2
 via_stack [expr {$row_end - 0.25}] 0 4
@@ -308,7 +287,7 @@ drop [expr {$row_end - 0.25}] 0 vdd
 # CHANNEL
 set tracks {
     src 3.0  gate 2.0  lg 3.0  rf 0.5  vss 2.0  gbias 0.5  rcas 0.5  rdrain 0.5
-    pfold 0.5  ibias 0.5  en 0.5  en_b 0.5  kick 0.5  drain 3.0  mix 3.0  vdd 2.0
+    ycmp 0.5  ibias 0.5  nmid 0.5  fmid 0.5  en 0.5  en_b 0.5  drain 3.0  mix 3.0  vdd 2.0
     c4 0.5 c4b 0.5 c3 0.5 c3b 0.5 c2 0.5 c2b 0.5 c1 0.5 c1b 0.5 c0 0.5 c0b 0.5
 }
 set top 0

@@ -12,9 +12,9 @@ With en held low the whole front end drew 37.8 uA at ff_hot, as found at the rev
 ## Fix
 
 - The reference clamps ibias to vss with en low, and pcas now parks at vdd, so the output cascode is off in series with the output units.
-- lna_core takes en as a port (just before ibias). A small inverter drives two clamps, one on rdrain, which keeps the follower off, and one on gbias, which holds M1's gate at vss through Rg.
+- lna_core takes en as a port (just before ibias). A small inverter drives a clamp that holds gbias, and M1's gate behind Rg, at vss. In the first version a second clamp held rdrain low to keep the follower off.
 
-The gate now starts its step from vss rather than from about 0.3 V, and the gate time constant (rf_path gate_tau_ns) grew to 20.2 ns at ss_cold and 22.7 ns at ss_hot. The slow node was pfold, which starts near vdd and was slewed down by ibias alone. A low-Vt PMOS (2/0.5 um) from pfold, with its gate on rdrain, now helps pull pfold down while rdrain is still low, and turns off as rdrain reaches its working level, about 0.6 V above pfold. An NMOS switch in series opens it with en low, because rdrain is then clamped to vss and the helper would turn the mirror on.
+The gate now starts its step from vss rather than from about 0.3 V, and the gate time constant (rf_path gate_tau_ns) grew to 20.2 ns at ss_cold and 22.7 ns at ss_hot with the fold mirror of that time. The slow node was pfold, which starts near vdd and was slewed down by ibias alone. A low-Vt PMOS from pfold, gated by rdrain and switched off with en low, brought it back to 19.6 and 16.9 ns. That fold mirror was replaced soon after for supply tracking (note on the replica loop), and the new loop has no such node. With en low it holds ycmp at vdd, so the pull-up is off, and gbias at vss.
 
 ## Figures
 
@@ -28,17 +28,6 @@ off_current bench (`signoff sim`, extracted lna_core, detectors, switch and comp
 | other_ua (everything else) | 0.004 | 0.054 | 0.014 | 0.44 |
 | m1_off_ua | 0.0002 | 0.00003 | 0.001 | 0.013 |
 
-Without the detectors' divider and rest string the front end draws 0.44 uA at ff_hot, mostly the leakage of the kit buffers and the reference, against the 1 uA row.
+Without the detectors' divider and rest string the front end draws 0.44 uA at ff_hot against the 1 uA row. This is leakage of the kit buffers, the reference and the blocks, which we have not split further.
 
-rf_path after the change (same runs):
-
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| gate_tau_ns, gate clamp only | 15.8 | 20.2 | 22.7 | |
-| gate_tau_ns, with the pfold helper | 12.1 | 19.6 | 16.9 | 6.4 |
-| id_m1_ma at 1.62 and 1.98 V | 4.09, 4.37 | 2.92, 3.16 | 4.21, 4.47 | 5.61, 6.05 |
-| tc_ppm | 1069 | 1085 | 1085 | 1060 |
-
-At ss_cold the gate's tail follows an undershoot of the reference's own output just after its start, so a larger helper (4/0.5 um) gave no gain there (17.8 against 17.9 ns, schematic lna_core).
-
-The startup bench reads ten_ns of 73.9, 91.8, 77.5 and 54.6 ns at tt, ss_cold, ss_hot and ff_hot with pcas parked at vdd (73.8, 91.3, 77.8 and 56.0 ns before).
+The startup bench reads ten_ns of 73.9, 91.8, 77.5 and 54.6 ns at tt, ss_cold, ss_hot and ff_hot with pcas parked at vdd (73.8, 91.3, 77.8 and 56.0 ns before). The off current is unchanged by the later replica loop (3.75, 3.18, 2.98 and 4.98 uA, the same bench on 2026-12-24 after that change).

@@ -1,0 +1,67 @@
+# RF path: replica loop that tracks the supply
+
+## What failed
+
+M1's current rose 6.1 to 8.3% from 1.62 to 1.98 V (rf_path id_m1_ma_lo and id_m1_ma_hi), against 1.5% at most. The reference's ibias moved 0.7 to 1.0%, and the rest came from lna_core's fold mirror and replica (note on supply tracking). With the off-current clamps in place the same bench read:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| M1 current rise, 1.62 to 1.98 V | 6.72% | 8.26% | 6.14% | 7.87% |
+
+## Cause
+
+Every output of the old chain sat on a node held from vss while its input sat on a node held from vdd, or the other way round. The fold NMOS drained into pfold, one PMOS VSG below vdd, while its diode sat at one VGS above vss. The PMOS outputs drained into rdrain, which the follower held at gbias plus one VGS, so their source-drain voltage was vdd less about 1.4 V, 0.19 V at ss_cold and 1.62 V, while the diode had a full VSG. The replica's cascode also drained into rdrain, while M1's cascodes drain into vdd. Each of these moved by the whole 0.36 V of the supply step.
+
+## Fix
+
+The follower is gone. The replica's drain now carries five low-Vt PMOS diode units, so rdrain sits one VSG below vdd, as M1's drain side does. A sixth unit (xprc) copies a fifth of the replica current into ycmp, where a copy of ibias (xmfold) takes it away. ycmp drives a low-Vt PMOS pull-up (xpu) on gbias, which is loaded by a diode-connected finger of M1 (xmsink). The loop keeps the replica at five times ibias, as the old one did.
+
+- xpu carries the sink's current, one finger of M1, which is the current of one diode unit. ycmp then sits at rdrain's level, so xprc and its diode see the same source-drain voltage at every supply.
+- The ibias copies are self-cascodes, a low-Vt W/L 48 upper device over the old 12/3 um lower one, so they hold while ycmp moves with vdd, without a cascode bias or more headroom.
+- The sink is a diode, so gbias is a low-impedance node and the loop has one high-impedance node, ycmp.
+- Rg went from 3.0 to 2.5 kohm to keep the gate time constant under 20 ns at ss_hot.
+
+In the reference, the feeds of ncas and pcas are cascoded. Their currents rose 4% and 10% over the supply at ff_hot, and pcas then fell against vdd and opened the output units' source-drain voltage.
+
+## Attempts
+
+Each figure is M1's current rise from rf_path with lna_core as a schematic (`signoff sim ... --schematic`, 2026-12-24), at ss_cold unless a corner is named.
+
+| Attempt | Rise | Result |
+|---|---|---|
+| PMOS diode replica and pull-up, plain 12/3 um fold, standard-Vt pull-up | 3.4% | fold and pull-up density left |
+| Fold 24/6 um | 2.8% | longer L alone is not enough |
+| Self-cascode fold, standard-Vt upper 48/1 um | 2.2% | upper device's DIBL left |
+| Low-Vt pull-up at the diode density | 1.7% | ycmp now follows rdrain |
+| Upper 96/2 um | 1.6% | gate_tau_ns 20.5 at ss_cold, not kept |
+| Low-Vt upper 48/1 um | 1.3%, 1.8% at ff_hot | kept |
+| Sink as a mirror of ibias instead of a diode | 0.9 to 1.3% | rejected: gbias lost its low impedance, mu_min read -1.2 near 0.35 GHz at every corner |
+| The same with 1.8 pF from gbias to ycmp | 0.9% at tt | rejected: gate_tau_ns 91 at tt |
+| Low-Vt upper 24/0.5 um | 1.5% at ff_hot | gate 1.4 ns faster at ss_hot, tracking lost, not kept |
+| Reference: pcas feed cascoded | 1.45% at ff_hot (ibias 1.07 to 0.68%) | kept |
+| Reference: ncas feed cascoded as well | 1.33% at ff_hot (ibias 0.56%) | kept |
+| Rg 2.5 kohm | gate_tau_ns 18.4 to 16.0 at ss_hot, NF at code 16 +0.04 dB | kept |
+
+## Figures
+
+rf_path with the drawn lna_core extracted and the reference as a schematic (`signoff sim signoff/didztc.toml rf_path --corner CORNER`, 2026-12-24). Before is the same bench with the off-current clamps and the old fold mirror.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| M1 current rise, 1.62 to 1.98 V | 1.08% | 1.20% | 1.08% | 1.33% |
+| ibias rise | 0.57% | 0.83% | 0.51% | 0.56% |
+| id_m1_ma_lo, id_m1_ma_hi | 4.37, 4.42 | 3.24, 3.28 | 4.47, 4.51 | 5.88, 5.96 |
+| id_m1_ma at the corner's supply, before | 4.25 | 2.92 | 4.21 | 6.05 |
+| id_m1_ma at the corner's supply, after | 4.40 | 3.24 | 4.47 | 5.96 |
+| gate_tau_ns | 12.5 | 15.3 | 17.6 | 10.9 |
+| gain_code16_db, 1.62 and 1.98 V | 11.53, 11.81 | 11.82, 12.13 | 10.42, 10.67 | 11.53, 11.78 |
+| tc_ppm, before and after | 1069, 1202 | 1085, 1293 | 1085, 1293 | 1060, 1146 |
+| tc_gm_ppm, before and after | 2408, 2310 | 2513, 2356 | 2513, 2356 | 2278, 2185 |
+| nf_db at code 16 | 3.97 | 3.39 | 5.43 | 4.37 |
+| s11_db | -13.8 | -10.3 | -12.1 | -18.3 |
+| mu_min | 1.112 | 1.079 | 1.095 | 1.134 |
+| lna_power_mw | 8.53 | 5.64 | 7.80 | 12.74 |
+
+M1's current is now 125 times ibias at every corner, where the old chain gave 113 to 119, so M1 runs 3.5% higher at tt and 11% higher at ss_cold. M1's VGS moves by at most 7.5 mV (0.8417 V at ss_cold against 0.8344 V). The old chain's ratio also fell at the cold end, which added a positive slope to M1's current over temperature. The copy is now exact, so the gain's temperature coefficient at code 16 (rf_path tc_ppm) rose by 90 to 210 ppm/C.
+
+The lna_core configuration passes DRC, LVS and its trim row (trim_range_db 7.226, 7.219 and 7.233 dB at tt, ss_cold and ff_hot). The startup bench reads ten_ns of 68.9, 89.4, 87.3 and 60.0 ns at tt, ss_cold, ss_hot and ff_hot with the cascoded feeds.
