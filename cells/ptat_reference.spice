@@ -52,13 +52,14 @@ xclamp_pcas pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 * pcas must be low while the core starts. The diode alone lifts it before ngate
 * rises, and the PMOS cascodes then hold the core off for about 2 us, so
 * xpcstart pulls pcas down for as long as kick is high.
-* Both feeds are cascoded, so ncas and pcas keep their place as vdd moves. Uncascoded,
-* the feed currents rose 4% and 10% from 1.62 to 1.98 V at ff_hot and ibias 1.07%.
-xcfeed cfd pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58   ; 5 uA
-xcfeedc ncas pcas cfd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* The pcas feed is cascoded from nbias and the ncas feed is at L 2, so ncas and pcas
+* keep their place as vdd moves. At L 0.5 and 1 without the cascode, the feed currents
+* rose 10% and 4% from 1.62 to 1.98 V at ff_hot, and ibias 1.07%. A cascode on the ncas
+* feed as well made the operating point need true gmin stepping.
+xcfeed ncas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58   ; 5 uA
 xcdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; nd 0.22 V at ss_cold to 0.33 V at ff_hot
 xpcf pcf ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32   ; 5 uA, half of xna
-xpcfc pcas ncas pcf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
+xpcfc pcas nbias pcf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
 xpcd pcas pcas pcs vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; 0.34 to 0.6 V across the mirror units
 xpcsw pcs en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; opens the diode with en low, so its clamp draws nothing
 xpcstart pcas kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; minimum size, to load kick as little as possible

@@ -21,7 +21,7 @@ The follower is gone. The replica's drain now carries five low-Vt PMOS diode uni
 - The sink is a diode, so gbias is a low-impedance node and the loop has one high-impedance node, ycmp.
 - Rg went from 3.0 to 2.5 kohm to keep the gate time constant under 20 ns at ss_hot.
 
-In the reference, the feeds of ncas and pcas are cascoded. Their currents rose 4% and 10% over the supply at ff_hot, and pcas then fell against vdd and opened the output units' source-drain voltage.
+In the reference, the pcas feed is cascoded, with its cascode gate on nbias, and the ncas feed went from 6/1 to 12/2 um. Their currents rose 10% and 4% over the supply at ff_hot, and pcas then fell against vdd and opened the output units' source-drain voltage.
 
 ## Attempts
 
@@ -40,6 +40,9 @@ Each figure is M1's current rise from rf_path with lna_core as a schematic (`sig
 | Low-Vt upper 24/0.5 um | 1.5% at ff_hot | gate 1.4 ns faster at ss_hot, tracking lost, not kept |
 | Reference: pcas feed cascoded | 1.45% at ff_hot (ibias 1.07 to 0.68%) | kept |
 | Reference: ncas feed cascoded as well | 1.33% at ff_hot (ibias 0.56%) | kept |
+| Reference: pcas feed's cascode gate moved from ncas to nbias | 1.32% at ff_hot (extracted lna_core) | with ncas each cascode bias depended on the other, and a second state with both off existed |
+| Reference: ncas feed cascoded from pcas or from pbias | 1.32% at ff_hot | rejected: the gain_tc bench's temperature sweep at ss_hot needed true gmin stepping at one point, which its script counts as a failed run (ngspice with ngbehavior=hsa, as signoff runs it) |
+| Reference: ncas feed uncascoded at 12/2 um | 1.37% at ff_hot (extracted lna_core) | kept, the sweep converges |
 | Rg 2.5 kohm | gate_tau_ns 18.4 to 16.0 at ss_hot, NF at code 16 +0.04 dB | kept |
 
 ## Figures
@@ -48,20 +51,20 @@ rf_path with the drawn lna_core extracted and the reference as a schematic (`sig
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| M1 current rise, 1.62 to 1.98 V | 1.08% | 1.20% | 1.08% | 1.33% |
-| ibias rise | 0.57% | 0.83% | 0.51% | 0.56% |
-| id_m1_ma_lo, id_m1_ma_hi | 4.37, 4.42 | 3.24, 3.28 | 4.47, 4.51 | 5.88, 5.96 |
+| M1 current rise, 1.62 to 1.98 V | 1.16% | 1.31% | 1.15% | 1.37% |
+| ibias rise | 0.64% | 0.95% | 0.58% | 0.60% |
+| id_m1_ma_lo, id_m1_ma_hi | 4.35, 4.40 | 3.22, 3.26 | 4.45, 4.50 | 5.85, 5.93 |
 | id_m1_ma at the corner's supply, before | 4.25 | 2.92 | 4.21 | 6.05 |
-| id_m1_ma at the corner's supply, after | 4.40 | 3.24 | 4.47 | 5.96 |
-| gate_tau_ns | 12.5 | 15.3 | 17.6 | 10.9 |
-| gain_code16_db, 1.62 and 1.98 V | 11.53, 11.81 | 11.82, 12.13 | 10.42, 10.67 | 11.53, 11.78 |
-| tc_ppm, before and after | 1069, 1202 | 1085, 1293 | 1085, 1293 | 1060, 1146 |
-| tc_gm_ppm, before and after | 2408, 2310 | 2513, 2356 | 2513, 2356 | 2278, 2185 |
-| nf_db at code 16 | 3.97 | 3.39 | 5.43 | 4.37 |
+| id_m1_ma at the corner's supply, after | 4.38 | 3.22 | 4.45 | 5.93 |
+| gate_tau_ns | 12.7 | 15.1 | 17.6 | 11.0 |
+| gain_code16_db, 1.62 and 1.98 V | 11.51, 11.83 | 11.84, 12.11 | 10.45, 10.70 | 11.52, 11.76 |
+| tc_ppm, before and after | 1069, 1163 | 1085, 1283 | 1085, 1283 | 1060, 1143 |
+| tc_gm_ppm, before and after | 2408, 2314 | 2513, 2362 | 2513, 2362 | 2278, 2187 |
+| nf_db at code 16 | 3.98 | 3.40 | 5.44 | 4.37 |
 | s11_db | -13.8 | -10.3 | -12.1 | -18.3 |
-| mu_min | 1.112 | 1.079 | 1.095 | 1.134 |
-| lna_power_mw | 8.53 | 5.64 | 7.80 | 12.74 |
+| mu_min | 1.112 | 1.078 | 1.094 | 1.134 |
+| lna_power_mw | 8.50 | 5.61 | 7.77 | 12.67 |
 
-M1's current is now 125 times ibias at every corner, where the old chain gave 113 to 119, so M1 runs 3.5% higher at tt and 11% higher at ss_cold. M1's VGS moves by at most 7.5 mV (0.8417 V at ss_cold against 0.8344 V). The old chain's ratio also fell at the cold end, which added a positive slope to M1's current over temperature. The copy is now exact, so the gain's temperature coefficient at code 16 (rf_path tc_ppm) rose by 90 to 210 ppm/C.
+M1's current over ibias (rf_path id_m1_ma over ibias_ua) is now 122, 126, 122 and 119 at tt, ss_cold, ss_hot and ff_hot, where the old chain gave 117, 113, 115 and 120, so M1 runs 3.1% higher at tt, 10% higher at ss_cold, 5.8% higher at ss_hot and 2.1% lower at ff_hot. M1's VGS moves by at most 6.9 mV (0.8413 V at ss_cold against 0.8344 V), towards the Gg zero-TC point of the gg_ztc bench at tt and ss. The old ratio fell more at the cold end, which added a positive slope to M1's current over temperature. The gain's temperature coefficient at code 16 (rf_path tc_ppm) therefore rose by 80 to 200 ppm/C, and the gm term (tc_gm_ppm) fell by 90 to 150 ppm/C.
 
-The lna_core configuration passes DRC, LVS and its trim row (trim_range_db 7.226, 7.219 and 7.233 dB at tt, ss_cold and ff_hot). The startup bench reads ten_ns of 68.9, 89.4, 87.3 and 60.0 ns at tt, ss_cold, ss_hot and ff_hot with the cascoded feeds.
+In the layout the follower and its deep n-well are gone, and the PMOS row holds the seven low-Vt units. The block measures 46355 um2 (44573 um2 before). The lna_core configuration passes DRC, LVS and its trim row (trim_range_db 7.226, 7.219 and 7.233 dB at tt, ss_cold and ff_hot). The startup bench reads ten_ns of 71.1, 94.5, 83.6 and 59.9 ns at tt, ss_cold, ss_hot and ff_hot with the cascoded feeds, and the planted start-up fault still drops iref_ua to 0.003 uA at tt. The off_current bench reads as before (3.75, 3.18, 2.98 and 4.98 uA).
