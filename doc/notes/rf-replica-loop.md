@@ -68,3 +68,19 @@ rf_path with the drawn lna_core extracted and the reference as a schematic (`sig
 M1's current over ibias (rf_path id_m1_ma over ibias_ua) is now 122, 126, 122 and 119 at tt, ss_cold, ss_hot and ff_hot, where the old chain gave 117, 113, 115 and 120, so M1 runs 3.1% higher at tt, 10% higher at ss_cold, 5.8% higher at ss_hot and 2.1% lower at ff_hot. M1's VGS moves by at most 6.9 mV (0.8413 V at ss_cold against 0.8344 V), towards the Gg zero-TC point of the gg_ztc bench at tt and ss. The old ratio fell more at the cold end, which added a positive slope to M1's current over temperature. The gain's temperature coefficient at code 16 (rf_path tc_ppm) therefore rose by 80 to 200 ppm/C, and the gm term (tc_gm_ppm) fell by 90 to 150 ppm/C.
 
 In the layout the follower and its deep n-well are gone, and the PMOS row holds the seven low-Vt units. The block measures 46355 um2 (44573 um2 before). The lna_core configuration passes DRC, LVS and its trim row (trim_range_db 7.226, 7.219 and 7.233 dB at tt, ss_cold and ff_hot). The startup bench reads ten_ns of 71.1, 94.5, 83.6 and 59.9 ns at tt, ss_cold, ss_hot and ff_hot with the cascoded feeds, and the planted start-up fault still drops iref_ua to 0.003 uA at tt. The off_current bench reads as before (3.75, 3.18, 2.98 and 4.98 uA).
+
+## Whole front end
+
+Runs of the final circuit on 2026-12-24 (`signoff sim`, drawn blocks extracted, reference as a schematic). Before is the sign-off run of def8186 as the README gives it.
+
+| Figure | Before | After |
+|---|---|---|
+| gain_tc tc_ppm, tt and ss_hot | 1017, 1029 | 1133, 1293 |
+| gain_tc gain_min_db, tt and ss_hot | 11.05, 11.72 | 11.20, 11.69 |
+| gain_tc gain_max_db, tt and ss_hot | 12.67, 13.42 | 12.75, 13.38 |
+| model retrim_gain_min_db, tt and ff_hot | 10.29, 9.58 | 10.44, 9.68 |
+| model retrim_gain_max_db, tt and ff_hot | 13.78, 13.10 | 13.64, 12.86 |
+| calibrate at tt: code, cal_balance_db, gain_db | 17, -0.21, 11.80 | 17, -0.11, 11.89 |
+| calibrate at tt: nf_db, power_mw | 3.97, 8.36 | 4.00, 8.64 |
+
+gain_tc was not run at ff_hot, the model not at ss_cold and ss_hot, and calibrate only at tt without mismatch samples.
