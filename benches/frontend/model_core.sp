@@ -9,7 +9,7 @@ Real-number model fit: M1 and the trim legs of lna_core, input impedance and cur
 Vdd vdd 0 {supply}
 Ven en 0 {supply}
 Xref en ibias nbias pbias vdd 0 ptat_reference
-Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ibias vdd 0 lna_core
+Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd 0 lna_core
 
 * TRIM DRIVERS
 * Kit buffers drive the cascode gates, as in the assembled front end.
