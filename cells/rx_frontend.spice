@@ -3,20 +3,52 @@
 
 * LOGIC TO ANALOG BUFFERS
 Xbuf_en en_logic vss vss vdd vdd en sky130_fd_sc_hd__buf_2
-Xbuf_sel_cal sel_cal_logic vss vss vdd vdd sel_cal sky130_fd_sc_hd__buf_2
-Xinv_sel_ant sel_cal_logic vss vss vdd vdd sel_ant sky130_fd_sc_hd__inv_2
 Xbuf_det_en det_en_logic vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
 Xbuf_strobe strobe_logic vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
-Xbuf_c0 code0_logic vss vss vdd vdd c0 sky130_fd_sc_hd__buf_2
-Xbuf_c1 code1_logic vss vss vdd vdd c1 sky130_fd_sc_hd__buf_2
-Xbuf_c2 code2_logic vss vss vdd vdd c2 sky130_fd_sc_hd__buf_2
-Xbuf_c3 code3_logic vss vss vdd vdd c3 sky130_fd_sc_hd__buf_2
-Xbuf_c4 code4_logic vss vss vdd vdd c4 sky130_fd_sc_hd__buf_2
-Xinv_c0 code0_logic vss vss vdd vdd c0b sky130_fd_sc_hd__inv_2
-Xinv_c1 code1_logic vss vss vdd vdd c1b sky130_fd_sc_hd__inv_2
-Xinv_c2 code2_logic vss vss vdd vdd c2b sky130_fd_sc_hd__inv_2
-Xinv_c3 code3_logic vss vss vdd vdd c3b sky130_fd_sc_hd__inv_2
-Xinv_c4 code4_logic vss vss vdd vdd c4b sky130_fd_sc_hd__inv_2
+
+* SWITCH SELECT DRIVERS
+* Powered from sel_rail at 0.9 vdd. The series switch's channel sits at 0 V and swings
+* with the antenna, so a gate at vdd would put more than vdd across its oxide.
+Xbuf_sel_cal sel_cal_logic vss vss vdd sel_rail sel_cal sky130_fd_sc_hd__buf_2
+Xinv_sel_ant sel_cal_logic vss vss vdd sel_rail sel_ant sky130_fd_sc_hd__inv_2
+
+* TRIM DRIVERS
+* Their low rail is park at 0.45 vdd, below the cascode node, so an off steering gate
+* sits near the cascode's level and not at 0 V under a drain that swings above vdd.
+Xbuf_c0 code0_logic park vss vdd vdd c0 sky130_fd_sc_hd__buf_2
+Xbuf_c1 code1_logic park vss vdd vdd c1 sky130_fd_sc_hd__buf_2
+Xbuf_c2 code2_logic park vss vdd vdd c2 sky130_fd_sc_hd__buf_2
+Xbuf_c3 code3_logic park vss vdd vdd c3 sky130_fd_sc_hd__buf_2
+Xbuf_c4 code4_logic park vss vdd vdd c4 sky130_fd_sc_hd__buf_2
+Xinv_c0 code0_logic park vss vdd vdd c0b sky130_fd_sc_hd__inv_2
+Xinv_c1 code1_logic park vss vdd vdd c1b sky130_fd_sc_hd__inv_2
+Xinv_c2 code2_logic park vss vdd vdd c2b sky130_fd_sc_hd__inv_2
+Xinv_c3 code3_logic park vss vdd vdd c3b sky130_fd_sc_hd__inv_2
+Xinv_c4 code4_logic park vss vdd vdd c4b sky130_fd_sc_hd__inv_2
+
+* DRIVER RAILS
+* One 400 kohm string, 5 uA at 1.98 V. Every trim step dumps about 1.2 pC of gate charge
+* into park, so park carries 40 pF and rises by about 30 mV a step, decaying in 4 us.
+* The selects' rail draws about 0.7 pC when the switch changes arms.
+xrs_top vdd sel_rail vss sky130_fd_pr__res_high_po_0p35 l=40    ; 40 kohm
+xrs_a sel_rail s1 vss sky130_fd_pr__res_high_po_0p35 l=45      ; 45 kohm each
+xrs_b s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs_c s2 s3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrs_d s3 park vss sky130_fd_pr__res_high_po_0p35 l=45
+xrp_a park p1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrp_b p1 p2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrp_c p2 p3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrp_d p3 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+xcsel_a sel_rail vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50    ; 5 pF each
+xcsel_b sel_rail vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcpark_a park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcpark_b park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcpark_c park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcpark_d park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcpark_e park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcpark_f park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcpark_g park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcpark_h park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * BLOCKS
 Xswitch ant pad_out rf sel_ant sel_cal vss antenna_switch

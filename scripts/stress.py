@@ -249,10 +249,13 @@ def main():
         time, columns = read_raw(raw)
         raw.unlink()    # over 100 MB a code
         peaks = step_peaks(time, columns, devices, steps)
+        safe = safe_input_dbm(powers, peaks)
+        beyond = 0 if safe is None else int(np.searchsorted(powers, safe)) + 1
         results[code] = {
             "pairs": {pair: worst(peaks, (pair,), report) for pair in PAIRS},
             "rated": worst(peaks, RATED_PAIRS, report),
-            "safe": safe_input_dbm(powers, peaks),
+            "safe": safe,
+            "beyond": worst(peaks, RATED_PAIRS, beyond) + (powers[beyond],) if beyond < count else None,
         }
 
     print(f"devices = {len(devices)}")
@@ -262,6 +265,9 @@ def main():
         print(f"stress_code{code}_v = {value:.4f}")
         print(f"safe_input_code{code}_dbm = {safe if safe is not None else powers[0] - 1:.0f}")
         print(f"code {code}: worst pair at {REPORT_DBM:.0f} dBm is v{pair} of {path}")
+        if result["beyond"]:
+            value, path, pair, power = result["beyond"]
+            print(f"code {code}: first over the rating at {power:.0f} dBm is v{pair} of {path}, {value:.3f} V")
     code = max(CODES, key=lambda code: results[code]["rated"][0])
     for pair in PAIRS:
         value, path, _ = max((results[code]["pairs"][pair] for code in CODES), key=lambda item: item[0])
