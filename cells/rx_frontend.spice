@@ -7,38 +7,44 @@ Xbuf_det_en det_en_logic vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
 Xbuf_strobe strobe_logic vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 * SWITCH SELECT DRIVERS
-* Powered from sel_rail at 0.9 vdd. The series switch's channel sits at 0 V and swings
+* Powered from sel_rail near 0.87 vdd. The series switch's channel sits at 0 V and swings
 * with the antenna, so a gate at vdd would put more than vdd across its oxide.
 Xbuf_sel_cal sel_cal_logic vss vss vdd sel_rail sel_cal sky130_fd_sc_hd__buf_2
 Xinv_sel_ant sel_cal_logic vss vss vdd sel_rail sel_ant sky130_fd_sc_hd__inv_2
 
 * TRIM DRIVERS
-* Their low rail is park at 0.45 vdd, below the cascode node, so an off steering gate
-* sits near the cascode's level and not at 0 V under a drain that swings above vdd.
-Xbuf_c0 code0_logic park vss vdd vdd c0 sky130_fd_sc_hd__buf_2
-Xbuf_c1 code1_logic park vss vdd vdd c1 sky130_fd_sc_hd__buf_2
-Xbuf_c2 code2_logic park vss vdd vdd c2 sky130_fd_sc_hd__buf_2
-Xbuf_c3 code3_logic park vss vdd vdd c3 sky130_fd_sc_hd__buf_2
-Xbuf_c4 code4_logic park vss vdd vdd c4 sky130_fd_sc_hd__buf_2
-Xinv_c0 code0_logic park vss vdd vdd c0b sky130_fd_sc_hd__inv_2
-Xinv_c1 code1_logic park vss vdd vdd c1b sky130_fd_sc_hd__inv_2
-Xinv_c2 code2_logic park vss vdd vdd c2b sky130_fd_sc_hd__inv_2
-Xinv_c3 code3_logic park vss vdd vdd c3b sky130_fd_sc_hd__inv_2
-Xinv_c4 code4_logic park vss vdd vdd c4b sky130_fd_sc_hd__inv_2
+* The output inverters take their low rail from park, just under the cascode node, so an
+* off steering gate sits near the cascode's level and not at 0 V under a drain that swings
+* above vdd. Every stage that drives them swings rail to rail: a stage whose low level is
+* park leaves the next stage's hvt PMOS barely on at ss_cold, and its gate took over 1 us
+* to rise.
+Xinv_c0n code0_logic vss vss vdd vdd c0n sky130_fd_sc_hd__inv_2
+Xinv_c1n code1_logic vss vss vdd vdd c1n sky130_fd_sc_hd__inv_2
+Xinv_c2n code2_logic vss vss vdd vdd c2n sky130_fd_sc_hd__inv_2
+Xinv_c3n code3_logic vss vss vdd vdd c3n sky130_fd_sc_hd__inv_2
+Xinv_c4n code4_logic vss vss vdd vdd c4n sky130_fd_sc_hd__inv_2
+Xinv_c0 c0n park vss vdd vdd c0 sky130_fd_sc_hd__inv_2
+Xinv_c1 c1n park vss vdd vdd c1 sky130_fd_sc_hd__inv_2
+Xinv_c2 c2n park vss vdd vdd c2 sky130_fd_sc_hd__inv_2
+Xinv_c3 c3n park vss vdd vdd c3 sky130_fd_sc_hd__inv_2
+Xinv_c4 c4n park vss vdd vdd c4 sky130_fd_sc_hd__inv_2
+Xinv_c0b code0_logic park vss vdd vdd c0b sky130_fd_sc_hd__inv_2
+Xinv_c1b code1_logic park vss vdd vdd c1b sky130_fd_sc_hd__inv_2
+Xinv_c2b code2_logic park vss vdd vdd c2b sky130_fd_sc_hd__inv_2
+Xinv_c3b code3_logic park vss vdd vdd c3b sky130_fd_sc_hd__inv_2
+Xinv_c4b code4_logic park vss vdd vdd c4b sky130_fd_sc_hd__inv_2
 
 * DRIVER RAILS
-* One 400 kohm string, 5 uA at 1.98 V. Every trim step dumps about 1.2 pC of gate charge
-* into park, so park carries 40 pF and rises by about 30 mV a step, decaying in 4 us.
-* The selects' rail draws about 0.7 pC when the switch changes arms.
-xrs_top vdd sel_rail vss sky130_fd_pr__res_high_po_0p35 l=40    ; 40 kohm
-xrs_a sel_rail s1 vss sky130_fd_pr__res_high_po_0p35 l=45      ; 45 kohm each
-xrs_b s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs_c s2 s3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs_d s3 park vss sky130_fd_pr__res_high_po_0p35 l=45
-xrp_a park p1 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrp_b p1 p2 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrp_c p2 p3 vss sky130_fd_pr__res_high_po_0p35 l=45
-xrp_d p3 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+* park is two thirds of vdd less the Vgs of a diode-connected nfet, so it follows the
+* cascode node, which sits near vdd less 0.95 V, and stays 0.06 to 0.2 V under it at every
+* corner. The string's top resistor sets sel_rail near 0.87 vdd. It draws 4.5 to 7 uA.
+* Every trim step dumps about 1.3 pC of gate charge into park, so park carries 40 pF.
+xrs_top vdd sel_rail vss sky130_fd_pr__res_high_po_0p35 l=40    ; 41 kohm
+xmpark sel_rail sel_rail pdiode vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 as=1.45 ad=1.45 ps=11.16 pd=11.16
+xrs_a pdiode park vss sky130_fd_pr__res_high_po_0p35 l=20         ; 21 kohm
+xrp_a park p1 vss sky130_fd_pr__res_high_po_0p35 l=40          ; 41 kohm each
+xrp_b p1 p2 vss sky130_fd_pr__res_high_po_0p35 l=40
+xrp_c p2 vss vss sky130_fd_pr__res_high_po_0p35 l=40
 xcsel_a sel_rail vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50    ; 5 pF each
 xcsel_b sel_rail vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcpark_a park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
