@@ -7,7 +7,7 @@ Xbuf_det_en det_en_logic vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
 Xbuf_strobe strobe_logic vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 * SWITCH SELECT DRIVERS
-* Powered from sel_rail near 0.87 vdd. The series switch's channel sits at 0 V and swings
+* Powered from sel_rail, 0.1 to 0.15 V under vdd. The series switch's channel sits at 0 V and swings
 * with the antenna, so a gate at vdd would put more than vdd across its oxide.
 Xbuf_sel_cal sel_cal_logic vss vss vdd sel_rail sel_cal sky130_fd_sc_hd__buf_2
 Xinv_sel_ant sel_cal_logic vss vss vdd sel_rail sel_ant sky130_fd_sc_hd__inv_2
@@ -37,11 +37,12 @@ Xinv_c4b code4_logic park vss vdd vdd c4b sky130_fd_sc_hd__inv_2
 * DRIVER RAILS
 * park is two thirds of vdd less the Vgs of a diode-connected nfet, so it follows the
 * cascode node, which sits near vdd less 0.95 V, and stays 0.06 to 0.2 V under it at every
-* corner. The string's top resistor sets sel_rail near 0.87 vdd. It draws 4.5 to 7 uA.
+* corner. The string's top resistor sets sel_rail 0.1 to 0.15 V under vdd, enough for the
+* switch at 1.98 V while holding its on-resistance at 1.62 V. It draws 4.5 to 7 uA.
 * Every trim step dumps about 1.3 pC of gate charge into park, so park carries 40 pF.
-xrs_top vdd sel_rail vss sky130_fd_pr__res_high_po_0p35 l=40    ; 41 kohm
+xrs_top vdd sel_rail vss sky130_fd_pr__res_high_po_0p35 l=20    ; 21 kohm
 xmpark sel_rail sel_rail pdiode vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 as=1.45 ad=1.45 ps=11.16 pd=11.16
-xrs_a pdiode park vss sky130_fd_pr__res_high_po_0p35 l=20         ; 21 kohm
+xrs_a pdiode park vss sky130_fd_pr__res_high_po_0p35 l=40         ; 41 kohm
 xrp_a park p1 vss sky130_fd_pr__res_high_po_0p35 l=40          ; 41 kohm each
 xrp_b p1 p2 vss sky130_fd_pr__res_high_po_0p35 l=40
 xrp_c p2 vss vss sky130_fd_pr__res_high_po_0p35 l=40
