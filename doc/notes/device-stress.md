@@ -44,7 +44,8 @@ are unchanged.
   so a plain share of vdd could not follow it: at 0.45 vdd park sat 0.07 V above the cascode
   node at ss_cold, and at 0.35 vdd it left only 0.69 V under the ff_hot drain (scratch operating
   points, 2026-12-24).
-- The two select drivers take their high rail from sel_rail, near 0.87 vdd (1.70 V at ff_hot).
+- The two select drivers take their high rail from sel_rail, 0.1 to 0.15 V under vdd (1.84 V at
+  ff_hot, 1.52 V at ss_hot).
 - One string of res_high_po with the diode makes both rails and draws 4.5 to 7 uA. Each trim
   step dumps about 1.3 pC of gate charge into park, so park carries 40 pF and the select rail
   10 pF. In a calibration at ss_cold park rose by 0.1 V and came to at most 0.03 V above the
@@ -61,13 +62,22 @@ Every stage ahead of the park inverters now swings rail to rail.
 
 | Corner | Largest pair at -10 dBm | Highest safe input | First pair over the rating |
 |---|---|---|---|
-| ff_hot | 1.764 V, Vgd of xhcal | -6 dBm | Vgd of xml0 (code 16) and Vds of xml4 (code 31) at -5 dBm |
-| tt | 1.639 V, Vgd of xhcal | -7 dBm | Vds of xml4 at -6 dBm, code 31 |
+| ff_hot | 1.904 V, Vgd of xhcal | -6 dBm | Vgd of xml0 (code 16) and Vds of xml4 (code 31) at -5 dBm |
+| tt | 1.754 V, Vgd of xhcal | -7 dBm | Vds of xml4 at -6 dBm, code 31 |
 
 These come from the stress bench at ff_hot and tt on 2026-12-24, with park and sel_rail from the
-diode string and the kit buf_2 drivers. The safe input lies 8 to 9 dB below the input 1 dB
-compression point (+1.5 dBm at tt, +1.9 dBm at ff_hot), so the datasheet must state both. Past
+diode string and the final drivers. The safe input lies 8 to 9 dB below the input 1 dB
+compression point (+1.6 dBm at tt, +1.9 dBm at ff_hot, calibrate bench on 2026-12-24), so the datasheet must state both. Past
 the safe input the on legs' drain-source voltage and the off legs' gate-drain voltage go over
 together, because the drain swings above vdd while the cascode node swings down.
 
 The string is always on, so it adds 4.5 to 7 uA to the supply current with en low.
+
+## The switch's gate level against the frozen gain
+
+The lower select level raises the series switch's on-resistance, and the frozen-code gain at
+ff_hot is lowest at 85 C and 1.62 V, where it had only 0.04 dB to spare. With sel_rail at
+0.87 vdd gain_frozen_low read 9.967 dB, and with sel_rail 0.1 to 0.15 V under vdd 9.997 dB
+(gain_tc, ff_hot, 2026-12-24), against 10.04 dB before. The second setting is kept because it
+leaves the switch 0.08 V under the rating at -10 dBm. A wider series switch, or a select rail that
+drops only near 1.98 V, would recover the gain at 1.62 V.
