@@ -25,13 +25,13 @@ xdiv8 div7 div8 vss sky130_fd_pr__res_high_po_0p35 l=50
 xdiv9 div8 div_bot vss sky130_fd_pr__res_high_po_0p35 l=50
 
 * KEEPER
-* 10 Mohm at the divider's ratio, always on, so gbias and the gates stay in place with en low.
-* It draws about 0.2 uA and sets the least delay from vdd to en.
+* 20 Mohm at the divider's ratio, always on, so gbias and the gates stay in place with en low.
+* It draws about 0.1 uA and sets the least delay from vdd to en.
 xkeep0 vdd keep1 vss sky130_fd_pr__res_high_po_0p35 l=500    ; 0.5 Mohm each
-xkeep1 keep1 gbias vss sky130_fd_pr__res_high_po_0p35 l=500
-xkeep2 gbias keep3 vss sky130_fd_pr__res_high_po_0p35 l=500
-xkeep3 keep3 keep4 vss sky130_fd_pr__res_high_po_0p35 l=500
-xkeep4 keep4 keep5 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep1 keep1 keep2 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep2 keep2 keep3 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep3 keep3 gbias vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep4 gbias keep5 vss sky130_fd_pr__res_high_po_0p35 l=500
 xkeep5 keep5 keep6 vss sky130_fd_pr__res_high_po_0p35 l=500
 xkeep6 keep6 keep7 vss sky130_fd_pr__res_high_po_0p35 l=500
 xkeep7 keep7 keep8 vss sky130_fd_pr__res_high_po_0p35 l=500
@@ -46,7 +46,27 @@ xkeep15 keep15 keep16 vss sky130_fd_pr__res_high_po_0p35 l=500
 xkeep16 keep16 keep17 vss sky130_fd_pr__res_high_po_0p35 l=500
 xkeep17 keep17 keep18 vss sky130_fd_pr__res_high_po_0p35 l=500
 xkeep18 keep18 keep19 vss sky130_fd_pr__res_high_po_0p35 l=500
-xkeep19 keep19 vss vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep19 keep19 keep20 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep20 keep20 keep21 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep21 keep21 keep22 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep22 keep22 keep23 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep23 keep23 keep24 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep24 keep24 keep25 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep25 keep25 keep26 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep26 keep26 keep27 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep27 keep27 keep28 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep28 keep28 keep29 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep29 keep29 keep30 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep30 keep30 keep31 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep31 keep31 keep32 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep32 keep32 keep33 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep33 keep33 keep34 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep34 keep34 keep35 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep35 keep35 keep36 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep36 keep36 keep37 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep37 keep37 keep38 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep38 keep38 keep39 vss sky130_fd_pr__res_high_po_0p35 l=500
+xkeep39 keep39 vss vss sky130_fd_pr__res_high_po_0p35 l=500
 xcbias gbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * REST LEVEL REPLICA

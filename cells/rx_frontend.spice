@@ -3,6 +3,10 @@
 
 * LOGIC TO ANALOG BUFFERS
 Xbuf_en en_logic vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+* en reaches the enable inverters of lna_core, the reference and the detectors. The drain's swing
+* couples onto it and lifted it 0.5 mV over vdd at ff_hot, which put the inverters just over their
+* rating, so it is held at RF.
+xcen en vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2    ; 1 pF
 Xbuf_det_en det_en_logic vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
 Xbuf_strobe strobe_logic vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 
@@ -38,9 +42,13 @@ Xinv_c4b code4_logic park vss vdd vdd c4b sky130_fd_sc_hd__inv_2
 * park is two thirds of vdd less the Vgs of a diode-connected nfet, so it follows the
 * cascode node, which sits near vdd less 0.95 V, and stays 0.06 to 0.2 V under it at every
 * corner. The string's top resistor sets sel_rail 0.1 to 0.15 V under vdd, enough for the
-* switch at 1.98 V while holding its on-resistance at 1.62 V. It draws 4.5 to 7 uA.
+* switch at 1.98 V while holding its on-resistance at 1.62 V. It draws 4.5 to 7 uA, so a header
+* cuts it with en low, and both rails then fall. sel_rail returns in about 0.2 us after en and
+* park, which only sets the off legs' level, in about 1.7 us.
 * Every trim step dumps about 1.3 pC of gate charge into park, so park carries 40 pF.
-xrs_top vdd sel_rail vss sky130_fd_pr__res_high_po_0p35 l=20    ; 21 kohm
+Xinv_en en_logic vss vss vdd vdd en_b sky130_fd_sc_hd__inv_2
+xrs_sw rs_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58    ; about 1 kohm, small so that it leaks little with en low
+xrs_top rs_top sel_rail vss sky130_fd_pr__res_high_po_0p35 l=20    ; 21 kohm
 xmpark sel_rail sel_rail pdiode vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 as=1.45 ad=1.45 ps=11.16 pd=11.16
 xrs_a pdiode park vss sky130_fd_pr__res_high_po_0p35 l=40         ; 41 kohm
 xrp_a park p1 vss sky130_fd_pr__res_high_po_0p35 l=40          ; 41 kohm each
@@ -80,6 +88,7 @@ Cw_decision decision vss 10f
 Cw_sel_cal sel_cal vss 20f
 Cw_sel_ant sel_ant vss 20f
 Cw_det_en det_en vss 20f
+Cw_en_b en_b vss 15f
 Cw_c0 c0 vss 15f
 Cw_c1 c1 vss 15f
 Cw_c2 c2 vss 15f

@@ -27,9 +27,9 @@ set div_l 50         ;# xdiv0 to xdiv9, one leg each
 set div_legs 10
 set rest_l 500       ;# xrrest0 to xrrest10
 set rest_legs 11
-set keep_l 500       ;# xkeep0 to xkeep19
-set keep_legs 20
-set keep_tap 1       ;# gbias at the joint after xkeep1
+set keep_l 500       ;# xkeep0 to xkeep39
+set keep_legs 40
+set keep_tap 3       ;# gbias at the joint after xkeep3
 set iso_l 20         ;# xrisoa, xrisob
 set filt_l 2         ;# xrfilta, xrfiltb
 set load_l 120       ;# xrloada, xrloadb
