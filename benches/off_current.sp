@@ -36,16 +36,16 @@ vc4 code4_logic 0 0
 set num_threads=1
 
 save vsup#branch xfe.ibias xfe.xlna.gate xfe.xdetectors.gbias @r.xloads.xls.r1[i]
-tran 10n 400u 0 100n
+tran 10n 600u 0 100n
 
 * SETTLED WINDOW
 * The detectors' 10 Mohm keeper holds gbias and the follower gates with en low, and their
-* coupling caps charge through it for about 150 us after vdd comes up.
-meas tran supply_avg avg vsup#branch from=350u to=400u
-meas tran m1_avg avg @r.xloads.xls.r1[i] from=350u to=400u
-meas tran ibias_v find v(xfe.ibias) at=400u
-meas tran gate_v find v(xfe.xlna.gate) at=400u
-meas tran gbias_v find v(xfe.xdetectors.gbias) at=400u
+* coupling caps charge through it for about 300 us after vdd comes up.
+meas tran supply_avg avg vsup#branch from=550u to=600u
+meas tran m1_avg avg @r.xloads.xls.r1[i] from=550u to=600u
+meas tran ibias_v find v(xfe.ibias) at=600u
+meas tran gate_v find v(xfe.xlna.gate) at=600u
+meas tran gbias_v find v(xfe.xdetectors.gbias) at=600u
 let off_current_ua = -supply_avg*1e6
 let m1_off_ua = abs(m1_avg)*1e6
 echo "off_current_ua = $&off_current_ua"
