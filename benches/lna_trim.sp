@@ -8,6 +8,7 @@ LNA core alone: gain at code 31 over code 0 into a fixed resistive load
 * ibias is the 36 uA that the reference gives at tt, so M1 sits near its 4.3 mA.
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+venb en_b 0 0
 iref vdd ibias dc 36u
 
 * INPUT AND LOAD
@@ -21,7 +22,7 @@ vsrc srcm 0 0
 xls src srcm coil l=0.4n
 xld vdd drain coil l=2.8n
 rmix mix 0 233
-xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd 0 lna_core
+xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en en_b ibias vdd 0 lna_core
 
 * TRIM CODE
 vb0 b0n 0 {b0*vdd}

@@ -15,6 +15,8 @@ vdd vdd 0 {vsup}
 vs src_in 0 dc 0 ac {vac}
 rs src_in ant {rsrc}
 ven en_in 0 dc {vsup*enon} pwl(0 0 20n 0 20.1n {vsup})
+venb en_b_in 0 dc {vsup*(1-enon)} pwl(0 {vsup} 20n {vsup} 20.1n 0)
+renb en_b_in en_b 50
 ren en_in en 50
 vselant selant 0 {vsup}
 vselcal selcal 0 0
@@ -22,7 +24,7 @@ vselcal selcal 0 0
 * REFERENCE AND PATH
 xref en ibias nbias pbias vdd 0 ptat_reference
 xsw ant pad_out rf selant selcal 0 antenna_switch
-xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd 0 lna_core
+xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en en_b ibias vdd 0 lna_core
 xloads rf lg src drain mix vdd 0 rf_loads
 
 * DETECTORS, OFF

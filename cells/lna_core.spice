@@ -1,4 +1,4 @@
-.subckt lna_core rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd vss
+.subckt lna_core rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en en_b ibias vdd vss
 
 * INPUT DEVICE
 xm1 cas gate src vss sky130_fd_pr__nfet_01v8 w=312.5 l=0.15 nf=125 as=90.62 ad=90.62 ps=697.5 pd=697.5   ; 125 fingers of 2.5 um, 4.3 mA at tt
@@ -39,9 +39,9 @@ xrg gbias gate vss sky130_fd_pr__res_high_po_0p35 l=1.5    ; 2.5 kohm, its RC se
 
 * DISABLE
 * With en low ycmp is held at vdd, so xpu is off, and gbias is pulled down with M1's
-* gate behind Rg. Left floating, the gate kept 0.4 V for tens of us.
-xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* gate behind Rg. Left floating, the gate kept 0.4 V for tens of us. en_b comes from the
+* assembly's inverter: an inverter here sat between the rails with the drain's swing coupled
+* onto its output through xoffg, 0.4 mV over 1.98 V at ff_hot.
 xoffy ycmp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xoffg gbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

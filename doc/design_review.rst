@@ -305,3 +305,108 @@ README.
      - minor
      - Not used. The noise figure is referred to 290 K by scaling the source's share.
      - ``rf_path`` and ``calibrate`` nf_db.
+
+Review of the second landing
+----------------------------
+
+The second landing was read as at a design review and run on transistors at the ends of the
+temperature and supply ranges, with the drawn blocks extracted and the reference as a
+schematic. Figures in the fix column come from ``signoff sim`` runs of 2026-12-24 unless a
+note names another run; the sign-off run's figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - P1
+     - One trim at power-up did not hold the gain. Trimmed at -40 C and 1.98 V and read at
+       85 C and 1.62 V, the front end fell to 9.52 dB at ff_hot and 9.96 dB at tt, and
+       trimmed at 85 C and 1.62 V it reached 14.04 dB at ss_hot (``retrim``, first runs).
+     - serious
+     - The three causes below were mended. The ``retrim`` bench calibrates the whole loop at
+       both ends and reads the frozen code over both ranges, and compares the model's window
+       after the same trims (note on one trim over the ranges).
+     - ``retrim`` rows retrim_low, retrim_high and retrim_model at tt, ss_hot and ff_hot;
+       ``make retrim-ends`` for all four ends and 27 C; ``model`` gain_retrim rows.
+   * - P2
+     - The TC budget took the real part of Ls's current over the gate-source voltage as gm
+       (38.0 to 61.1 mS) and left a rest of -2478 ppm/C, so it could not show which passive
+       term to cancel.
+     - serious
+     - rf_path takes gm from M1's operating point (52.7 to 54.3 mS at tt) and every other term
+       from its own law through the gain equation. On the schematics the terms add to the
+       slope within -75 ppm/C at tt. On the extracted detectors the detector copy's term reads
+       +510 ppm/C and the rest -553 ppm/C, which is open and listed. The lever taken is an
+       n+ diffusion load on a drain tuned by Ld (note on the gain temperature law).
+     - ``rf_path`` tc_*_ppm, gm_op_ms and gm_ls_ms; ``gain_tc``.
+   * - P3
+     - With en low the front end drew 37.8 uA at ff_hot.
+     - serious
+     - ibias is clamped and pcas parked at vdd in the reference, lna_core pulls gbias and
+       M1's gate to vss, the detectors' divider is cut at both ends with a 10 Mohm keeper
+       holding gbias, and the driver rails' string has a header (notes on off current and on
+       the detectors' current with the front end off).
+     - ``off_current`` row at every corner.
+   * - P4
+     - A -10 dBm signal at the antenna during calibration moved the trim by up to four codes.
+     - serious
+     - Open, not built in this landing, and listed (cal_interferer).
+     - To come: calibrate with an interferer at the antenna.
+   * - P5
+     - Off steering legs held their gates at 0 V under a drain that swings above vdd, and the
+       series switch's gate sat at vdd over a channel that swings below 0 V.
+     - serious
+     - The trim drivers' output inverters take their low rail from park, just under the
+       cascode node, and the select drivers run from a rail 0.1 to 0.15 V under vdd. The worst
+       of Vgs, Vgd and Vds at -10 dBm is 1.904 V at ff_hot, and the largest input that keeps
+       every device within 1.98 V is -6 dBm there and -7 dBm at tt. Gate-bulk and junction
+       voltages are printed and not judged: the drains sit at vdd, so drain-bulk reaches
+       2.72 V at -10 dBm, which is a junction, not an oxide (note on device stress).
+     - ``stress`` row device_stress at ff_hot.
+   * - P6
+     - No ESD diodes or pad capacitance at ant and cal.
+     - serious
+     - Open, not built in this landing, and listed (esd_pads).
+     - To come: rf_path and calibrate with the pad model, LVS of the switch with its diodes.
+   * - P7
+     - The design hung on 0.4 nH of source inductance to an ideal ground.
+     - serious
+     - Open, not built in this landing, and listed (ground_inductance).
+     - To come: rf_path's sensitivity to Ls at every corner.
+   * - P8
+     - The startup bench loaded ibias with a small diode and left nbias unloaded, and its
+       settling figure read 0 by construction.
+     - minor
+     - Open and listed (startup_bench_loads). The off current is now read on the whole front
+       end by its own bench.
+     - ``off_current``.
+   * - P9
+     - In antenna mode ant and rf have no DC path but the off calibration switch's leakage.
+     - minor
+     - Open and listed with the pads (esd_pads).
+     - To come with the pad model.
+   * - P10
+     - The calibration takes 97 cycles (1.94 us) at exactly 50 MHz, so a clock 3% slow fails
+       the 2 us row.
+     - minor
+     - Not changed. The detectors still settle too slowly for the sixteen cycles a bit that
+       the specification allows (detector_settling is open).
+     - ``calibrate`` cal_time_us.
+   * - P11
+     - The offset bench strobed once, 290 ns after det_en, with cal from 50 ohm without the
+       pad and mix from 80 ohm, while the loop's first strobe comes at 740 ns.
+     - minor
+     - Open and listed (offset_bench_timing).
+     - ``offset``.
+   * - P12
+     - The datasheet's first paragraph claimed that the gain holds within 10 to 14 dB after
+       one trim, which P1 showed broken.
+     - minor
+     - The paragraph now states only what is measured, and the one-trim window comes from
+       ``retrim`` with its run.
+     - Datasheet.

@@ -9,7 +9,7 @@ set rep_nf 5
 set repc_w 7.5       ;# xmrepc
 set repc_nf 3
 set sink_w 2.5       ;# xmsink, one finger
-set switch_w 1       ;# xinvp, xinvn, xoffy, xoffg
+set switch_w 1       ;# xoffy, xoffg
 set upper_w 48       ;# xmin, xmfold, low-Vt upper halves
 set upper_l 1
 set upper_nf 6
@@ -263,8 +263,6 @@ set dev [banded xmfoldb nfet_01v8 $mirror_w $mirror_l $mirror_nf $x fmid ibias v
 set x [expr {[next_x $dev] + 1.0}]
 
 # DISABLE
-set dev [single xinvn nfet_01v8 $switch_w $rf_l $x vss en en_b]
-set x [expr {[next_x $dev] + 1.0}]
 set dev [single xoffg nfet_01v8 $switch_w $rf_l $x vss en_b gbias]
 # The rail's stack keeps clear of the last device's sideways stack.
 set rail_x1 [expr {[dict get $dev x1] + 2.0}]
@@ -285,8 +283,6 @@ foreach index {1 2 3 4 5} {
 set dev [banded xprc pfet_01v8_lvt $pmos_w $pmos_l $pmos_nf $x ycmp rdrain vdd]
 set x [next_x $dev]
 set dev [banded xpu pfet_01v8_lvt $pmos_w $pmos_l $pmos_nf $x gbias ycmp vdd]
-set x [expr {[next_x $dev] + 1.0}]
-set dev [single xinvp pfet_01v8 $switch_w $rf_l $x vdd en en_b]
 set x [expr {[next_x $dev] + 1.0}]
 set dev [single xoffy pfet_01v8 $switch_w $rf_l $x vdd en ycmp]
 set row_end [expr {[dict get $dev x1] + 2.0}]
@@ -403,7 +399,7 @@ foreach {net width} $tracks {
 
 # PORTS
 set index 1
-foreach net {rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd vss} {
+foreach net {rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en en_b ibias vdd vss} {
     lassign $track($net) ty tw
     port_label $net metal3 $low($net) [expr {$ty - $tw / 2.0}] [expr {$low($net) + 0.5}] [expr {$ty + $tw / 2.0}] $index
     incr index

@@ -8,8 +8,9 @@ Real-number model fit: M1 and the trim legs of lna_core, input impedance and cur
 * BLOCKS
 Vdd vdd 0 {supply}
 Ven en 0 {supply}
+Ven_b en_b 0 0
 Xref en ibias nbias pbias vdd 0 ptat_reference
-Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd 0 lna_core
+Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en en_b ibias vdd 0 lna_core
 
 * TRIM DRIVERS
 * Kit buffers drive the cascode gates, as in the assembled front end.

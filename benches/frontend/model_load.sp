@@ -8,9 +8,10 @@ Real-number model fit: load at mix, drain current to mixer input, detectors off 
 * BLOCKS
 Vdd vdd 0 {supply}
 Ven en 0 {supply}
+Ven_b en_b 0 0
 Vdet det_en_logic 0 0
 Xref en ibias nbias pbias vdd 0 ptat_reference
-Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en ibias vdd 0 lna_core
+Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en en_b ibias vdd 0 lna_core
 Xloads rf lg src drain mix vdd 0 rf_loads
 Rrf rf 0 50
 Xbuf_det det_en_logic 0 0 vdd vdd det_en sky130_fd_sc_hd__buf_2
