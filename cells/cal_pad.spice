@@ -1,19 +1,19 @@
 .subckt cal_pad cal pad_out vss
 
-* Leg lengths include both heads (about 73 ohm a leg at 5.73 um in the kit).
+* Detector A reads cal, so the LNA sees the series and output arms alone as the pad's
+* source, against the antenna's 50 ohm. They are n+ diffusion because its corner spread
+* (+/-7%) is half that of res_high_po with its heads (+/-16%), and that spread moves the
+* calibrated gain at every corner. The input shunt sets only the port's match and stays poly.
 
 * INPUT SHUNT, 83.5 OHM
+* Leg lengths include both heads (about 73 ohm a leg at 5.73 um in the kit).
 xsi1 cal vss vss sky130_fd_pr__res_high_po_5p73 l=3.14
 xsi2 cal vss vss sky130_fd_pr__res_high_po_5p73 l=3.14
 xsi3 cal vss vss sky130_fd_pr__res_high_po_5p73 l=3.14
 
-* SERIES, 93.3 OHM
-xse1 cal pad_out vss sky130_fd_pr__res_high_po_5p73 l=3.66
-xse2 cal pad_out vss sky130_fd_pr__res_high_po_5p73 l=3.66
-xse3 cal pad_out vss sky130_fd_pr__res_high_po_5p73 l=3.66
-
-* OUTPUT SHUNT, 83.5 OHM
-xso1 pad_out vss vss sky130_fd_pr__res_high_po_5p73 l=3.14
-xso2 pad_out vss vss sky130_fd_pr__res_high_po_5p73 l=3.14
-xso3 pad_out vss vss sky130_fd_pr__res_high_po_5p73 l=3.14
+* SERIES AND OUTPUT SHUNT
+* 101 and 99 ohm: a 50 ohm source at pad_out behind 0.13 dB more than the 12 dB ratio,
+* which centres the four corners' gain at balance (note on where the calibrated gain lands).
+xse cal pad_out vss sky130_fd_pr__res_generic_nd w=6 l=5.09
+xso pad_out vss vss sky130_fd_pr__res_generic_nd w=6 l=4.99
 .ends cal_pad

@@ -1,7 +1,9 @@
-set shunt_l 3.14    ;# xsi*, xso*
-set series_l 3.66   ;# xse*
+set shunt_l 3.14    ;# xsi*
 set legs 3
 set leg_w 5.73
+set series_l 5.09   ;# xse, res_generic_nd
+set output_l 4.99   ;# xso, res_generic_nd
+set diff_w 6
 set spacing 2.0     ;# between guard rings
 
 source [file dirname [info script]]/common.tcl
@@ -27,9 +29,27 @@ proc legs {name l x} {
     return [dict create x0 $x x1 $x1 first $first last $last low $low high $high]
 }
 
+# KIT DIFFUSION RESISTOR
+# One device in its guard ring. Its heads are metal1 strips 0.43 um high across the width,
+# the lower one 0.555 um above the ring's centre line.
+proc diffusion {name l x} {
+    global diff_w
+    box $x 0 $x 0
+    magic::gencell sky130::sky130_fd_pr__res_generic_nd $name w $diff_w l $l guard 1
+    select cell $name
+    set x1 [expr {[lindex [box values] 2] - 0.265}]
+    select clear
+    set center [expr {($x + $x1) / 2.0}]
+    set first [expr {$center - $diff_w / 2.0}]
+    set last [expr {$center + $diff_w / 2.0}]
+    set low [list 0.555 0.985]
+    set high [list [expr {$l + 1.095}] [expr {$l + 1.525}]]
+    return [dict create x0 $x x1 $x1 first $first last $last low $low high $high]
+}
+
 set input [legs xsi $shunt_l 0]
-set series [legs xse $series_l [expr {[dict get $input x1] + $spacing}]]
-set output [legs xso $shunt_l [expr {[dict get $series x1] + $spacing}]]
+set series [diffusion xse $series_l [expr {[dict get $input x1] + $spacing}]]
+set output [diffusion xso $output_l [expr {[dict get $series x1] + $spacing}]]
 set right_edge [dict get $output x1]
 
 # CAL
@@ -44,10 +64,10 @@ paint_box metal1 [dict get $input first] $cal_y0 [dict get $series last] $cal_y1
 lassign [dict get $series low] low0 low1
 lassign [dict get $output high] high0 high1
 paint_box metal2 [dict get $series first] $low0 [dict get $output last] $high1
-via via1 [expr {[dict get $series first] + 0.1}] [expr {$low0 + 0.1}] \
-    [expr {[dict get $series last] - 0.1}] [expr {$low1 - 0.1}]
-via via1 [expr {[dict get $output first] + 0.1}] [expr {$high0 + 0.1}] \
-    [expr {[dict get $output last] - 0.1}] [expr {$high1 - 0.1}]
+via via1 [expr {[dict get $series first] + 0.1}] [expr {$low0 + 0.06}] \
+    [expr {[dict get $series last] - 0.1}] [expr {$low1 - 0.06}]
+via via1 [expr {[dict get $output first] + 0.1}] [expr {$high0 + 0.06}] \
+    [expr {[dict get $output last] - 0.1}] [expr {$high1 - 0.06}]
 
 # GROUND
 # A metal1 rail over the bottom sides of the guard rings, joined to the lower heads of
