@@ -12,8 +12,8 @@ xsi2 cal vss vss sky130_fd_pr__res_high_po_5p73 l=3.14
 xsi3 cal vss vss sky130_fd_pr__res_high_po_5p73 l=3.14
 
 * SERIES AND OUTPUT SHUNT
-* 101 and 99 ohm: a 50 ohm source at pad_out behind 0.13 dB more than the 12 dB ratio,
-* which centres the four corners' gain at balance (note on where the calibrated gain lands).
-xse cal pad_out vss sky130_fd_pr__res_generic_nd w=6 l=5.09
-xso pad_out vss vss sky130_fd_pr__res_generic_nd w=6 l=4.99
+* About 100 ohm each: a 50 ohm source at pad_out behind 0.03 dB more than the 12 dB ratio,
+* which centres the four corners' gain at balance (note on the calibration pad in n+ diffusion).
+xse cal pad_out vss sky130_fd_pr__res_generic_nd w=6 l=5.03
+xso pad_out vss vss sky130_fd_pr__res_generic_nd w=6 l=5.05
 .ends cal_pad

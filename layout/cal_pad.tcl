@@ -1,8 +1,8 @@
 set shunt_l 3.14    ;# xsi*
 set legs 3
 set leg_w 5.73
-set series_l 5.09   ;# xse, res_generic_nd
-set output_l 4.99   ;# xso, res_generic_nd
+set series_l 5.03   ;# xse, res_generic_nd
+set output_l 5.05   ;# xso, res_generic_nd
 set diff_w 6
 set spacing 2.0     ;# between guard rings
 
