@@ -44,7 +44,9 @@ The first cut (101 and 99 ohm) calibrated to -0.22, -0.18, +0.53 and -0.33 dB at
 | ss_hot | 23 | 12.16 | +0.16 | -0.69 | +1.11 | -0.26 | +0.41 |
 | ff_hot | 15 | 11.67 | -0.33 | -0.43 | +0.18 | -0.08 | -0.25 |
 
-The landing now spreads over 0.54 dB (0.96 dB before) and the gain at balance over 0.74 dB (1.01 dB before). Every balance is inside the stretch limit of 0.3 dB. At ss_hot the loop ended two codes under balance, because the pair read +0.7 mV at code 24 and cleared the bit, so its landing sits 0.26 dB below its gain at balance. With the pad's source at 50 ohm, landing_pad_db and landing_arm_db move against each other with the LNA's input impedance, so only their sum, the gain at balance, shows what the pad does.
+The landing now spreads over 0.54 dB (0.96 dB before) and the gain at balance over 0.74 dB (1.01 dB before). Every balance is inside the stretch limit of 0.3 dB. At ss_hot the loop ended two codes under balance, because the pair read +0.7 mV at code 24 and cleared the bit, so its landing sits 0.26 dB below its gain at balance. Mismatch samples 1 and 2 at tt (`--samples 2 -j 2`, same commit) calibrated to codes 18 and 15, 11.81 and 11.61 dB, with balances of +0.01 and -0.17 dB. Their gain at balance reads -0.20 and -0.21 dB, so the pad adds no spread between samples. The other three samples were not run.
+
+With the pad's source at 50 ohm, landing_pad_db and landing_arm_db move against each other with the LNA's input impedance, so only their sum, the gain at balance, shows what the pad does.
 
 The pad's own row (`signoff run signoff/cal_pad.toml`, 2026-12-24) is met with DRC and LVS clean: 12.02, 11.73 and 12.32 dB at tt, ss_cold and ff_hot, against 12.01, 12.03 and 12.04 dB with the poly pad. Its attenuation between 50 ohm ports now follows the diffusion's temperature law.
 
