@@ -24,10 +24,15 @@ def label(temp, vdd):
 
 
 def trims_asked(environ=os.environ):
-    count = environ.get("SIGNOFF_TRIM_SET", "2")
-    if count not in ("2", "5"):
-        raise SystemExit(f"trim_set is 2 or 5, not {count}")
-    return TRIMS if count == "2" else ALL_TRIMS
+    """signoff hands --at trim_set=5 over as 5.0."""
+    text = environ.get("SIGNOFF_TRIM_SET", "2")
+    try:
+        count = float(text)
+    except ValueError:
+        raise SystemExit(f"trim_set is 2 or 5, not {text}")
+    if count not in (2, 5):
+        raise SystemExit(f"trim_set is 2 or 5, not {text}")
+    return TRIMS if count == 2 else ALL_TRIMS
 
 
 def window(gains):

@@ -15,8 +15,10 @@ class Labels(unittest.TestCase):
     def test_trim_sets(self):
         self.assertEqual(retrim.trims_asked({}), retrim.TRIMS)
         self.assertEqual(len(retrim.trims_asked({"SIGNOFF_TRIM_SET": "5"})), 5)
-        with self.assertRaises(SystemExit):
-            retrim.trims_asked({"SIGNOFF_TRIM_SET": "3"})
+        self.assertEqual(len(retrim.trims_asked({"SIGNOFF_TRIM_SET": "5.0"})), 5)
+        for wrong in ("3", "five", ""):
+            with self.assertRaises(SystemExit):
+                retrim.trims_asked({"SIGNOFF_TRIM_SET": wrong})
 
 
 class Window(unittest.TestCase):

@@ -28,7 +28,7 @@ test in Icarus and a script that takes it through the stock sky130hd OpenROAD fl
 ```
  ant --[series]--+                Lg                                        Ld
      [shunt]     +-- rf ---------/\/\---- lg --[Cdc]-- M1 gate --+-- 24 fixed + 31 steered cascode units -- drain --[Cout]-- mix --> mixer quad
- cal --+-- cal_pad --[series]--+              Cex | Rg <- follower <- replica    | dump legs to vdd
+ cal --+-- cal_pad --[series]--+              Cex | Rg <- pull-up <- replica loop | dump legs to vdd
        |                                                     Ls from src to vss
        +-- detector A --+                                                     detector B <-- mix
                         +-- strongarm_comparator -- decision --> calibration_sar (d_cosim)
@@ -39,12 +39,12 @@ test in Icarus and a script that takes it through the stock sky130hd OpenROAD fl
 | Block | File | Contents |
 |---|---|---|
 | antenna_switch | cells/antenna_switch.spice, layout/antenna_switch.tcl | series-shunt nfet_01v8 switch, 200 um series and 50 um shunt devices |
-| cal_pad | cells/cal_pad.spice, layout/cal_pad.tcl | matched 12 dB pi pad, three res_high_po legs an arm |
-| lna_core | cells/lna_core.spice, layout/lna_core.tcl | M1 (312.5/0.15 um, 125 fingers, 4.3 mA at tt) at the Gg zero-TC point, Cex 0.35 pF, Cdc 3 pF, follower-fed gate bias from a five-finger replica on a fold mirror, 24 fixed and 31 steered cascode units, res_high_po load, Cout |
-| ptat_reference | cells/ptat_reference.spice | weak-inversion beta multiplier (K = 8, low-Vt pair) with cascoded core and output, start-up, enable, ibias, nbias and pbias outputs |
-| envelope_detectors | cells/envelope_detectors.spice, layout/envelope_detectors.tcl | twin body-tied NMOS followers, coupling and hold capacitors, output RC filters, tails from nbias, rest level preset by a replica, and a static preamplifier (gain near 6) ahead of the comparator |
+| cal_pad | cells/cal_pad.spice, layout/cal_pad.tcl | matched 12 dB pi pad, an input shunt of three res_high_po legs, series and output arms of n+ diffusion near 100 ohm each |
+| lna_core | cells/lna_core.spice, layout/lna_core.tcl | M1 (312.5/0.15 um, 125 fingers, 4.4 mA at tt) at the Gg zero-TC point, Cex 0.35 pF, Cdc 3 pF, gate bias from a five-finger replica held at five times ibias by a loop that tracks the supply, gate clamps for en low, 24 fixed and 31 steered cascode units, 141 ohm n+ diffusion load, Cout |
+| ptat_reference | cells/ptat_reference.spice | weak-inversion beta multiplier (K = 8, low-Vt pair) with cascoded core and output, start-up, enable with ibias clamped and the output cascode parked off, ibias, nbias and pbias outputs |
+| envelope_detectors | cells/envelope_detectors.spice, layout/envelope_detectors.tcl | twin body-tied NMOS followers, coupling and hold capacitors, output RC filters, tails from nbias, rest level preset by a replica, a static preamplifier (gain near 6) ahead of the comparator, and a gate divider cut with en low while a 20 Mohm keeper holds its level |
 | strongarm_comparator | cells/strongarm_comparator.spice, layout/strongarm_comparator.tcl | NMOS-input StrongARM (16/2 um pair, common-centroid with dummies) with a NAND latch, fired by strobe |
-| rx_frontend | cells/rx_frontend.spice | the assembled front end with kit buffers and wire loads |
+| rx_frontend | cells/rx_frontend.spice | the assembled front end with kit buffers, the trim drivers' park rail and the switch selects' rail under vdd (both cut with en low), and wire loads |
 | calibration_sar | rtl/calibration_sar.sv | the trim state machine, co-simulated in ngspice through d_cosim and Verilator |
 
 The coils (Q = 10 at 2.44 GHz and 27 C, with the top-metal TC) and the mixer quad are
@@ -67,8 +67,16 @@ done rises 95 cycles after the release, 96 cycles after the first edge that sees
 so at most 97 cycles (1.94 us) after en whatever its phase against the clock. The switch
 then returns to the antenna, the detectors turn off, and the code is held until en falls.
 
-en must rise at least 10 us after vdd reaches its level, because the detectors' gate
-bias divider (0.5 Mohm against the coupling capacitors) settles in about that time.
+While en is low the front end draws under 1 uA: the reference, lna_core's bias, the
+detectors' gate divider and the drivers' rails are cut or clamped, and only the detectors'
+20 Mohm keeper and rest-level string stay on. The keeper holds the follower gates at their
+level, so en must rise at least 300 us after vdd reaches its level (note on the detectors'
+current with the front end off).
+
+The off steering legs' gates sit on a park rail just under the cascode node, and the
+switch's gates are driven from a rail 0.1 to 0.15 V under vdd, so that no MOSFET of the
+switch or the LNA sees more than 1.98 V between gate, source and drain up to the largest
+safe input given under Results (note on device stress).
 
 The gain is referred to half the open-circuit voltage of the 50 ohm source that drives
 the antenna pad, G = |V(mix)| / (|Vs|/2). The calibration holds this quantity, whatever
@@ -91,6 +99,7 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | `make test` | builds everything, runs the own unit tests and `signoff run` on every configuration in signoff/, the models configuration last, as CI does |
 | `make flow` | runs the state machine through the stock sky130hd OpenROAD flow into build/flow/ and prints its slack, violations and power (the sar_flow bench; note on the state machine's flow) |
 | `make crossings` | block benches at the crossing corners of crossings/crossings.toml, outside CI |
+| `make retrim-ends` | one calibration at each end of the temperature and supply ranges and at 27 C and 1.8 V, each read over both ranges with its code frozen, at tt, ss_hot and ff_hot, outside CI (note on one trim over the ranges) |
 | `make cal-phases` | the calibration at tt with the calibration tone at 0, 120 and 240 degrees against the clock, outside CI |
 | `make offset-48` | 48 offset samples at 27 and at 85 C, outside CI (note on the detector offset budget) |
 | `make layout-png` | the layout pictures in doc/layout/ |

@@ -76,3 +76,5 @@ Calibrations at tt with five samples and at the other three corners (`signoff si
 The 14/16 columns are the sign-off run of 78a4990. Sample 1 reads +4.4 mV at the first strobe and clears the MSB. Sample 3 reads -2.9 mV and still clears it, so its comparator's own offset is larger than that. The rest of their miss is the offset of the detector pair and comparator, which the budget allows up to 0.6 dB at three sigma.
 
 We read the loop nodes again at the new split, every 100 ns and at each strobe, in the tt calibration of `make plots` and in mismatch sample 2 of the sign-off run of def8186 (2026-12-23). At tt both outputs stand at 1.51 V from 500 ns, the first strobe comes at 892 ns and reads the pair at -2.52 mV, and the MSB is kept. Codes 24, 20, 18 and 17 then read +26.68, +9.45, +0.71 and -2.59 mV, and each decision follows the sign, so the loop ends at code 17 between the two codes that straddle balance. nbias stands at 0.699 V and M1's gate at 0.774 V through the search, and each strobe pulls both outputs down by about 0.19 V and leaves them back at their level before the next 100 ns mark. In sample 2 the first strobe reads -0.57 mV and the comparator still clears the MSB, which is that sample's own offset; the later strobes read -28.07, -15.09, -7.23 and -3.92 mV and the loop ends at code 15.
+
+After the second landing's mends (diffusion load, replica loop, en clamps, parked drivers, switched detector divider and diffusion pad) we read the loop nodes strobe by strobe again in the tt calibration and in mismatch sample 3 of the work-tree sign-off run of 2026-12-24. At tt both outputs stand at 1.80 V before enable, 1.51 V from 500 ns and 1.73 V after done. The first strobe comes at 892 ns and reads the pair at -2.80 mV, and the MSB is kept. Codes 24, 20, 18 and 19 then read +24.25, +6.44, -2.82 and +1.43 mV, about 4 mV a code step, and each decision follows the sign, so the loop ends at code 18. nbias stands at 0.699 V through the search. In sample 3 the strobes read -8.38, +17.21, +0.85, -8.10 and -4.17 mV, each decision again follows the sign, and the loop ends at code 19, the pair and comparator offset reading about 4 mV against tt.

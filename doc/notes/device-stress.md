@@ -71,7 +71,11 @@ compression point (+1.6 dBm at tt, +1.9 dBm at ff_hot, calibrate bench on 2026-1
 the safe input the on legs' drain-source voltage and the off legs' gate-drain voltage go over
 together, because the drain swings above vdd while the cascode node swings down.
 
-The string is always on, so it adds 4.5 to 7 uA to the supply current with en low.
+The string was always on at first, so it added 4.5 to 7 uA to the supply current with en low. A header from the front end's inverted enable now cuts it, and both rails fall with en low.
+
+## The enable inverter in lna_core
+
+Once the off-current clamps were merged, the stress bench at ff_hot read 1.9805 V with no input at all, on lna_core's own enable inverter: a logic device between the rails at a 1.98 V supply, with the drain's swing coupled onto its output through the gbias clamp, 0.4 mV past the rating. Holding en at RF with 1 pF moved the excess from the NMOS's Vgs to the PMOS's Vgd. lna_core now takes en_b from the assembly's kit inverter, so neither block judged by the bench has a device between the rails. With that change (stress bench, ff_hot, 2026-12-24) the worst pair at -10 dBm is 1.895 V, a gate-source or gate-drain voltage of the switch and steering devices, and the largest safe input is -3 dBm at every code.
 
 ## The switch's gate level against the frozen gain
 
