@@ -129,25 +129,46 @@ let disturb_diff_max = 0
 let first_level_max = 0
 
 * BALANCE
-* A short run with the detectors on sets the drive that puts equal tones at cal and mix. The
+* A run with the detectors on sets the drive that puts equal tones at cal and mix. The
 * detectors load both nodes differently on and off at this amplitude, so an off-state run would
-* miss balance by about 0.4 dB.
+* miss balance by about 0.4 dB. The tones are read at 680 to 697 ns, just before the first
+* strobe: read at 250 ns, while detector B's load on mix still settled from enable, the balance
+* was 0.2 dB off at the strobes at ss_cold and the +0.2 dB step arrived at -0.006 dB.
 alterparam strobe_on = 0
 reset
 save cal mix vdd
-tran 20p 300n 0 20p
+tran 20p 700n 0 20p
 rusage tranpoints accept rejected traniter trantime
 linearize cal mix vdd
 let half = 0.5*v(vdd)[0]
 let carrier = 2*pi*2.44g*time
-let ci = mean(v(cal)[12500,13339]*sin(carrier[12500,13339]))
-let cq = mean(v(cal)[12500,13339]*cos(carrier[12500,13339]))
-let mi = mean(v(mix)[12500,13339]*sin(carrier[12500,13339]))
-let mq = mean(v(mix)[12500,13339]*cos(carrier[12500,13339]))
+let ci = mean(v(cal)[34000,34839]*sin(carrier[34000,34839]))
+let cq = mean(v(cal)[34000,34839]*cos(carrier[34000,34839]))
+let mi = mean(v(mix)[34000,34839]*sin(carrier[34000,34839]))
+let mq = mean(v(mix)[34000,34839]*cos(carrier[34000,34839]))
 let cal_amp = 2*sqrt(ci^2 + cq^2)
 let mix_amp = 2*sqrt(mi^2 + mq^2)
 let drive_bal = 1m*cal_amp/mix_amp
 echo balance drive $&drive_bal A, tones at cal $&cal_amp V and at mix $&mix_amp V for 1 mA
+
+* Detector B's load on mix depends on the tone's amplitude, so the drive scaled from 1 mA
+* missed balance by about 0.2 dB at ss_cold. A second run at that drive corrects it.
+set drive_first = "$&drive_bal"
+alterparam drive = $&drive_bal
+reset
+tran 20p 700n 0 20p
+rusage tranpoints accept rejected traniter trantime
+linearize cal mix vdd
+let carrier = 2*pi*2.44g*time
+let ci = mean(v(cal)[34000,34839]*sin(carrier[34000,34839]))
+let cq = mean(v(cal)[34000,34839]*cos(carrier[34000,34839]))
+let mi = mean(v(mix)[34000,34839]*sin(carrier[34000,34839]))
+let mq = mean(v(mix)[34000,34839]*cos(carrier[34000,34839]))
+let cal_amp = 2*sqrt(ci^2 + cq^2)
+let mix_amp = 2*sqrt(mi^2 + mq^2)
+let drive_bal = $drive_first*cal_amp/mix_amp
+let half = 0.5*v(vdd)[0]
+echo balance drive $&drive_bal A after the second run, tones at cal $&cal_amp V and at mix $&mix_amp V
 
 alterparam drive = $&drive_bal
 alterparam d1 = $&level1

@@ -330,7 +330,9 @@ note names another run; the sign-off run's figures are in the README.
      - serious
      - The three causes below were mended. The ``retrim`` bench calibrates the whole loop at
        both ends and reads the frozen code over both ranges, and compares the model's window
-       after the same trims (note on one trim over the ranges).
+       after the same trims. In the work-tree sign-off run of d215909 the window is 10.66 to
+       12.75 dB at tt, 10.68 to 13.18 dB at ss_hot and 10.42 to 12.05 dB at ff_hot, with the
+       model within 0.31 dB (note on one trim over the ranges).
      - ``retrim`` rows retrim_low, retrim_high and retrim_model at tt, ss_hot and ff_hot;
        ``make retrim-ends`` for all four ends and 27 C; ``model`` gain_retrim rows.
    * - P2
@@ -362,11 +364,13 @@ note names another run; the sign-off run's figures are in the README.
        series switch's gate sat at vdd over a channel that swings below 0 V.
      - serious
      - The trim drivers' output inverters take their low rail from park, just under the
-       cascode node, and the select drivers run from a rail 0.1 to 0.15 V under vdd. The worst
-       of Vgs, Vgd and Vds at -10 dBm is 1.904 V at ff_hot, and the largest input that keeps
-       every device within 1.98 V is -6 dBm there and -7 dBm at tt. Gate-bulk and junction
-       voltages are printed and not judged: the drains sit at vdd, so drain-bulk reaches
-       2.72 V at -10 dBm, which is a junction, not an oxide (note on device stress).
+       cascode node, the select drivers run from a rail 0.1 to 0.15 V under vdd, and
+       lna_core takes its inverted enable from the assembly, so it holds no device between
+       the rails. The worst of Vgs, Vgd and Vds at -10 dBm is 1.895 V at ff_hot, and the
+       largest input that keeps every device within 1.98 V is -3 dBm there (work-tree
+       sign-off run of d215909). Gate-bulk and junction voltages are printed and not judged:
+       the drains sit at vdd, so drain-bulk reaches 2.52 V at -10 dBm, which is a junction,
+       not an oxide. This is listed (note on device stress).
      - ``stress`` row device_stress at ff_hot.
    * - P6
      - No ESD diodes or pad capacitance at ant and cal.

@@ -109,67 +109,61 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on 2026-12-23 in a fresh clone of main at def8186 with an empty HOME (the sign-off run, 26.0 minutes on the eight cores of this machine), which runs `signoff run` on every configuration in signoff/. Every block configuration ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN with exit 0: every row that failed is on the pending list. In the models configuration the antenna switch, the calibration pad, lna_core, the detectors and the comparator are simulated from their extracted netlists (capacitance only, parallel fingers merged, see `make merged`), and the reference as its schematic, with estimated loads on the wires between blocks, so signoff labels these figures as schematic. The calibration figures come from the whole circuit on transistors with the state machine co-simulated in the loop, and the calibration transient runs at reltol 1e-3 (note on the calibration run time). The rows marked "model" come from the real-number model, fitted at each corner from block simulations in the same run (note on the model). The Gg zero-TC rows and the comparator row are device and block benches on the kit's models.
+Every figure below comes from one `make test` in the work tree at d215909 on 2026-12-24 (the sign-off run here, 39.9 minutes on the eight cores of this machine while `make retrim-ends` ran beside it), which runs `signoff run` on every configuration in signoff/. Every block configuration ended SIGNOFF PASS. The models configuration ended with every failing row on the pending list except decision_errors at ss_cold, a fault of the bench that is mended below. In the models configuration the antenna switch, the calibration pad, lna_core, the detectors and the comparator are simulated from their extracted netlists (capacitance only, parallel fingers merged, see `make merged`), and the reference as its schematic, with estimated loads on the wires between blocks, so signoff labels these figures as schematic. The calibration figures come from the whole circuit on transistors with the state machine co-simulated in the loop, and the calibration transient runs at reltol 1e-3 (note on the calibration run time). The rows marked "model" come from the real-number model, fitted at each corner from block simulations in the same run (note on the model). The Gg zero-TC rows and the comparator row are device and block benches on the kit's models. Single .ac figures carry about 0.03 dB of solver spread between equivalent decks (note on the spread of the .ac solution).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Gain after calibration, transient (dB) | 10 to 14 | 11.66 | 11.71 | 12.20 | 11.17 |
-| Calibrated small-signal gain (dB) | 10 to 14 | 11.80 | 12.02 | 12.29 | 11.26 |
-| Gain at code 16, untrimmed (dB) | printed | 11.58 | 11.38 | 10.26 | 11.86 |
-| Trim code chosen | printed | 17 | 19 | 26 | 13 |
-| Balance at the chosen code, .ac (dB) | stretch 0 +/- 0.3 | -0.21 | -0.41 | -0.34 | -0.21 |
-| Pad attenuation as loaded (dB) | printed | 11.29 | 11.05 | 11.27 | 11.22 |
-| Noise figure at the chosen code (dB) | at most 5.5 | 3.97 | 3.37 | 4.90 | 4.53 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 (stretch -10) | -12.5 | -9.4 | -11.5 | -16.7 |
-| Input 1 dB compression (dBm) | at least -20 | 1.61 | 1.25 | -0.88 | 1.91 |
-| Least stability factor mu, 0.1 to 10 GHz | at least 1 | 1.10 | 1.07 | 1.09 | 1.12 |
+| Gain after calibration, transient (dB) | 10 to 14 | 11.79 | 11.40 | 12.23 | 11.82 |
+| Calibrated small-signal gain (dB) | 10 to 14 | 11.78 | 11.34 | 12.28 | 11.82 |
+| Gain at code 16, untrimmed (dB) | printed | 11.34 | 11.50 | 10.83 | 11.59 |
+| Trim code chosen | printed | 18 | 15 | 23 | 17 |
+| Landing against 12 dB: pad, arms, balance (dB) | printed | -0.85, +0.65, -0.01 | -1.46, +1.16, -0.36 | -0.78, +1.22, -0.15 | -0.52, +0.27, +0.06 |
+| Balance at the chosen code, .ac (dB) | stretch 0 +/- 0.3 | -0.01 | -0.36 | -0.15 | +0.06 |
+| Pad attenuation as loaded (dB) | printed | 11.15 | 10.54 | 11.22 | 11.48 |
+| Noise figure at the chosen code (dB) | at most 5.5 | 4.14 | 3.81 | 5.24 | 4.55 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 (stretch -10) | -12.5 | -9.6 | -11.6 | -16.2 |
+| Input 1 dB compression (dBm) | at least -20 | -1.9 | -2.5 | -4.2 | -2.1 |
+| Least stability factor mu, 0.1 to 10 GHz | at least 1 | 1.13 | 1.11 | 1.11 | 1.15 |
 | Calibration time after enable (us) | at most 2 | 1.927 | 1.927 | 1.927 | 1.927 |
-| Supply power, detectors off (mW) | at most 10 at tt | 8.36 | 5.09 | 7.39 | 12.97 |
-| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 (stretch 500) | 1017 |  | 1029 | 1012 |
-| Lowest gain, -40 to 85 C and 1.62 to 1.98 V, code frozen (dB) | at least 10 | 11.05 |  | 11.72 | 10.04 |
-| Highest gain, the same (dB) | at most 14 | 12.67 |  | 13.42 | 11.59 |
-| Model against transistors, worst of codes 4, 16, 28 (dB) | at most 0.5 | 0.138 | 0.115 | 0.096 | 0.116 |
-| Lowest gain after one trim at a range end, model (dB) | at least 10 | 10.29 | 10.76 | 10.76 | 9.58 |
-| Highest gain after one trim at a range end, model (dB) | at most 14 | 13.78 | 14.35 | 14.35 | 13.10 |
-| Reference current after a 100 us ramp (uA) | at least 1 | 36.1 | 25.7 | 36.3 | 50.6 |
-| Reference settling after the ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Reference start after en (ns) | at most 150 | 74 | 91 | 78 | 56 |
-| M1 gate bias time constant (ns) | at most 20 | 10.5 | 11.8 | 14.8 | 6.7 |
+| Supply power, detectors off (mW) | at most 10 at tt | 8.65 | 5.63 | 7.84 | 12.78 |
+| Supply current with en low (uA) | at most 1 | 0.29 | 0.22 | 0.24 | 0.85 |
+| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 (stretch 500) | 370 |  | 613 | 294 |
+| Gain, -40 to 85 C and 1.62 to 1.98 V, code frozen at 27 C (dB) | 10 to 14 | 11.46 to 12.11 |  | 11.48 to 12.37 | 10.66 to 11.26 |
+| Trim at -40 C and 1.98 V: code, landing, lowest over the ranges (dB) | at least 10 | 14, 11.33, 10.66 |  | 15, 11.57, 10.68 | 13, 10.93, 10.42 |
+| Trim at 85 C and 1.62 V: code, landing, highest over the ranges (dB) | at most 14 | 21, 12.09, 12.75 |  | 23, 12.28, 13.18 | 18, 11.83, 12.05 |
+| Model's window against the same two trims (dB) | at most 0.5 | 0.15 |  | 0.31 | 0.28 |
+| Model against transistors, worst of codes 4, 16, 28 (dB) | at most 0.5 | 0.18 | 0.16 | 0.16 | 0.19 |
+| Lowest gain after one trim at a range end, model (dB) | at least 10 | 10.77 | 10.99 | 10.99 | 10.70 |
+| Highest gain after one trim at a range end, model (dB) | at most 14 | 12.86 | 13.27 | 13.27 | 12.01 |
+| Largest Vgs, Vgd or Vds of the switch and LNA at -10 dBm (V) | at most 1.98 |  |  |  | 1.895 |
+| Largest input with every device within 1.98 V (dBm) | printed |  |  |  | -3 |
+| M1's current from 1.62 to 1.98 V (%) | printed | +1.16 | +1.31 | +1.15 | +1.38 |
+| Reference current after a 100 us ramp (uA) | at least 1 | 35.8 | 25.4 | 36.2 | 49.8 |
+| Reference start after en (ns) | at most 150 | 71 | 95 | 84 | 60 |
+| M1 gate bias time constant (ns) | at most 20 | 12.7 | 15.2 | 17.6 | 10.8 |
 | Gg zero-TC VGS of nfet_01v8 (V) | printed | 0.809 | 0.872 | 0.872 | 0.773 |
 | Gg zero-TC VGS less the UICM expression (mV) | printed | 77 | 133 | 133 | 49 |
 | Comparator errors at +/-0.5 mV, both orders | 0 | 0 | 0 | 0 | 0 |
-| Detector error after an 8-step change (dB) | within 0.01 | 0.0555 | 0.1066 | 0.1026 | 0.0182 |
-| Detector balance error at the first strobe (mV) | within 0.5 | 0.007 | 0.013 | 0.006 | 0.003 |
-| Open-loop wrong decisions, three tone phases | 0 | 0 | 0 | 0 | 0 |
-| What a strobe leaves at the next strobe, pair (mV) | at most 0.1 | 0.0052 | 0.0276 | 0.0051 | 0.0042 |
-| Detector output off its working level at the first strobe (mV) | printed | 2.00 | 2.59 | 1.84 | 1.90 |
+| Detector error after an 8-step change (dB) | within 0.01 | 0.055 | 0.105 | 0.102 | 0.019 |
+| Detector balance error at the first strobe (mV) | within 0.5 | 0.015 | 0.019 | 0.012 | 0.014 |
+| Open-loop wrong decisions, three tone phases | 0 | 0 | 2 | 0 | 0 |
+| What a strobe leaves at the next strobe, pair (mV) | at most 0.1 | 0.0056 | 0.0067 | 0.0054 | 0.0050 |
 
 Mismatch rows run at tt with fixed seeds:
 
 | Row | Limit | Figure |
 |---|---|---|
-| Calibrated gain, 5 samples (dB) | 10 to 14 | 11.20, 11.70, 11.04, 11.87, 11.66 |
-| Trim code, 5 samples | printed | 13, 15, 15, 17, 17 |
-| Balance at the chosen code, 5 samples (dB) | stretch 0 +/- 0.3 | -0.79, -0.31, -0.93, -0.12, -0.33 |
-| Detector and comparator offset, 12 samples at 27 C (mV) | sigma at most 1.5 | sigma 1.48 |
-| The same at 85 C (mV) | sigma at most 1.5 | sigma 1.67 (missed, listed) |
+| Calibrated gain, 5 samples (dB) | 10 to 14 | 11.91, 11.89, 11.97, 12.05, 11.49 |
+| Trim code, 5 samples | printed | 19, 19, 19, 19, 17 |
+| Balance at the chosen code, 5 samples (dB) | stretch 0 +/- 0.3 | +0.12, +0.10, +0.18, +0.24, -0.28 |
+| Detector and comparator offset, 12 samples at 27 C (mV) | sigma at most 1.5 | sigma 1.44 |
+| The same at 85 C (mV) | sigma at most 1.5 | sigma 1.57 (missed, listed) |
 
-`make offset-48` gave a sigma of 1.28 mV at 27 C and 1.44 mV at 85 C from 48 samples each, with the detectors as schematics and the comparator finger by finger, before the reference was cascoded (note on the detector offset budget).
+The state machine, in the same run: its self-checking testbench around the model (sar_bench) and its reset test (sar_reset) have no failure and no unknown output, and after routing on the stock sky130hd flow the worst slack is 0.283 ns at ss_100C_1v60 and 0.122 ns at ff_n40C_1v95 with a 5% derate (hold), with no routing or DRC violation.
 
-The state machine, in the same run:
+One trim holds the gain. Calibrated at -40 C and 1.98 V or at 85 C and 1.62 V and read with the code frozen over both ranges, the front end stays within 10.42 to 13.18 dB at tt, ss_hot and ff_hot, where it fell to 9.52 dB and rose to 14.04 dB before this landing's mends (note on one trim over the ranges). The three causes were mended as follows. The load is n+ diffusion on a tuned drain, so the gain's TC is 294 to 613 ppm/C instead of about 1000 (note on the gain temperature law). lna_core's replica loop holds M1's current within 1.4% over the supply range instead of 6 to 8% (note on the replica loop). The pad's series and output arms are n+ diffusion, so the point where the loop lands spreads less over the resistor corners (note on the calibration pad in n+ diffusion). The ss_cold calibration still lands 0.66 dB under 12 dB, with the pad's attenuation as loaded at 10.54 dB, and sample 5 lands 0.51 dB under it; both are listed. The gain TC stretch row misses at ss_hot (613 ppm/C), because the supply-tracking loop removed a falling ratio that had helped the temperature law at the cold end. The input compression point fell by about 3 dB with the tuned drain, and the largest input that keeps every device within its rating (-3 dBm at ff_hot) now lies near it.
 
-| Row | Limit | Figure |
-|---|---|---|
-| Failures of the self-checking testbench around the model (sar_bench, 125 process and offset cases) | 0 | 0 |
-| Unknown outputs after reset in Icarus (sar_reset) | 0 | 0 |
-| Worst slack, slow corner ss_100C_1v60, 5% derate (ns) | at least 0 | 0.283 (hold) |
-| Worst slack, fast corner ff_n40C_1v95, 5% derate (ns) | at least 0 | 0.122 (hold) |
-| Routing and DRC violations of the routed state machine | 0 | 0 |
-| State machine power from the flow's report, slow corner, default activity (uW) | printed | 102 |
-
-The supply power row (8.36 mW at tt) is the transistor figure of the analog front end with the detectors off; the state machine adds about 0.1 mW by the flow's estimate. The three planted faults of the models configuration (start-up drain, MSB pair at the LSB's size, decision read on the strobe edge) each failed their row, and the planted layout fault failed LVS in the detectors' configuration.
-
-The loop lands below balance at every corner and in every sample, within 0.5 dB at the four corners and in samples 2, 4 and 5, and 0.79 and 0.93 dB low in samples 1 and 3. Three causes are known. At the first strobe, 740 ns after det_en, the detector pair is still about 1.5 mV short of its settled level, because the enable transient of the two follower gates settles with a time constant near 250 ns (note on the detector level at the first strobe). The state machine's wait was lengthened and its bits shortened for this, which moved the tt calibration from code 15 (-0.58 dB) to 17 (-0.21 dB) and sample 4 from -0.51 to -0.12 dB, and the detector's settling error, now read 260 ns after a code change, grew from 0.03 to 0.06 dB at tt and from 0.07 to 0.11 dB at ss_cold. In samples 1 and 3 the offset of the detector pair and comparator decides the MSB. The gain at balance also moves from 11.5 dB at ff_hot to 12.6 dB at ss_hot, because the pad's source impedance follows the poly corner while the antenna's does not (note on where the calibrated gain lands). The model's gain window after one trim at an end of the temperature and supply ranges misses at ss (14.35 dB) and ff (9.58 dB), because the frozen code's swing of 1.5 to 1.7 dB over the ranges adds to that spread of the balance point. gain_tc runs at tt, ss_hot and ff_hot only, as the locked table sets, so its ss_cold column is empty, and the model rows at ss_cold and ss_hot agree because they share the process and the trims run over the same ranges. The supply power at the other corners is printed by the calibrate bench only (13.0 mW at ff_hot, 1.98 V); the row holds at tt, 1.8 V and 27 C. Pending rows, with their best figures and attempts, are in signoff/pending, which `.ci/run` prints. The datasheet (doc/datasheet.md) repeats these results with its curves.
+The decision bench's two wrong decisions at ss_cold in that run were at the +0.2 dB step, which reached the detectors at -0.006 dB: the bench scaled its balance drive linearly from a 1 mA run, while detector B's load on mix depends on the tone's amplitude, and read it 250 ns into the run, while that load still settled from enable. It now reads the balance just before the first strobe and refines the drive with a second run, so every step arrives within 0.05 dB of its size, and it reads no wrong decision at ss_cold and tt (`signoff sim`, 2026-12-24, after d215909).
 
 ## Drawn blocks
 
@@ -178,29 +172,16 @@ Figures from the same sign-off run, each block's own configuration, extracted:
 | Block | Area (um2) | DRC | LVS | Own row | tt, ss_cold, ff_hot |
 |---|---|---|---|---|---|
 | antenna_switch | 557 | clean | match | arm asymmetry within 0.1 dB | 0.000 dB at each |
-| cal_pad | 601 | clean | match | attenuation 11.4 to 12.6 dB | 12.01, 12.03, 12.04 dB |
+| cal_pad | 350 | clean | match | attenuation 11.4 to 12.6 dB | 11.93, 11.64, 12.23 dB |
 | strongarm_comparator | 6164 | clean | match | errors at 0.5 mV, at most 0 | 0, 0, 0 |
-| lna_core | 44573 | clean | match | code 31 over code 0, 7.003 to 7.403 dB | 7.22, 7.22, 7.24 dB |
-| envelope_detectors | 172691 | clean | match | pair balance within 0.5 mV | -0.11, -0.13, -0.10 mV |
+| lna_core | 46181 | clean | match | code 31 over code 0, 7.003 to 7.403 dB | 7.19 to 7.20 dB |
+| envelope_detectors | 210520 | clean | match | pair balance within 0.5 mV | -0.11, -0.13, -0.10 mV |
 
 The planted layout fault (one follower gate wired to the other input) fails LVS in the detectors' configuration. The pictures are in doc/layout/.
 
 ## Run times
 
-From the sign-off run (eight cores of this machine, eight simulations at once), read from the run folders' file times:
-
-| Run | Time |
-|---|---|
-| The sign-off run, `.ci/run` in a fresh clone | 26.0 minutes |
-| The models configuration's rows | 22.9 minutes |
-| One calibration transient with its small-signal decks | 4.6 to 5.2 minutes |
-| One decision bench corner | 8.5 to 8.8 minutes |
-| One gain_tc run | 3.6 to 3.9 minutes |
-| One detector bench corner | about 5.5 minutes |
-| One offset sample | 1.6 to 2.1 minutes |
-| The model bench at one corner, and the state machine's flow | under half a minute, and 1.9 minutes |
-
-The same benches took two to three times as long on the machine of the earlier sign-off runs (56 minutes for the whole run), and CI took 53 minutes on commit 5555433, so CI's 30 minute aim is met here but not shown to hold on every machine (listed under calibrate_run_time). An offset sample still takes longer than the plan's 1.5 minutes with eight simulations sharing the cores.
+The sign-off run took 39.9 minutes on the eight cores of this machine with `make retrim-ends` (three more simulations) running beside it. The retrim bench runs two whole calibrations a corner at three corners. The whole `.ci/run` took 26.0 minutes at def8186, before that bench, and its time on the present tree is in the closing figures of the pending list (calibrate_run_time).
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # didztc datasheet
 
-didztc is a 2.4 GHz receive front end on SKY130 for the radio of a wearable patient monitor. It carries the signal from the antenna pad to the input of a passive mixer with 12 dB of voltage gain, referred to half the open-circuit voltage of the 50 ohm source, and holds it within 10 to 14 dB from -40 to 85 C and 1.62 to 1.98 V after one trim at power-up. The input device of the inductively degenerated cascode LNA is biased at the zero-temperature-coefficient point of Gg = phiT*gm/ID with a PTAT current, so gm holds over temperature without a running loop. At power-up a state machine compares a -15 dBm calibration tone ahead of a matched 12 dB pad with the LNA output through twin source-follower envelope detectors and a StrongARM comparator, and sets a 5-bit steering trim of the cascode by successive approximation. The trim changes only the share of the signal current that reaches the load, so the bias, the input match and the noise figure stay where the zero-TC design put them.
+didztc is a 2.4 GHz receive front end on SKY130 for the radio of a wearable patient monitor. It carries the signal from the antenna pad to the input of a passive mixer with a voltage gain of 11.3 to 12.3 dB after calibration at the four corners, referred to half the open-circuit voltage of the 50 ohm source. Calibrated once at either end of -40 to 85 C and 1.62 to 1.98 V and held, it read 10.4 to 13.2 dB over both ranges at tt, ss_hot and ff_hot in the sign-off run. The input device of the inductively degenerated cascode LNA is biased at the zero-temperature-coefficient point of Gg = phiT*gm/ID with a PTAT current, so gm holds over temperature without a running loop. At power-up a state machine compares a -15 dBm calibration tone ahead of a matched 12 dB pad with the LNA output through twin source-follower envelope detectors and a StrongARM comparator, and sets a 5-bit steering trim of the cascode by successive approximation. The trim changes only the share of the signal current that reaches the load, so the bias, the input match and the noise figure stay where the zero-TC design put them.
 
 ## Pins
 
@@ -29,46 +29,53 @@ The state machine (calibration_sar) also drives code[4:0], sel_cal, det_en and s
 | Signal frequency | 2.40 to 2.48 GHz, trimmed at 2.44 GHz |
 | Calibration tone at cal | -15 dBm from 50 ohm, from before en rises until done |
 | Clock | 50 MHz |
-| Least delay from vdd at its level to en rising | 10 us (the detectors' gate bias divider settles in about that time) |
-| Coils, outside the core | Lg 7.5 nH, Ls 0.4 nH, Ld 2.75 nH, Q 10 at 2.44 GHz and 27 C |
+| Least delay from vdd at its level to en rising | 300 us (the detectors' 20 Mohm keeper settles the follower gates in about that time) |
+| Largest input at the antenna with every device within 1.98 V | -3 dBm at ff_hot, 1.98 V (the input 1 dB compression point is -4.2 to -1.9 dBm) |
+| Supply current with en low | 0.85 uA at most (ff_hot) |
+| Coils, outside the core | Lg 7.5 nH, Ls 0.4 nH, Ld 5.5 nH, Q 10 at 2.44 GHz and 27 C |
 | Load | biased passive mixer switch quad, about 233 ohm in parallel with 0.09 pF |
 
 ## Operation
 
-While en is low the trim holds code 16 and the detectors are off. When en rises the reference starts, and after its release is synchronised to clk the state machine selects the calibration arm and enables the detectors. It waits for the detectors to reach their working level, then tries each bit from the MSB, strobes the comparator once a bit and clears the bit when the LNA output reads larger than the calibration port. After the LSB the switch returns to the antenna, the detectors turn off, done rises and the code is held until en falls. The cycle counts are in the README, section Operation.
+While en is low the trim holds code 16, the detectors are off and the front end draws under 1 uA. When en rises the reference starts, and after its release is synchronised to clk the state machine selects the calibration arm and enables the detectors. It waits for the detectors to reach their working level, then tries each bit from the MSB, strobes the comparator once a bit and clears the bit when the LNA output reads larger than the calibration port. After the LSB the switch returns to the antenna, the detectors turn off, done rises and the code is held until en falls. The cycle counts are in the README, section Operation.
 
 ## Results
 
-All figures come from one run of `.ci/run` in a fresh clone of commit def8186 on 2026-12-23 (the sign-off run, SIGNOFF OPEN with every failing row on the pending list), at 2.44 GHz. "Extracted" means the whole front end with the switch, pad, lna_core, detectors and comparator from their extracted netlists (capacitance only) and the reference as its schematic, "model" the real-number model fitted at that corner from block simulations in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high res and cap), ss_hot (ss, 1.62 V, 85 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
+All figures come from one `make test` in the work tree at commit d215909 on 2026-12-24 (the sign-off run), at 2.44 GHz. "Extracted" means the whole front end with the switch, pad, lna_core, detectors and comparator from their extracted netlists (capacitance only) and the reference as its schematic, "model" the real-number model fitted at that corner from block simulations in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high res and cap), ss_hot (ss, 1.62 V, 85 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 
 | Parameter | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| Calibrated small-signal gain (dB) | 10 to 14 | extracted | 11.80 | 12.02 | 12.29 | 11.26 |
-| Gain after calibration, transient (dB) | 10 to 14 | extracted | 11.66 | 11.71 | 12.20 | 11.17 |
-| Gain at code 16, untrimmed (dB) | printed | extracted | 11.58 | 11.38 | 10.26 | 11.86 |
-| Trim code chosen | printed | extracted | 17 | 19 | 26 | 13 |
-| Noise figure (dB) | at most 5.5 | extracted | 3.97 | 3.37 | 4.90 | 4.53 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 | extracted | -12.5 | -9.4 | -11.5 | -16.7 |
-| Input 1 dB compression (dBm) | at least -20 | extracted | +1.61 | +1.25 | -0.88 | +1.91 |
-| Least stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.10 | 1.07 | 1.09 | 1.12 |
+| Calibrated small-signal gain (dB) | 10 to 14 | extracted | 11.78 | 11.34 | 12.28 | 11.82 |
+| Gain after calibration, transient (dB) | 10 to 14 | extracted | 11.79 | 11.40 | 12.23 | 11.82 |
+| Gain at code 16, untrimmed (dB) | printed | extracted | 11.34 | 11.50 | 10.83 | 11.59 |
+| Trim code chosen | printed | extracted | 18 | 15 | 23 | 17 |
+| Noise figure (dB) | at most 5.5 | extracted | 4.14 | 3.81 | 5.24 | 4.55 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 | extracted | -12.5 | -9.6 | -11.6 | -16.2 |
+| Input 1 dB compression (dBm) | at least -20 | extracted | -1.9 | -2.5 | -4.2 | -2.1 |
+| Least stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.13 | 1.11 | 1.11 | 1.15 |
 | Calibration time after en (us) | at most 2 | extracted | 1.927 | 1.927 | 1.927 | 1.927 |
-| Supply power, detectors off (mW) | at most 10 at tt | extracted | 8.36 | 5.09 | 7.39 | 12.97 |
-| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 | extracted | 1017 | | 1029 | 1012 |
-| Gain, -40 to 85 C and 1.62 to 1.98 V, code frozen at 27 C (dB) | 10 to 14 | extracted | 11.05 to 12.67 | | 11.72 to 13.42 | 10.04 to 11.59 |
-| Gain after one trim at an end of the ranges, held over both (dB) | 10 to 14 | model | 10.29 to 13.78 | 10.76 to 14.35 | 10.76 to 14.35 | 9.58 to 13.10 |
-| Model against transistors, codes 4, 16, 28 (dB) | at most 0.5 | model | 0.14 | 0.12 | 0.10 | 0.12 |
-| Reference start after en (ns) | at most 150 | extracted | 74 | 91 | 78 | 56 |
-| Reference current after a 100 us supply ramp (uA) | at least 1 | extracted | 36.1 | 25.7 | 36.3 | 50.6 |
+| Supply power, detectors off (mW) | at most 10 at tt | extracted | 8.65 | 5.63 | 7.84 | 12.78 |
+| Supply current with en low (uA) | at most 1 | extracted | 0.29 | 0.22 | 0.24 | 0.85 |
+| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 | extracted | 370 | | 613 | 294 |
+| Gain, -40 to 85 C and 1.62 to 1.98 V, code frozen at 27 C (dB) | 10 to 14 | extracted | 11.46 to 12.11 | | 11.48 to 12.37 | 10.66 to 11.26 |
+| Gain over both ranges after one calibration at -40 C, 1.98 V or at 85 C, 1.62 V (dB) | 10 to 14 | extracted | 10.66 to 12.75 | | 10.68 to 13.18 | 10.42 to 12.05 |
+| Gain after one trim at an end of the ranges, held over both (dB) | 10 to 14 | model | 10.77 to 12.86 | 10.99 to 13.27 | 10.99 to 13.27 | 10.70 to 12.01 |
+| Model against transistors, codes 4, 16, 28 (dB) | at most 0.5 | model | 0.18 | 0.16 | 0.16 | 0.19 |
+| Largest Vgs, Vgd or Vds at -10 dBm at the antenna (V) | at most 1.98 | extracted | | | | 1.895 |
+| Reference start after en (ns) | at most 150 | extracted | 71 | 95 | 84 | 60 |
+| Reference current after a 100 us supply ramp (uA) | at least 1 | extracted | 35.8 | 25.4 | 36.2 | 49.8 |
 
-Mismatch, 5 fixed-seed samples at tt: calibrated gain 11.20, 11.70, 11.04, 11.87 and 11.66 dB. Offset of the detector pair and comparator at the detector inputs, 12 samples at tt, extracted: sigma 1.48 mV at 27 C (limit 1.5 mV) and 1.67 mV at 85 C (missed, listed).
+Mismatch, 5 fixed-seed samples at tt: calibrated gain 11.91, 11.89, 11.97, 12.05 and 11.49 dB. Offset of the detector pair and comparator at the detector inputs, 12 samples at tt, extracted: sigma 1.44 mV at 27 C (limit 1.5 mV) and 1.57 mV at 85 C (missed, listed).
 
 The state machine meets timing after routing with the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty and a 5% derate, with a worst slack of 0.283 and 0.122 ns (hold), no routing or DRC violation, and about 0.1 mW at the slow corner by the flow's estimate with default activity.
 
-Rows still missed, with their best figures and the attempts made, are listed in signoff/pending: the calibration lands 0.1 to 0.9 dB under balance (stretch row), the detector's settling error 260 ns after an 8-step change (0.018 to 0.107 dB against 0.01 dB), the offset at 85 C, and the gain window after one trim at the ends of the ranges (9.58 dB at ff_hot, 14.35 dB at ss). The stretch rows for gain TC (500 ppm/C) and S11 (-10 dB at ss_cold) are missed.
+Gate-source, gate-drain and drain-source voltages are held within 1.98 V up to the largest safe input. Gate-bulk and junction voltages are not: the drains sit at vdd, so drain-bulk reaches 2.52 V at -10 dBm at ff_hot. The rail clamp and ESD protection are not part of this IP yet, and no discharge was simulated.
+
+Rows still missed, with their best figures and the attempts made, are listed in signoff/pending: the detector's settling error 260 ns after an 8-step change (0.019 to 0.105 dB against 0.01 dB), the offset at 85 C, the landing at ss_cold (0.66 dB under 12 dB), and the open findings of the review (an interferer at the antenna during calibration, ESD diodes and pads, the package ground). The stretch rows for gain TC (613 ppm/C at ss_hot), S11 (-9.6 dB at ss_cold) and balance (-0.36 dB at ss_cold) are missed.
 
 ## Curves
 
-The curves are generated by scripts/plots.py (`make plots`) from fresh simulations of the front end through signoff, one calibration and its sweeps at each corner, with the drawn blocks extracted. Each curve uses the code that its own calibration chose. The pictures below were made on 2026-12-23 with the circuit and state machine of commit def8186.
+The curves are generated by scripts/plots.py (`make plots`) from fresh simulations of the front end through signoff, one calibration and its sweeps at each corner, with the drawn blocks extracted. Each curve uses the code that its own calibration chose. The pictures below were made on 2026-12-23 with the circuit and state machine of commit def8186, before the load, bias, driver, detector and pad changes of 2026-12-24, and were not made again for the present circuit.
 
 ![Calibrated gain against frequency](plots/gain_frequency.png)
 

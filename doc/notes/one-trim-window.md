@@ -18,5 +18,30 @@ Two causes added. With the code frozen, the gain spanned about 1.6 dB over the r
 
 - The load is n+ diffusion on a drain tuned by Ld, so the gain's TC fell to a few hundred ppm/C (note on the gain temperature law).
 - lna_core's replica loop tracks the supply, so M1's current moves 1.2 to 1.4% over the range (note on the replica loop).
+- The pad's series and output arms are n+ diffusion, so the point where the loop lands spreads less over the resistor corners (note on the calibration pad in n+ diffusion).
 
 With the load alone (main at 1fb4091, 2026-12-24), tt read 10.83 to 12.58 dB and ff_hot 10.29 to 11.68 dB, with the model within 0.15 and 0.26 dB.
+
+## Result
+
+`retrim` in the work-tree sign-off run of d215909 (2026-12-24):
+
+| Corner | Trim at -40 C, 1.98 V: code, landing, lowest | Trim at 85 C, 1.62 V: code, landing, highest | Model against transistors |
+|---|---|---|---|
+| tt | 14, 11.33 dB, 10.66 dB | 21, 12.09 dB, 12.75 dB | 0.15 dB |
+| ss_hot | 15, 11.57 dB, 10.68 dB | 23, 12.28 dB, 13.18 dB | 0.31 dB |
+| ff_hot | 13, 10.93 dB, 10.42 dB | 18, 11.83 dB, 12.05 dB | 0.28 dB |
+
+retrim_low and retrim_high are met at the three corners, and the model's window agrees within 0.31 dB. The aim of 10.5 to 13.5 dB is met except at ff_hot's low end (10.42 dB).
+
+`make retrim-ends` calibrated at all four ends and at 27 C and 1.8 V at the same corners (signoff sim on the same tree, 2026-12-24, beside the sign-off run). Each cell gives the code, the landing and the lowest and highest gain over both ranges with that code frozen, in dB:
+
+| Trim at | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| -40 C, 1.62 V | 15, 11.27, 10.89 to 11.54 | 15, 11.34, 10.68 to 11.57 | 14, 10.84, 10.66 to 11.26 |
+| -40 C, 1.98 V | 14, 11.33, 10.66 to 11.31 | 15, 11.57, 10.68 to 11.57 | 13, 10.93, 10.42 to 11.03 |
+| 27 C, 1.8 V | 18, 11.78, 11.46 to 12.11 | 19, 11.86, 11.48 to 12.37 | 15, 11.30, 10.89 to 11.50 |
+| 85 C, 1.62 V | 21, 12.09, 12.09 to 12.75 | 23, 12.28, 12.28 to 13.18 | 18, 11.83, 11.45 to 12.05 |
+| 85 C, 1.98 V | 19, 11.90, 11.68 to 12.33 | 22, 12.31, 12.09 to 12.99 | 17, 11.83, 11.23 to 11.83 |
+
+Over every trim point and corner the gain stays within 10.42 to 13.18 dB. The landing itself moves by about 0.8 dB between a trim at -40 C and one at 85 C, because the pad's diffusion arms rise about 8% when hot. That shift now sets most of the window, more than the frozen code's own swing of about 0.6 dB over the ranges.
