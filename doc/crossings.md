@@ -10,7 +10,37 @@ The locked corners pair slow devices with the cold end and high passives, and fa
 | ff_highrc_cold | ff | 1.98 | -40 | high |
 | ff_highrc_hot_low | ff | 1.62 | 85 | high |
 
-## Results
+## Results on the present circuit
+
+`make crossings` ran every bench of crossings/crossings.toml at the five crossings on 2026-12-24, on the tree of commit cd43589 (the diffusion load and pad, the supply-tracking replica loop, the en clamps, the parked driver rails, the switched detector divider, the 24 and 14 cycle split, and the decision bench's two-run balance), every block as its schematic, in 15 minutes.
+
+| Figure | Row | ff_hot_low | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot_low |
+|---|---|---|---|---|---|---|
+| rf_path gain at code 16 (dB) | | 12.85 | 13.54 | 12.83 | 12.47 | 12.23 |
+| rf_path gain at code 31 (dB) | | 15.96 | 16.56 | 15.85 | 15.53 | 15.30 |
+| rf_path gain at code 0 (dB) | | 8.53 | 9.21 | 8.51 | 8.14 | 7.90 |
+| rf_path NF at code 16 (dB) | at most 5.5 | 4.34 | 2.92 | 4.76 | 2.66 | 4.71 |
+| rf_path S11 (dB) | at most -7 | -14.1 | -12.9 | -12.3 | -19.9 | -24.1 |
+| rf_path mu_min | at least 1 | 1.20 | 1.16 | 1.19 | 1.24 | 1.23 |
+| rf_path gate_tau_ns | at most 20 | 12.4 | 10.8 | 12.9 | 11.7 | 16.2 |
+| rf_path M1's current from 1.62 to 1.98 V (%) | | +1.4 | +1.2 | +1.1 | +1.1 | +1.4 |
+| comparator errors at 0.5 mV | 0 | 0 | 0 | 0 | 0 | 0 |
+| startup reference current (uA) | at least 1 | 49.2 | 34.4 | 47.6 | 25.4 | 36.9 |
+| startup start after en (ns) | at most 150 | 74 | 72 | 75 | 57 | 80 |
+| switch arm asymmetry (dB) | within 0.1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| trim range, code 31 over code 0 (dB) | 7.003 to 7.403 | 7.30 | 7.25 | 7.24 | 7.36 | 7.32 |
+| detector error 260 ns after an 8-step change (dB) | within 0.01 | +0.0063 | +0.0006 | +0.0036 | +0.0732 | +0.0771 |
+| detector balance error at the first strobe (mV) | within 0.5 | 0.023 | 0.033 | 0.030 | -0.024 | -0.021 |
+| decision: wrong open-loop decisions, three tone phases | 0 | 0 | 0 | 0 | 0 | 0 |
+| decision: what a strobe leaves at the next strobe, pair (mV) | at most 0.1 | 0.0035 | 0.0081 | 0.0035 | 0.0048 | 0.0031 |
+| decision: output off its working level at the first strobe (mV) | printed | 3.89 | 3.40 | 3.05 | 2.91 | 4.22 |
+
+The untrimmed gain at code 16 stands 0.2 to 1.5 dB above 12 dB at the crossings, and code 0 lies below 12 dB at each, so the calibration has a code to land on everywhere. Every row holds at the crossings except the detector's settling error with high res and cap (0.073 and 0.077 dB), the open detector_settling row.
+
+## Earlier results
+
+These ran before the changes of 2026-12-24, as the first paragraph says.
+
 
 | Figure | Row | ff_hot_low | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot_low |
 |---|---|---|---|---|---|---|
