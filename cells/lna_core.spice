@@ -1,7 +1,7 @@
 .subckt lna_core rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en en_b ibias vdd vss
 
 * INPUT DEVICE
-xm1 cas gate src vss sky130_fd_pr__nfet_01v8 w=312.5 l=0.15 nf=125 as=90.62 ad=90.62 ps=697.5 pd=697.5   ; 125 fingers of 2.5 um, 4.3 mA at tt
+xm1 cas gate src vss sky130_fd_pr__nfet_01v8 w=312.5 l=0.15 nf=125 as=90.62 ad=90.62 ps=697.5 pd=697.5   ; 125 fingers of 2.5 um, 4.4 mA at tt
 xcex gate src sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2      ; Cex 0.35 pF
 xcdc lg gate sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7       ; Cdc 3 pF
 
