@@ -163,7 +163,7 @@ The state machine, in the same run: its self-checking testbench around the model
 
 One trim holds the gain. Calibrated at -40 C and 1.98 V or at 85 C and 1.62 V and read with the code frozen over both ranges, the front end stays within 10.42 to 13.18 dB at tt, ss_hot and ff_hot, where it fell to 9.52 dB and rose to 14.04 dB before this landing's mends (note on one trim over the ranges). The three causes were mended as follows. The load is n+ diffusion on a tuned drain, so the gain's TC is 294 to 613 ppm/C instead of about 1000 (note on the gain temperature law). lna_core's replica loop holds M1's current within 1.4% over the supply range instead of 6 to 8% (note on the replica loop). The pad's series and output arms are n+ diffusion, so the point where the loop lands spreads less over the resistor corners (note on the calibration pad in n+ diffusion). The ss_cold calibration still lands 0.66 dB under 12 dB, with the pad's attenuation as loaded at 10.54 dB, and sample 5 lands 0.51 dB under it; both are listed. The gain TC stretch row misses at ss_hot (613 ppm/C), because the supply-tracking loop removed a falling ratio that had helped the temperature law at the cold end. The input compression point fell by about 3 dB with the tuned drain, and the largest input that keeps every device within its rating (-3 dBm at ff_hot) now lies near it.
 
-The decision bench's two wrong decisions at ss_cold in that run were at the +0.2 dB step, which reached the detectors at -0.006 dB: the bench scaled its balance drive linearly from a 1 mA run, while detector B's load on mix depends on the tone's amplitude, and read it 250 ns into the run, while that load still settled from enable. It now reads the balance just before the first strobe and refines the drive with a second run, so every step arrives within 0.05 dB of its size, and it reads no wrong decision at ss_cold and tt (`signoff sim`, 2026-12-24, after d215909).
+The decision bench's two wrong decisions at ss_cold in that run were at the +0.2 dB step, which reached the detectors at -0.006 dB: the bench scaled its balance drive linearly from a 1 mA run, while detector B's load on mix depends on the tone's amplitude, and read it 250 ns into the run, while that load still settled from enable. It now reads the balance just before the first strobe and refines the drive with a second run, so every step arrives within 0.05 dB of its size at ss_cold, and it reads no wrong decision at any corner in the `.ci/run` of e36adc6 (2026-12-24).
 
 ## Drawn blocks
 
@@ -181,7 +181,7 @@ The planted layout fault (one follower gate wired to the other input) fails LVS 
 
 ## Run times
 
-The sign-off run took 39.9 minutes on the eight cores of this machine with `make retrim-ends` (three more simulations) running beside it. The retrim bench runs two whole calibrations a corner at three corners. The whole `.ci/run` took 26.0 minutes at def8186, before that bench, and its time on the present tree is in the closing figures of the pending list (calibrate_run_time).
+The sign-off run took 39.9 minutes on the eight cores of this machine with `make retrim-ends` (three more simulations) running beside it. `.ci/run` in a fresh clone of e36adc6 with an empty HOME took 36.9 minutes on the same eight cores (91 unit tests OK, the five block configurations SIGNOFF PASS, the models configuration SIGNOFF OPEN with detector_settling and detector_offset_hot as its only failures, both listed, and the planted faults caught). The retrim bench runs two whole calibrations a corner at three corners. The whole `.ci/run` took 26.0 minutes at def8186, before that bench.
 
 ## Documents
 
