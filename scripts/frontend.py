@@ -9,7 +9,6 @@ import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "frontend"
-COSIM_LIBRARY = ROOT / "build" / "cosim" / "calibration_sar_cosim.so"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2")
 
 FREQUENCY = 2.44e9
@@ -18,7 +17,6 @@ CAL_TONE_DBM = -15.0
 ANTENNA_TONE_DBM = -40.0
 ENABLE_TIME = 105e-9
 CAL_CYCLES = 97    # en to done at most: one to the first edge, one through the synchroniser, one to det_en, 24 waiting, 14 a bit
-MID_CODE = 16
 SUPPLY_RANGE = (1.62, 1.98)
 
 # grid of benches/frontend/frozen_sweep.sp, which prints gain_at_K with K = 10*supply + temperature index
@@ -132,10 +130,6 @@ def read_sweep(text):
 def code_levels(code, vdd):
     """Logic level of each trim bit, LSB first."""
     return [vdd if code >> bit & 1 else 0 for bit in range(5)]
-
-
-def mismatch_lines():
-    return "\n".join(f"print {probe}" for probe in MISMATCH_PROBES)
 
 
 def read_mismatch(text):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Gain over temperature with the code frozen at its 27 C calibration."""
 
-import math
 import sys
 
 import calibrate
@@ -33,8 +32,9 @@ def main():
             label = f"{supply:.2f}".replace(".", "v")
             row = [gains[supply, temp] for temp in temps]
             print(f"tc_ppm_{label} = {measure.temperature_coefficient_ppm(row, temps[-1] - temps[0]):.6g}")
-    print(f"gain_min_db = {20 * math.log10(min(gains.values())):.6g}")
-    print(f"gain_max_db = {20 * math.log10(max(gains.values())):.6g}")
+    low, high = measure.window_db(list(gains.values()))
+    print(f"gain_min_db = {low:.6g}")
+    print(f"gain_max_db = {high:.6g}")
 
 
 if __name__ == "__main__":

@@ -169,6 +169,14 @@ def stability_mu(s11, s12, s21, s22):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def window_db(gains_linear):
+    """Lowest and highest of linear gains, in dB."""
+    gains = np.asarray(gains_linear, dtype=float)
+    if gains.size == 0 or np.any(gains <= 0):
+        raise MeasureError("need one or more positive gains")
+    return 20 * math.log10(gains.min()), 20 * math.log10(gains.max())
+
+
 def temperature_coefficient_ppm(gains_linear, span_celsius):
     """(max - min) / (mean * span), in ppm per degree."""
     gains = np.asarray(gains_linear, dtype=float)

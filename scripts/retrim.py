@@ -9,6 +9,7 @@ import sys
 import calibrate
 import frontend
 import measure
+import model
 
 # the ends whose frozen code reads lowest and highest over the ranges
 TRIMS = ((-40.0, 1.98), (85.0, 1.62))
@@ -35,13 +36,6 @@ def trims_asked(environ=os.environ):
     return TRIMS if count == 2 else ALL_TRIMS
 
 
-def window(gains):
-    """Lowest and highest gain in dB of a frozen-code sweep."""
-    if not gains:
-        raise measure.MeasureError("empty sweep")
-    return 20 * math.log10(min(gains)), 20 * math.log10(max(gains))
-
-
 def model_error(transistor, model):
     """Worst difference in dB between the model's and the transistors' window, over the trims both ran."""
     errors = [abs(model[name] - value) for name, value in transistor.items() if name in model]
@@ -51,21 +45,14 @@ def model_error(transistor, model):
 
 
 def run_model(directory):
-    """The model bench in this run folder; its figures as a dict."""
+    """The model bench in this run folder; its window after each of its trims."""
     result = subprocess.run([sys.executable, str(MODEL)], cwd=frontend.ROOT, stdin=subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (directory / "model.log").write_text(result.stdout)
     if result.returncode != 0:
         raise SystemExit(f"the model bench failed:\n{result.stdout[-2000:]}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.startswith("retrim_gain_"):
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise measure.MeasureError(f"garbled model line '{line}'")
-    return figures
+    names = [f"retrim_gain_{kind}_db_{label(temp, vdd)}" for temp, vdd in model.TRIM_CONDITIONS for kind in ("min", "max")]
+    return measure.read_figures(result.stdout, names)
 
 
 def main():
@@ -85,7 +72,7 @@ def main():
         if frontend.read_mismatch(log) != draws:
             raise SystemExit("the sweep drew other mismatch than the calibration")
         landed = measure.read_figures(log, ["gain_here"])["gain_here"]
-        low, high = window(list(frontend.read_sweep(log).values()))
+        low, high = measure.window_db(list(frontend.read_sweep(log).values()))
         lowest.append(low)
         highest.append(high)
         windows[f"retrim_gain_min_db_{name}"] = low

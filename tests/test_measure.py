@@ -181,5 +181,17 @@ class Files(unittest.TestCase):
             measure.read_figures("code = abc\n", ["code"])
 
 
+class Window(unittest.TestCase):
+    def test_lowest_and_highest_in_db(self):
+        low, high = measure.window_db([4.0, 2.0, 3.0])
+        self.assertAlmostEqual(low, 6.0206, places=3)
+        self.assertAlmostEqual(high, 12.0412, places=3)
+
+    def test_empty_or_dead_sweep_fails(self):
+        for gains in ([], [2.0, 0.0]):
+            with self.assertRaises(measure.MeasureError):
+                measure.window_db(gains)
+
+
 if __name__ == "__main__":
     unittest.main()

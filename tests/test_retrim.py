@@ -21,17 +21,6 @@ class Labels(unittest.TestCase):
                 retrim.trims_asked({"SIGNOFF_TRIM_SET": wrong})
 
 
-class Window(unittest.TestCase):
-    def test_lowest_and_highest_in_db(self):
-        low, high = retrim.window([4.0, 2.0, 3.0])
-        self.assertAlmostEqual(low, 6.0206, places=3)
-        self.assertAlmostEqual(high, 12.0412, places=3)
-
-    def test_empty_sweep_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            retrim.window([])
-
-
 class ModelError(unittest.TestCase):
     def test_worst_difference_either_sign(self):
         transistor = {"retrim_gain_min_db_m40c_1v98": 10.0, "retrim_gain_max_db_p85c_1v62": 14.0}
