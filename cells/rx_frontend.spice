@@ -3,9 +3,9 @@
 
 * LOGIC TO ANALOG BUFFERS
 Xbuf_en en_logic vss vss vdd vdd en sky130_fd_sc_hd__buf_2
-* en reaches the enable inverters of lna_core, the reference and the detectors. The drain's swing
-* couples onto it and lifted it 0.5 mV over vdd at ff_hot, which put the inverters just over their
-* rating, so it is held at RF.
+* The drain's swing couples onto en and lifted it 0.5 mV over vdd at ff_hot, which put an enable
+* inverter then inside lna_core just over its rating, so en is held at RF for the enable devices of
+* lna_core, the reference and the detectors.
 xcen en vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2    ; 1 pF
 Xbuf_det_en det_en_logic vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
 Xbuf_strobe strobe_logic vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
