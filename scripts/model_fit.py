@@ -14,7 +14,18 @@ LAW_TERMS = ("t1", "t2", "v1", "tv")
 # BENCH FILES
 
 def instance_values(text, pattern, key):
-    """Value of parameter key on every instance line whose name matches pattern."""
+    """Value of parameter key on every instance line whose name matches pattern.
+
+    A value {name} is taken from the default of name on a .subckt line of text.
+    """
+    defaults = {}
+    for line in text.splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0].lower() == ".subckt":
+            for field in fields[2:]:
+                name, _, value = field.partition("=")
+                if value:
+                    defaults[name.lower()] = value
     values = {}
     for line in text.splitlines():
         fields = line.split(";")[0].split()
@@ -23,6 +34,9 @@ def instance_values(text, pattern, key):
         for field in fields[1:]:
             name, _, value = field.partition("=")
             if name.lower() == key and value:
+                reference = re.fullmatch(r"\{(\w+)\}", value)
+                if reference:
+                    value = defaults.get(reference.group(1).lower(), value)
                 values[fields[0]] = value
     return values
 

@@ -1,10 +1,14 @@
-.subckt rf_loads rf lg src drain mix vdd vss
+.subckt rf_loads rf lg src drain mix vdd vss ls=0.4n
 
 * COILS
 * Ld tunes the drain near 2.44 GHz, so the diffusion load in lna_core sets its
 * conductance and the temperature law of the gain.
+* Ls is the whole return from M1's source to the board's ground plane: the on-chip
+* return, the ground bonds and the package. The default assumes four ground bonds in
+* parallel to the package's exposed pad, with their mutual coupling. Like Lg and Ld it
+* is the coil model of this folder, a Q of 10 at 2.44 GHz with a top-metal TC.
 XLg rf lg coil l=7.5n
-XLs src vss coil l=0.4n
+XLs src vss coil l={ls}
 XLd vdd drain coil l=5.5n
 
 * MIXER QUAD AND ITS BIAS

@@ -22,6 +22,10 @@ class BenchFiles(unittest.TestCase):
         text = "XLg rf lg coil l=7.5n\nXLs src vss coil l=0.4n   ; degeneration\nXmixer mix vlo mixer_quad\n"
         self.assertEqual(model_fit.instance_values(text, r"XL[gsd]", "l"), {"XLg": "7.5n", "XLs": "0.4n"})
 
+    def test_value_from_the_subckt_default(self):
+        text = ".subckt rf_loads rf src vss ls=0.4n\nXLs src vss coil l={ls}\n.ends rf_loads\n"
+        self.assertEqual(model_fit.instance_values(text, r"XL[gsd]", "l"), {"XLs": "0.4n"})
+
     def test_value_in_a_comment_is_not_read(self):
         text = "XLd vdd drain coil ; l=2.75n\n"
         self.assertEqual(model_fit.instance_values(text, r"XL[gsd]", "l"), {})
