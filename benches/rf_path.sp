@@ -25,7 +25,7 @@ vselcal selcal 0 0
 xref en ibias nbias pbias vdd 0 ptat_reference
 xsw ant pad_out rf selant selcal 0 antenna_switch
 xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en en_b ibias vdd 0 lna_core
-xloads rf lg src drain mix vdd 0 rf_loads
+xloads rf lg src drain mix vdd 0 rf_loads ls={ls_return}
 
 * DETECTORS, OFF
 * Detector B hangs on mix through its coupling capacitor and tunes the drain
@@ -534,5 +534,123 @@ let rest_drain_ppm = 1e6*((mag(t_zd[2]) - mag(t_zd[0]))/mag(t_zd[1]) - (1/mag(yd
 let rest_cascode_ppm = 1e6*((mag(t_f[2]) - mag(t_f[0]))/mag(t_f[1]) - (mag(f[2]) - mag(f[0]))/mag(f[1]))/125
 print tc_gm_ppm tc_cgs_ppm tc_cascode_ppm tc_switch_ppm tc_lg_ppm tc_ls_ppm tc_load_ppm tc_ld_ppm tc_mixer_ppm tc_detector_ppm
 print g_check tc_terms_ppm tc_joint_ppm tc_rest_ppm rest_input_ppm rest_drain_ppm rest_cascode_ppm tc_slope_ppm tc_ppm
+* SOURCE RETURN INDUCTANCE
+* Ls is the source return through the bonds to the board, so it spreads with the assembly.
+* Each case runs the loop's search in .ac for the code that gives 12 dB, one bit at a time
+* from the MSB, then reads the code between the one found and the next, or past code 0 or 31.
+destroy all
+alterparam vac=1
+alterparam rsrc=50
+alterparam iload=0
+alterparam iport1=0
+alterparam iport2=0
+reset
+op
+let ls_now = @l.xloads.xls.l1[inductance]
+set ls_nominal = "$&ls_now"
+destroy all
+foreach delta 0 -0.2 -0.1 0.1 0.2
+  if $delta < 0
+    set case = minus
+  else
+    set case = plus
+  end
+  let ls_case = $ls_nominal + $delta*1e-9
+  alterparam ls_return = $&ls_case
+
+  * noise at code 16
+  alterparam b0=0
+  alterparam b1=0
+  alterparam b2=0
+  alterparam b3=0
+  alterparam b4=1
+  reset
+  noise v(mix) vs lin 1 2.44e9 2.44e9 1
+  let source_share = onoise_rs^2*290/(@rs[temp] + 273.15)
+  let nf_now = 10*log10(1 + (onoise_spectrum^2 - onoise_rs^2)/source_share)
+  set nf16 = "$&nf_now"
+  destroy all
+
+  * search for 12 dB, whose first step is code 16
+  set code = 0
+  foreach weight 16 8 4 2 1
+    let try = $code + $weight
+    foreach k 0 1 2 3 4
+      let bit = floor(try/2^$k) - 2*floor(try/2^($k + 1))
+      alterparam b$k = $&bit
+    end
+    reset
+    ac lin 1 2.44e9 2.44e9
+    let gain_try = db(vm(mix)/0.5)
+    if $weight = 16
+      set gain16 = "$&gain_try"
+    end
+    if gain_try < 12
+      set code = "$&try"
+    end
+    destroy all
+  end
+  let low = $code
+  if low > 30
+    let low = 30
+  end
+  set low = "$&low"
+  foreach step 0 1
+    let try = $low + $step
+    foreach k 0 1 2 3 4
+      let bit = floor(try/2^$k) - 2*floor(try/2^($k + 1))
+      alterparam b$k = $&bit
+    end
+    reset
+    ac lin 1 2.44e9 2.44e9
+    let gain_try = db(vm(mix)/0.5)
+    set gain_step$step = "$&gain_try"
+    destroy all
+  end
+  let code_for_12 = $low + (12 - $gain_step0)/($gain_step1 - $gain_step0)
+
+  if $delta = 0
+    set gain16_nominal = "$gain16"
+    set nf16_nominal = "$nf16"
+    let ls_nh = $ls_nominal*1e9
+    echo "ls_nominal_nh = $&ls_nh"
+    echo "ls_code_nominal = $&code_for_12"
+  else
+    let size = 10*abs($delta)
+    set name = "{$case}0p$&size"
+    let gain_change = $gain16 - $gain16_nominal
+    let nf_change = $nf16 - $nf16_nominal
+    echo "gain_ls_{$name}_db = $&gain_change"
+    echo "nf_ls_{$name}_db = $&nf_change"
+    echo "code_ls_{$name} = $&code_for_12"
+  end
+  if $delta = -0.2
+    echo "ls_code_minus = $&code_for_12"
+  end
+  if $delta = 0.2
+    echo "ls_code_plus = $&code_for_12"
+
+    * noise at the code the loop lands on
+    let landing = floor(code_for_12 + 0.5)
+    if landing > 31
+      let landing = 31
+    end
+    foreach k 0 1 2 3 4
+      let bit = floor(landing/2^$k) - 2*floor(landing/2^($k + 1))
+      alterparam b$k = $&bit
+    end
+    echo "ls_plus_landing_code = $&landing"
+    reset
+    noise v(mix) vs lin 1 2.44e9 2.44e9 1
+    let source_share = onoise_rs^2*290/(@rs[temp] + 273.15)
+    let nf_ls_plus_db = 10*log10(1 + (onoise_spectrum^2 - onoise_rs^2)/source_share)
+    print nf_ls_plus_db
+    destroy all
+  end
+end
+alterparam ls_return = $ls_nominal
 .endc
+
+* SOURCE RETURN INDUCTANCE
+.param ls_return=0.4n
 .end
