@@ -630,10 +630,13 @@ foreach delta 0 -0.2 -0.1 0.1 0.2
   if $delta = 0.2
     echo "ls_code_plus = $&code_for_12"
 
-    * noise at the code the loop lands on
+    * noise at the code nearest 12 dB
     let landing = floor(code_for_12 + 0.5)
     if landing > 31
       let landing = 31
+    end
+    if landing < 0
+      let landing = 0
     end
     foreach k 0 1 2 3 4
       let bit = floor(landing/2^$k) - 2*floor(landing/2^($k + 1))
@@ -648,7 +651,6 @@ foreach delta 0 -0.2 -0.1 0.1 0.2
     destroy all
   end
 end
-alterparam ls_return = $ls_nominal
 .endc
 
 * SOURCE RETURN INDUCTANCE
