@@ -4,7 +4,7 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged plots sar-bench sar-reset flow cal-phases retrim-ends
+.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged plots sar-bench sar-reset flow cal-phases retrim-ends ramp-cal
 
 all: cosim layout merged
 
@@ -93,6 +93,15 @@ cal-phases: cosim layout merged
 # Five calibrations and their sweeps a corner, one corner a core.
 retrim-ends: cosim layout merged
 	signoff sim $(CONFIG) retrim --corner tt,ss_hot,ff_hot --at trim_set=5 -j 3 --out build/retrim_ends
+
+# CALIBRATION AFTER A SLOW SUPPLY RAMP AT SS_COLD, OUTSIDE CI
+# The first transient ramps vdd over 100 us and waits 300 us with en low, at a 20 ns step and
+# without a carrier. Every node voltage at its last point goes into the calibration transient
+# as .ic, so the detectors' coupling caps and keeper, park, sel_rail, the gate bias and mix start
+# where the ramp left them. The state machine starts in reset. supply_ramp=0 is the same
+# calibration from a steady supply.
+ramp-cal: cosim layout merged
+	signoff sim $(CONFIG) calibrate --corner ss_cold --samples 0 --at supply_ramp=0,1 -j 2 --out build/ramp_cal
 
 # OFFSET SIGMA FROM 48 SAMPLES, OUTSIDE CI
 # Runs both offset rows, at 27 and at 85 C, 96 samples in all. A sample took about 5 minutes

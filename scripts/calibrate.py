@@ -20,9 +20,18 @@ LOOP_NODES = ("strobe_logic", "decision", "xfe.det_a", "xfe.det_b", "xfe.nbias",
 CAL_BITS = 5
 TRANSIENT_MAX_STEP = 20e-12    # 40 ps moved the first strobe's pair by 0.8 mV and the tt code from 15 to 18
 
+# SLOW SUPPLY RAMP AHEAD OF THE CALIBRATION (make ramp-cal, --at supply_ramp=1)
+RAMP_TIME = 100e-6
+RAMP_WAIT = 300e-6    # vdd final to the calibration's start, en follows ENABLE_TIME later
+RAMP_MAX_STEP = 20e-9
 
-def calibration_deck(corner, temp=None, supply=None, gain_window=True):
-    """benches/frontend/calibration.sp at the corner, or at another temperature and supply of its process."""
+
+def calibration_deck(corner, temp=None, supply=None, gain_window=True, initial_state=""):
+    """benches/frontend/calibration.sp at the corner, or at another temperature and supply of its process.
+
+    initial_state holds .ic lines, written to the run folder where the deck includes them.
+    """
+    (corner.directory / "initial_state.ic").write_text(initial_state)
     stop = frontend.ENABLE_TIME + frontend.CAL_CYCLES * frontend.CLOCK_PERIOD
     stop += SETTLE_AFTER_DONE + GAIN_WINDOW if gain_window else 20e-9
     # make cal-phases moves the tone against the clock (--at tone_phase=DEGREES)
@@ -41,6 +50,13 @@ def calibration_deck(corner, temp=None, supply=None, gain_window=True):
     if supply is not None:
         parameters["supply"] = supply
     return frontend.deck(corner, "calibration", parameters), stop
+
+
+def ramp_state(corner):
+    """State of the front end after a slow supply ramp and a wait with en low, as .ic lines."""
+    parameters = {"ramp_time": RAMP_TIME, "wait_time": RAMP_WAIT, "max_step": RAMP_MAX_STEP}
+    frontend.run(frontend.deck(corner, "supply_ramp", parameters), "supply_ramp", corner.directory)
+    return frontend.initial_conditions((corner.directory / "supply_ramp.raw").read_text())
 
 
 def code_lines(code, vdd):
@@ -93,7 +109,8 @@ def main():
     corner = frontend.Corner()
     directory = corner.directory
 
-    deck, stop = calibration_deck(corner)
+    ramp = float(os.environ.get("SIGNOFF_SUPPLY_RAMP", "0")) > 0
+    deck, stop = calibration_deck(corner, initial_state=ramp_state(corner) if ramp else "")
     log = frontend.run(deck, "calibration", directory)
     figures = measure.read_figures(log, ["t_enable", "t_done", "code", "window_start", "gate_first", "gate_final"])
     code = int(round(figures["code"]))

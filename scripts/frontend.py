@@ -112,6 +112,30 @@ def deck(corner, name, parameters=None):
             + "\n".join(lines) + "\n" + body.replace("$ROOT", str(ROOT)))
 
 
+def initial_conditions(raw_text, skip=("vdd",)):
+    """.ic lines that hold every node voltage of an ASCII raw file at its last point.
+
+    Nodes inside a device model (NAME#body) are left to the operating point.
+    """
+    lines = raw_text.splitlines()
+    try:
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except ValueError:
+        raise measure.MeasureError("not an ASCII raw file")
+    variables = [line.split() for line in lines[start:values_at]]
+    values = [line.split()[-1] for line in lines[values_at + 1:] if line.strip()]
+    if not variables or len(values) < len(variables) or len(values) % len(variables):
+        raise measure.MeasureError("raw file without whole points")
+    last = values[-len(variables):]
+    ic = []
+    for (_, name, kind), value in zip(variables, last):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and node and "#" not in name and node.group(1) not in skip:
+            ic.append(f".ic v({node.group(1)})={float(value):.9g}")
+    return "\n".join(ic) + "\n"
+
+
 def code_bits(code):
     """Trim bits as the decks' parameters code_b0 to code_b4, LSB first."""
     if not 0 <= code < 32:

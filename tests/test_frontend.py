@@ -83,6 +83,21 @@ class PlainDecks(unittest.TestCase):
             frontend.code_bits(32)
 
 
+class InitialState(unittest.TestCase):
+    RAW = ("Title: ramp\nPlotname: Transient Analysis\nNo. Variables: 5\nNo. Points: 2\nVariables:\n"
+           "\t0\ttime\ttime\n\t1\tv(vdd)\tvoltage\n\t2\tv(xfe.xdetectors.gbias)\tvoltage\n"
+           "\t3\tv(m.xfe.xm1.msky130_fd_pr__nfet_01v8#body)\tvoltage\n\t4\ti(vdd)\tcurrent\nValues:\n"
+           " 0\t3.9e-04\n\t1.62\n\t0.5\n\t0.0\n\t-1e-06\n\n"
+           " 1\t4.0e-04\n\t1.62\n\t0.51\n\t0.0\n\t-1e-06\n")
+
+    def test_last_point_of_each_node(self):
+        self.assertEqual(frontend.initial_conditions(self.RAW), ".ic v(xfe.xdetectors.gbias)=0.51\n")
+
+    def test_cut_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            frontend.initial_conditions(self.RAW[:-8])
+
+
 class Sweep(unittest.TestCase):
     def log(self, skip=None):
         lines = []

@@ -36,6 +36,10 @@ Abridge_out [d_done d_strobe d_det_en d_sel_cal d_c4 d_c3 d_c2 d_c1 d_c0]
 + [done_logic strobe_logic det_en_logic sel_cal_logic code4_logic code3_logic code2_logic code1_logic code0_logic] to_analog
 .model to_analog dac_bridge out_low=0 out_high={supply} t_rise=100p t_fall=100p
 
+* STATE AT THE START
+* Empty unless the run follows a slow supply ramp (calibrate.py, supply_ramp).
+.include initial_state.ic
+
 .control
 set num_threads=1
 
