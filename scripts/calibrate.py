@@ -21,8 +21,11 @@ CAL_BITS = 5
 TRANSIENT_MAX_STEP = 20e-12    # 40 ps moved the first strobe's pair by 0.8 mV and the tt code from 15 to 18
 
 
-def calibration_deck(corner, temp=None, supply=None, gain_window=True):
-    """benches/frontend/calibration.sp at the corner, or at another temperature and supply of its process."""
+def calibration_deck(corner, temp=None, supply=None, gain_window=True, interferer_dbm=None, interferer_offset=1e6):
+    """benches/frontend/calibration.sp at the corner, or at another temperature and supply of its process.
+
+    interferer_dbm puts a second tone at the antenna, interferer_offset above the calibration tone.
+    """
     stop = frontend.ENABLE_TIME + frontend.CAL_CYCLES * frontend.CLOCK_PERIOD
     stop += SETTLE_AFTER_DONE + GAIN_WINDOW if gain_window else 20e-9
     # make cal-phases moves the tone against the clock (--at tone_phase=DEGREES)
@@ -30,6 +33,8 @@ def calibration_deck(corner, temp=None, supply=None, gain_window=True):
     parameters = {
         "cal_amp": measure.source_amplitude(frontend.CAL_TONE_DBM),
         "ant_amp": measure.source_amplitude(frontend.ANTENNA_TONE_DBM),
+        "int_amp": 0 if interferer_dbm is None else measure.source_amplitude(interferer_dbm),
+        "int_offset": interferer_offset,
         "tone_delay": phase / 360 / frontend.FREQUENCY,
         "t_enable": frontend.ENABLE_TIME,
         "stop": stop,

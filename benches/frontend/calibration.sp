@@ -1,7 +1,8 @@
 Calibration of the whole front end with its state machine in the loop
 
 * The script puts the models, the cells and these parameters ahead of the circuit:
-* supply, run_temp, cal_amp, ant_amp, tone_delay, t_enable, stop, settle_after_done, max_step.
+* supply, run_temp, cal_amp, ant_amp, int_amp, int_offset, tone_delay, t_enable, stop,
+* settle_after_done, max_step.
 .param freq=2.44g
 
 * FRONT END AND ITS LOADS
@@ -23,8 +24,10 @@ Ren en_source en_logic 50
 Bcal cal_source 0 V = {cal_amp}*sin(2*pi*freq*(time - tone_delay))*(time >= tone_delay ? 1 : 0)*(v(done_logic) < {supply/2} ? 1 : 0)
 Rcal cal_source cal 50
 
-* ANTENNA TEST TONE
-Vant ant_source 0 SIN(0 {ant_amp} {freq})
+* ANTENNA TEST TONE AND INTERFERER
+* The interferer sits int_offset above the tone and starts with it at a zero crossing; int_amp is 0
+* in a clean run.
+Bant ant_source 0 V = {ant_amp}*sin(2*pi*freq*time) + {int_amp}*sin(2*pi*(freq + int_offset)*time)
 Rant ant_source ant 50
 
 * STATE MACHINE, CO-SIMULATED
