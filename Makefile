@@ -4,7 +4,7 @@ RTL := rtl/calibration_sar.sv
 CONFIG := signoff/didztc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged plots sar-bench sar-reset flow cal-phases retrim-ends
+.PHONY: all cosim lint unit sim test clean crossings layout layout-png offset-48 merged plots sar-bench sar-reset flow cal-phases interferer-levels retrim-ends
 
 all: cosim layout merged
 
@@ -88,6 +88,12 @@ plots: cosim layout merged layout-png
 # CALIBRATION AT THREE TONE PHASES, OUTSIDE CI
 cal-phases: cosim layout merged
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0 --at tone_phase=0,120,240 -j 3 --out build/cal_phases
+
+# CALIBRATION WITH WEAKER INTERFERERS AND AT ANOTHER TONE PHASE, OUTSIDE CI
+# Three calibrations a run, two runs at once.
+interferer-levels: cosim layout merged
+	signoff sim $(CONFIG) interferer --corner tt --samples 0 --at interferer_dbm=-20,-25,-30,-35 -j 2 --out build/interferer_levels
+	signoff sim $(CONFIG) interferer --corner tt --samples 0 --at tone_phase=180 --at interferer_dbm=-10,-25,-30,-35 -j 2 --out build/interferer_phase
 
 # ONE TRIM AT EACH END OF THE RANGES AND AT 27 C, OUTSIDE CI
 # Five calibrations and their sweeps a corner, one corner a core.
