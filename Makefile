@@ -90,7 +90,7 @@ cal-phases: cosim layout merged
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0 --at tone_phase=0,120,240 -j 3 --out build/cal_phases
 
 # CALIBRATION WITH WEAKER INTERFERERS AND AT ANOTHER TONE PHASE, OUTSIDE CI
-# Three calibrations a run, two runs at once.
+# Three calibrations a run and two runs at once, about an hour in all.
 interferer-levels: cosim layout merged
 	signoff sim $(CONFIG) interferer --corner tt --samples 0 --at interferer_dbm=-20,-25,-30,-35 -j 2 --out build/interferer_levels
 	signoff sim $(CONFIG) interferer --corner tt --samples 0 --at tone_phase=180 --at interferer_dbm=-10,-25,-30,-35 -j 2 --out build/interferer_phase
