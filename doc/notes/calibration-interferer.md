@@ -14,7 +14,7 @@ In calibration mode the antenna arm of the switch is off, but a phone transmitti
 
 The row cal_interferer_db (within 0.2 dB) fails at -1.04 dB. The isolation from ant to rf as loaded is 35.2 dB, and the calibration port reaches rf at -11.9 dB, so the interferer arrives 18.3 dB under the tone and the envelope at mix beats by about +1.0 and -1.1 dB. Detector A sees the tone alone.
 
-The 5 MHz run keeps the clean code only through the beat's phase at the strobes. With the calibration tone moved by 180 degrees against the clock and the interferer (`--at tone_phase=180`), the clean run still picks code 18 and the 5 MHz run picks 15 (-0.57 dB), as the next section shows.
+The 5 MHz run keeps the clean code only through the beat's phase at the strobes. With the calibration tone moved by 180 degrees against the clock and the interferer (`--at tone_phase=180`), the clean run still picks code 18 and the 5 MHz run picks 15 (-0.57 dB), as the table of levels below shows.
 
 ## Reading the loop
 
