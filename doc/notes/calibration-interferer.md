@@ -16,6 +16,15 @@ The row cal_interferer_db (within 0.2 dB) fails at -1.04 dB. The isolation from 
 
 The 5 MHz run keeps the clean code only through the beat's phase at the strobes. With the calibration tone moved by 180 degrees against the clock and the interferer (`--at tone_phase=180`), the clean run still picks code 18 and the 5 MHz run picks 15 (-0.57 dB), as the table of levels below shows.
 
+The row runs at tt alone, because three calibrations take about 13 minutes a corner. The other corners fail as well (`signoff sim signoff/didztc.toml interferer --corner ss_cold,ss_hot,ff_hot -j 2 --samples 0`, commit e378787, 2026-12-24), and ss_hot is the worst, with 3.3 dB less isolation than tt:
+
+| Corner | Isolation as loaded (dB) | Code clean, 1 MHz, 5 MHz | Shift at 1 MHz (dB) | Shift at 5 MHz (dB) |
+|---|---|---|---|---|
+| tt | 35.2 | 18, 13, 18 | -1.04 | 0.00 |
+| ss_cold | 34.6 | 15, 13, 14 | -0.46 | -0.22 |
+| ss_hot | 31.9 | 23, 15, 22 | -1.61 | -0.19 |
+| ff_hot | 35.3 | 17, 13, 18 | -0.80 | +0.23 |
+
 ## Reading the loop
 
 det_a and det_b are the preamplifier's outputs, so they move equally and oppositely and the pair det_b less det_a is what the comparator reads. Up to the first strobe both runs hold code 16, and the pair of the 1 MHz run differs from the clean one by a beat that reaches +17 mV near 800 ns. The 5 MHz beat is about 6 mV peak at the pair, because the detector passes less of it. Near code 18 one trim step is 0.21 dB and 4.4 mV at the pair, so the 1 MHz beat spans about four steps each way.
@@ -46,7 +55,7 @@ The same calibrations were repeated with the level moved, at the bench's phase a
 
 At 0 degrees and -30 or -35 dBm every decision is the clean one, so the pair less the clean pair is the beat itself, sampled at the five strobes. A fit of a sine at the offset gives 1.93 and 1.08 mV peak at 1 MHz and 0.65 and 0.37 mV at 5 MHz. Both scale with the interferer's amplitude, so at -10 dBm the beat is 19.3 mV (4.4 steps, 0.9 dB) at 1 MHz and 6.5 mV (0.3 dB) at 5 MHz. At -25 dBm the 1 MHz beat adds about 3 mV at strobe 4, past the clean margin of 2.8 mV, and the search ends one step low.
 
-The row allows 0.2 dB, just under one step, so it holds only while no decision flips. The clean run's smallest margin is 1.5 mV, at the last strobe. A beat under it flips nothing at any phase, which needs the 1 MHz beat 22 dB under its level at -10 dBm, so an isolation of at least 57.4 dB as loaded. -35 dBm (60.2 dB) meets it with 0.4 mV to spare. The 60 dB aimed at for a series-shunt-series antenna arm meets it by about as much, provided that it holds with lna_core loading rf, where the present arm reads 1.5 dB less than the 36.7 dB measured between 50 ohm ports (design review, Review of the second landing, P4). A mismatch sample with a smaller margin would need more. A beat under half a step (2.2 mV) moves the code by one step at most, whatever the margins, which needs 54 dB.
+The row allows 0.2 dB, just under one step, so it holds only while no decision flips. The clean run's smallest margin is 1.5 mV, at the last strobe. A beat under it flips nothing at any phase, which needs the 1 MHz beat 22 dB under its level at -10 dBm, so an isolation of at least 57.4 dB as loaded. -35 dBm (60.2 dB) meets it with 0.4 mV to spare. The 60 dB aimed at for a series-shunt-series antenna arm meets it by about as much, provided that it holds with lna_core loading rf, where the present arm reads 1.5 dB less than the 36.7 dB measured between 50 ohm ports (design review, Review of the second landing, P4). A mismatch sample with a smaller margin would need more, and so does ss_hot, whose isolation is 3.3 dB lower. A beat under half a step (2.2 mV) moves the code by one step at most, whatever the margins, which needs 54 dB.
 
 ## What the state machine can do
 
