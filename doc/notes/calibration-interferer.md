@@ -16,7 +16,7 @@ The row cal_interferer_db (within 0.2 dB) fails at -1.04 dB. The isolation from 
 
 The 5 MHz run keeps the clean code only through the beat's phase at the strobes. With the calibration tone moved by 180 degrees against the clock and the interferer (`--at tone_phase=180`), the clean run still picks code 18 and the 5 MHz run picks 15 (-0.57 dB), as the table of levels below shows.
 
-The row runs at tt alone, because three calibrations take about 13 minutes a corner. The other corners fail as well (`signoff sim signoff/didztc.toml interferer --corner ss_cold,ss_hot,ff_hot -j 2 --samples 0`, commit e378787, 2026-12-24), and ss_hot is the worst, with 3.3 dB less isolation than tt:
+The row runs at tt alone, because three calibrations take about 13 minutes a corner. The other corners fail as well (`signoff sim signoff/didztc.toml interferer --corner ss_cold,ss_hot,ff_hot -j 2 --samples 0`, commit 552bf20, 2026-12-24), and ss_hot is the worst, with 3.3 dB less isolation than tt:
 
 | Corner | Isolation as loaded (dB) | Code clean, 1 MHz, 5 MHz | Shift at 1 MHz (dB) | Shift at 5 MHz (dB) |
 |---|---|---|---|---|
