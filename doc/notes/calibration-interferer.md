@@ -43,7 +43,7 @@ The clean run decides the MSB with 2.8 mV to spare. The beat adds 13.8 mV at the
 
 ## Level that the loop tolerates
 
-The same calibrations were repeated with the level moved, at the bench's phase and with the calibration tone moved by 180 degrees (`make interferer-levels` runs both sets with their clean runs; the figures here come from the interferer calibrations run alone through the bench's functions at tt, 2026-12-24). The bench itself with `--at interferer_dbm=-30 --at tone_phase=180` at tt gave the same codes and strobe levels, clean run included (commit 552bf20, 2026-12-24). The clean run picks code 18 at both phases, and one step there is 0.21 dB.
+The same calibrations were repeated with the level moved, at the bench's phase and with the calibration tone moved by 180 degrees (`make interferer-levels` runs both sets with their clean runs; the figures here come from the interferer calibrations run alone through the bench's functions at tt, 2026-12-24). The bench itself with `--at interferer_dbm=-30 --at tone_phase=180` at tt gave the same codes and strobe levels, clean run included (commit daa0035, 2026-12-24). The clean run picks code 18 at both phases, and one step there is 0.21 dB.
 
 | Level at the antenna (dBm) | Same as an isolation of (dB) | 1 MHz, 0 deg | 5 MHz, 0 deg | 1 MHz, 180 deg | 5 MHz, 180 deg |
 |---|---|---|---|---|---|
