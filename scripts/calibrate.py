@@ -26,9 +26,11 @@ RAMP_WAIT = 300e-6    # vdd final to the calibration's start, en follows ENABLE_
 RAMP_MAX_STEP = 20e-9
 
 
-def calibration_deck(corner, temp=None, supply=None, gain_window=True, initial_state=""):
+def calibration_deck(corner, temp=None, supply=None, gain_window=True, interferer_dbm=None, interferer_offset=1e6,
+                     initial_state=""):
     """benches/frontend/calibration.sp at the corner, or at another temperature and supply of its process.
 
+    interferer_dbm puts a second tone at the antenna, interferer_offset above the calibration tone.
     initial_state holds .ic lines, written to the run folder where the deck includes them.
     """
     (corner.directory / "initial_state.ic").write_text(initial_state)
@@ -39,6 +41,8 @@ def calibration_deck(corner, temp=None, supply=None, gain_window=True, initial_s
     parameters = {
         "cal_amp": measure.source_amplitude(frontend.CAL_TONE_DBM),
         "ant_amp": measure.source_amplitude(frontend.ANTENNA_TONE_DBM),
+        "int_amp": 0 if interferer_dbm is None else measure.source_amplitude(interferer_dbm),
+        "int_offset": interferer_offset,
         "tone_delay": phase / 360 / frontend.FREQUENCY,
         "t_enable": frontend.ENABLE_TIME,
         "stop": stop,
