@@ -1,10 +1,14 @@
 Calibration pad alone: attenuation between 50 ohm ports at 2.44 GHz
 
+.include $ROOT/tb/bond_pads.spice
+
+vsup vdd 0 {vdd}
 vs src 0 dc 0 ac 1
 rs src cal 50
+xbond cal 0 bond_pad
 rload pad_out 0 50
 
-xpad cal pad_out 0 cal_pad
+xpad cal pad_out vdd 0 cal_pad
 
 .control
 set num_threads=1

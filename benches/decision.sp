@@ -39,8 +39,8 @@ cwnbias nbias 0 40f
 vramp ramp 0 pwl(0 0 20n 1)
 bcal cal_src 0 v = {amp_cal}*v(ramp)*sin(2*pi*freq*time + {phase}*pi/180)
 rcal cal_src cal 50
-xpad cal pad_out 0 cal_pad
-xsw ant pad_out rf sel_ant sel_cal 0 antenna_switch
+xpad cal pad_out vdd 0 cal_pad
+xsw ant pad_out rf sel_ant sel_cal vdd 0 antenna_switch
 vselcal sel_cal 0 {vdd}
 vselant sel_ant 0 0
 rant ant 0 50

@@ -3,6 +3,7 @@ RF path from antenna pad to mixer input, antenna mode
 .include $ROOT/tb/coil.spice
 .include $ROOT/tb/mixer_quad.spice
 .include $ROOT/tb/rf_loads.spice
+.include $ROOT/tb/bond_pads.spice
 
 .param vsup={vdd}
 .param vac=1 iport1=0 iport2=0 iload=0 rsrc=50 enon=1
@@ -14,6 +15,7 @@ RF path from antenna pad to mixer input, antenna mode
 vdd vdd 0 {vsup}
 vs src_in 0 dc 0 ac {vac}
 rs src_in ant {rsrc}
+xbond ant 0 bond_pad
 ven en_in 0 dc {vsup*enon} pwl(0 0 20n 0 20.1n {vsup})
 venb en_b_in 0 dc {vsup*(1-enon)} pwl(0 {vsup} 20n {vsup} 20.1n 0)
 renb en_b_in en_b 50
@@ -23,7 +25,7 @@ vselcal selcal 0 0
 
 * REFERENCE AND PATH
 xref en ibias nbias pbias vdd 0 ptat_reference
-xsw ant pad_out rf selant selcal 0 antenna_switch
+xsw ant pad_out rf selant selcal vdd 0 antenna_switch
 xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en en_b ibias vdd 0 lna_core
 xloads rf lg src drain mix vdd 0 rf_loads
 
@@ -70,9 +72,9 @@ rb4b b4bn c4b 500
 * mixer and detector. The detector copy has a reference and a supply of its own,
 * because a second load on nbias moves the detector on mix, and its input is a
 * coupling capacitor, so 1 Gohm gives its node a DC level.
-xswr antr padr 0 selant selcal 0 antenna_switch
+xswr antr padr 0 selant selcal vdd 0 antenna_switch
 ir 0 antr dc 1m ac {iload}
-xsws 0 pads rfs selant selcal 0 antenna_switch
+xsws 0 pads rfs selant selcal vdd 0 antenna_switch
 irs 0 rfs dc 0 ac {iload}
 xloadr lgr 0 lsr ldr mixr 0 0 rf_loads
 ilg 0 lgr 1m

@@ -1,10 +1,39 @@
-.subckt antenna_switch ant pad_out rf sel_ant sel_cal vss
+.subckt antenna_switch ant pad_out rf sel_ant sel_cal vdd vss
+
+* The series gates are fed through resistors. A gate that a select driver holds through a few
+* hundred ohm couples drain to source through Cgd and Cgs, and that path alone held ant to rf at
+* 37 dB in calibration mode. With the gate floating at RF the shunt of the off arm sets the isolation.
 
 * SERIES SWITCHES
-xsant ant sel_ant rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=58 ad=58 ps=411.6 pd=411.6   ; 200 um, Ron near 3.9 ohm
-xscal pad_out sel_cal rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=58 ad=58 ps=411.6 pd=411.6
+xsant ant ga rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=33 ad=33 ps=206.6 pd=206.6    ; 200 um, Ron near 3.9 ohm
+xscal pad_out gc rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=33 ad=33 ps=206.6 pd=206.6
 
 * SHUNT SWITCHES
-xhant ant sel_cal vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 as=14.5 ad=14.5 ps=102.9 pd=102.9    ; 50 um
-xhcal pad_out sel_ant vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 as=14.5 ad=14.5 ps=102.9 pd=102.9
+* 400 um, about 2 ohm on, for 67 dB from ant to rf in calibration mode at tt
+xhant ant sel_cal vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 as=66 ad=66 ps=413.2 pd=413.2
+xhcal pad_out sel_ant vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 as=66 ad=66 ps=413.2 pd=413.2
+
+* GATE FEEDS
+* 21 kohm against about 0.35 pF of gate, so a series gate settles within 25 ns of its select.
+xrga sel_ant ga vss sky130_fd_pr__res_high_po_0p35 l=20
+xrgc sel_cal gc vss sky130_fd_pr__res_high_po_0p35 l=20
+
+* DC PATH AT THE ANTENNA
+* 41 kohm holds ant, and rf through the arm, at vss. Its noise current is 0.12% of the 50 ohm
+* source's, under 0.01 dB of noise figure.
+xrdc ant vss vss sky130_fd_pr__res_high_po_0p35 l=40
+
+* ESD DIODES
+* 10 by 4 um each, 28 um of junction edge. Together about 75 fF at ant (55 fF for the n+ diode at
+* 0 V, 20 fF for the p+ diode 1.8 V reverse), half of what the pad adds, which the input match
+* takes up. They steer a discharge into vss and vdd, and the chip's rail clamp carries it.
+xdn vss ant sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=28
+xdp ant vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=28
+
+* MATCHING LOAD AT PAD_OUT
+* The same diodes and a MIM for the assumed 150 fF bond pad, so the LNA sees the same source from
+* either arm and the calibration holds for the antenna path.
+xdnc vss pad_out sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=28
+xdpc pad_out vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=28
+xcpad pad_out vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6    ; 150 fF
 .ends antenna_switch

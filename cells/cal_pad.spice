@@ -1,4 +1,4 @@
-.subckt cal_pad cal pad_out vss
+.subckt cal_pad cal pad_out vdd vss
 
 * Detector A reads cal, so the LNA sees the series and output arms alone as the pad's
 * source, against the antenna's 50 ohm. They are n+ diffusion because its corner spread
@@ -16,4 +16,10 @@ xsi3 cal vss vss sky130_fd_pr__res_high_po_5p73 l=3.14
 * which centres the four corners' gain at balance (note on the calibration pad in n+ diffusion).
 xse cal pad_out vss sky130_fd_pr__res_generic_nd w=6 l=5.03
 xso pad_out vss vss sky130_fd_pr__res_generic_nd w=6 l=5.05
+
+* ESD DIODES
+* The same pair as at ant, 10 by 4 um each, about 75 fF at cal. Detector A reads cal itself, so
+* their capacitance moves the tone at both detectors alike.
+xdn vss cal sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=28
+xdp cal vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=28
 .ends cal_pad

@@ -66,8 +66,8 @@ xcpark_g park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcpark_h park vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * BLOCKS
-Xswitch ant pad_out rf sel_ant sel_cal vss antenna_switch
-Xpad cal pad_out vss cal_pad
+Xswitch ant pad_out rf sel_ant sel_cal vdd vss antenna_switch
+Xpad cal pad_out vdd vss cal_pad
 Xlna rf lg src drain mix c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b en en_b ibias vdd vss lna_core
 Xreference en ibias nbias pbias vdd vss ptat_reference
 Xdetectors cal mix det_a det_b en nbias det_en vdd vss envelope_detectors

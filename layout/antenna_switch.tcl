@@ -1,9 +1,14 @@
 set series_w 200    ;# xsant, xscal
 set series_nf 20
-set shunt_w 50      ;# xhant, xhcal
-set shunt_nf 5
+set shunt_w 400     ;# xhant, xhcal
+set shunt_nf 40
 set gate_l 0.15
 set spacing 2.0     ;# between guard rings
+set feed_l 20       ;# xrga, xrgc
+set hold_l 40       ;# xrdc
+set diode_w 4       ;# xdn, xdp, xdnc, xdpc
+set diode_l 10
+set mim_side 8.6    ;# xcpad
 
 source [file dirname [info script]]/common.tcl
 cellname rename (UNNAMED) antenna_switch
@@ -20,9 +25,11 @@ foreach {name w nf} [list xhant $shunt_w $shunt_nf xsant $series_w $series_nf \
     set x [expr {[dict get $dev($name) x1] + $spacing}]
 }
 set right_edge [expr {$x - $spacing}]
+set top [dict get $dev(xsant) y1]
 
 # RF NETS ON METAL2
-# Upper bands carry ant and pad_out, the lower bands of the series pair carry rf.
+# ant and pad_out take the lower bands of the shunts and the series pair, rf the upper
+# bands of the series pair, and the shunts' upper bands are vss.
 proc join_band {left right lower} {
     global band
     lassign $band($left) low0 low1 high0 high1 lx0 lx1
@@ -34,49 +41,151 @@ proc join_band {left right lower} {
     paint_box metal2 $lx1 $high0 $rx0 $high1
     return [list $lx1 $high0 $rx0 $high1]
 }
-set ant_box [join_band xhant xsant 0]
-set rf_box [join_band xsant xscal 1]
-set pad_box [join_band xscal xhcal 0]
+set ant_box [join_band xhant xsant 1]
+set rf_box [join_band xsant xscal 0]
+set pad_box [join_band xscal xhcal 1]
 
 # GROUND
-# One metal1 rail over the bottom sides of the guard rings, and the shunt sources dropped
-# onto it at the outer ends.
+# One metal1 rail over the bottom sides of the guard rings. The shunts' upper bands leave
+# at the outer ends on metal2 and drop onto it, clear of the lower bands.
 set rail_y0 -0.25
 set rail_y1 0.2
-paint_box metal1 [expr {$strap(xhant) - 1.5}] $rail_y0 [expr {$right_edge + 1.5}] $rail_y1
-lassign $band(xhant) low0 low1 - - x0 -
-paint_box metal2 [expr {$strap(xhant) - 1.5}] $rail_y0 $x0 $low1
-via via1 [expr {$strap(xhant) - 1.4}] $rail_y0 [expr {$strap(xhant) - 0.6}] $rail_y1
-lassign $band(xhcal) low0 low1 - - - x1
-paint_box metal2 $x1 $rail_y0 [expr {$right_edge + 1.5}] $low1
-via via1 [expr {$right_edge + 0.6}] $rail_y0 [expr {$right_edge + 1.4}] $rail_y1
+set row_x0 [expr {$strap(xhant) - 1.5}]
+set row_x1 [expr {$right_edge + 1.5}]
+paint_box metal1 $row_x0 $rail_y0 $row_x1 $rail_y1
+lassign $band(xhant) - - high0 high1 x0 -
+paint_box metal2 $row_x0 $rail_y0 [expr {$strap(xhant) - 0.8}] $high1
+paint_box metal2 $row_x0 $high0 $x0 $high1
+via via1 [expr {$row_x0 + 0.1}] $rail_y0 [expr {$strap(xhant) - 0.9}] $rail_y1
+lassign $band(xhcal) - - high0 high1 - x1
+paint_box metal2 [expr {$x1 + 0.3}] $rail_y0 $row_x1 $high1
+paint_box metal2 $x1 $high0 $row_x1 $high1
+via via1 [expr {$x1 + 0.4}] $rail_y0 [expr {$row_x1 - 0.1}] $rail_y1
 
-# GATE BUSES ON METAL3
-# sel_ant runs above the row and sel_cal below it. Each strap rises to metal3 at the
-# middle of its device, in the gap between the bands.
-set top [dict get $dev(xsant) y1]
-set ant_bus_y [expr {$top + 1.0}]
-set cal_bus_y [expr {$rail_y0 - 1.2}]
-foreach {name bus} {xsant ant xhcal ant xscal cal xhant cal} {
-    lassign $band($name) - low1 high0 -
-    set y [expr {($low1 + $high0) / 2.0}]
-    via_stack $strap($name) $y 3
-    set bus_y [set ${bus}_bus_y]
-    paint_box metal3 [expr {$strap($name) - 0.2}] [expr {min($y, $bus_y)}] \
-        [expr {$strap($name) + 0.2}] [expr {max($y, $bus_y)}]
+# GATES
+# Each strap rises over the top of its ring. The series gates go up on metal2 to their
+# feed resistors, which stand in a row above the devices.
+set via_y [expr {$top + 0.6}]
+foreach name {xhant xsant xscal xhcal} {
+    paint_box metal1 [expr {$strap($name) - 0.15}] [expr {$top - 1.0}] [expr {$strap($name) + 0.15}] $via_y
 }
-set bus_x0 [expr {$strap(xhant) - 1.5}]
-set bus_x1 [expr {$right_edge + 1.5}]
+set res_y [expr {$top + 2.0}]
+proc feed {name device} {
+    global strap via_y res_y feed_l
+    set x $strap($device)
+    box [expr {$x - 0.175}] $res_y [expr {$x - 0.175}] $res_y
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $feed_l guard 0
+    via_stack $x $via_y 2
+    via_stack $x [expr {$res_y + 1.08}] 2
+    paint_box metal2 [expr {$x - 0.25}] [expr {$via_y - 0.25}] [expr {$x + 0.25}] [expr {$res_y + 1.33}]
+    return [expr {$res_y + $feed_l + 3.08}]
+}
+set head_y [feed xrga xsant]
+feed xrgc xscal
+
+# SELECT BUSES
+# sel_ant on metal3 and sel_cal on metal4 above the feed resistors.
+set ant_bus_y [expr {$head_y + 1.5}]
+set cal_bus_y [expr {$head_y + 3.0}]
+set bus_x0 $row_x0
+set bus_x1 $row_x1
 paint_box metal3 $bus_x0 [expr {$ant_bus_y - 0.3}] $bus_x1 [expr {$ant_bus_y + 0.3}]
-paint_box metal3 $bus_x0 [expr {$cal_bus_y - 0.3}] $bus_x1 [expr {$cal_bus_y + 0.3}]
+paint_box metal4 $bus_x0 [expr {$cal_bus_y - 0.3}] $bus_x1 [expr {$cal_bus_y + 0.3}]
+proc rise {x y0 y1 layer} {
+    paint_box $layer [expr {$x - 0.2}] [expr {$y0 - 0.25}] [expr {$x + 0.2}] [expr {$y1 + 0.3}]
+}
+via_stack $strap(xsant) $head_y 3
+rise $strap(xsant) $head_y $ant_bus_y metal3
+via_stack $strap(xscal) $head_y 4
+rise $strap(xscal) $head_y $cal_bus_y metal4
+via_stack $strap(xhcal) $via_y 3
+rise $strap(xhcal) $via_y $ant_bus_y metal3
+via_stack $strap(xhant) $via_y 4
+rise $strap(xhant) $via_y $cal_bus_y metal4
+
+# PARTS BELOW THE RAIL
+# The diodes, the DC path and the MIM stand under the shunts and the calibration series
+# device, and each reaches its band on a metal2 column.
+set low_top -1.2
+proc up_to_band {x y device} {
+    global band
+    lassign $band($device) low0 low1
+    paint_box metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$low0 + 0.5}]
+}
+
+# The kit diode's inner ring is its well tap and the outer ring its guard. Both rings of
+# the n+ diode and the guard of the p+ diode tie up to the rail along their top sides. The
+# p+ diode's well tap ties down to the vdd line, which runs under the DC path.
+set diode_y [expr {$low_top - 0.7 - $diode_l - 0.925}]
+set hold_y [expr {$diode_y - 2.0 - $hold_l - 4.16}]
+set vdd_y [expr {$hold_y - 1.5}]
+proc diode {name type x device} {
+    global diode_w diode_l diode_y vdd_y rail_y0
+    box $x $diode_y $x $diode_y
+    magic::gencell sky130::sky130_fd_pr__diode_$type $name w $diode_w l $diode_l guard 1
+    set inner_top [expr {$diode_y + $diode_l + 0.85}]
+    set outer_top [expr {$diode_y + $diode_l + 1.54}]
+    set ring_x1 [expr {$x + $diode_w + 0.85}]
+    via mcon [expr {$x - 0.2}] [expr {$outer_top - 0.085}] [expr {$ring_x1 + 0.3}] [expr {$outer_top + 0.085}]
+    if {$type eq "pw2nd_05v5"} {
+        via mcon [expr {$x + 0.4}] [expr {$inner_top - 0.085}] [expr {$ring_x1 - 0.4}] [expr {$inner_top + 0.085}]
+        paint_box metal1 [expr {$x - 0.3}] [expr {$inner_top - 0.145}] [expr {$ring_x1 + 0.4}] $rail_y0
+    } else {
+        paint_box metal1 [expr {$x - 0.3}] [expr {$outer_top - 0.145}] [expr {$ring_x1 + 0.4}] $rail_y0
+        via mcon [expr {$x + 0.4}] [expr {$diode_y - 0.085}] [expr {$ring_x1 - 0.4}] [expr {$diode_y + 0.085}]
+        paint_box metal1 [expr {$x + 0.34}] [expr {$diode_y - 0.145}] [expr {$ring_x1 - 0.34}] [expr {$diode_y + 0.145}]
+        set stub [expr {$x + $diode_w / 2.0 + 0.425}]
+        paint_box metal1 [expr {$stub - 0.3}] $vdd_y [expr {$stub + 0.3}] [expr {$diode_y + 0.085}]
+    }
+    set center [expr {$x + $diode_w / 2.0 + 0.425}]
+    set middle [expr {$diode_y + $diode_l / 2.0 + 0.425}]
+    via_stack $center $middle 2
+    up_to_band $center $middle $device
+}
+set x [expr {[dict get $dev(xhant) x0] + 1.2}]
+diode xdp pd2nw_05v5 $x xhant
+diode xdn pw2nd_05v5 [expr {$x + 7.5}] xhant
+set x [expr {[dict get $dev(xhcal) x1] - 1.2 - $diode_w - 0.85}]
+diode xdpc pd2nw_05v5 $x xhcal
+diode xdnc pw2nd_05v5 [expr {$x - 7.5}] xhcal
+set vdd_x0 [expr {[dict get $dev(xhant) x0]}]
+set vdd_x1 [expr {[dict get $dev(xhcal) x1]}]
+paint_box metal1 $vdd_x0 [expr {$vdd_y - 0.3}] $vdd_x1 [expr {$vdd_y + 0.3}]
+
+# The DC path hangs under xhant below the diodes: its upper head rises to the rail on
+# metal1 and its lower head reaches ant on metal2.
+set hold_x [expr {[dict get $dev(xhant) x0] + 16.0}]
+box $hold_x $hold_y $hold_x $hold_y
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrdc l $hold_l guard 0
+set hold_center [expr {$hold_x + 0.175}]
+paint_box metal1 [expr {$hold_center - 0.15}] [expr {$hold_y + $hold_l + 2.2}] [expr {$hold_center + 0.15}] $rail_y0
+via_stack $hold_center [expr {$hold_y + 1.08}] 2
+up_to_band $hold_center [expr {$hold_y + 1.08}] xhant
+
+# The MIM stands under xscal. Its top plate leaves on metal4 to the left and comes down to
+# metal2 beside the plate, and its bottom plate's metal4 strip drops to the rail.
+set mim_x [expr {[dict get $dev(xscal) x0] + 3.0}]
+set mim_y [expr {$low_top - $mim_side - 0.4}]
+box $mim_x $mim_y $mim_x $mim_y
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpad w $mim_side l $mim_side
+set plate_x [expr {$mim_x - 1.5}]
+set plate_y [expr {$mim_y + $mim_side / 2.0 + 0.2}]
+paint_box metal4 [expr {$plate_x - 0.3}] [expr {$plate_y - 0.6}] [expr {$mim_x + 1.0}] [expr {$plate_y + 0.6}]
+via_stack $plate_x $plate_y 4 2
+paint_box metal2 [expr {$plate_x - 0.25}] [expr {$plate_y - 0.25}] [expr {$plate_x + 0.25}] [expr {[lindex $band(xscal) 0] + 0.5}]
+set strip_x [expr {$mim_x + $mim_side + 1.6}]
+set strip_y [expr {$mim_y + $mim_side / 2.0}]
+via_stack $strip_x $strip_y 4
+paint_box metal1 [expr {$strip_x - 0.25}] [expr {$strip_y - 0.25}] [expr {$strip_x + 0.25}] $rail_y0
 
 # PORTS
 port_label ant metal2 {*}$ant_box 1
 port_label pad_out metal2 {*}$pad_box 2
 port_label rf metal2 {*}$rf_box 3
 port_label sel_ant metal3 $bus_x0 [expr {$ant_bus_y - 0.3}] [expr {$bus_x0 + 0.6}] [expr {$ant_bus_y + 0.3}] 4
-port_label sel_cal metal3 $bus_x0 [expr {$cal_bus_y - 0.3}] [expr {$bus_x0 + 0.6}] [expr {$cal_bus_y + 0.3}] 5
-port_label vss metal1 $bus_x0 $rail_y0 [expr {$bus_x0 + 0.6}] $rail_y1 6
+port_label sel_cal metal4 $bus_x0 [expr {$cal_bus_y - 0.3}] [expr {$bus_x0 + 0.6}] [expr {$cal_bus_y + 0.3}] 5
+port_label vdd metal1 $vdd_x0 [expr {$vdd_y - 0.3}] [expr {$vdd_x0 + 0.6}] [expr {$vdd_y + 0.3}] 6
+port_label vss metal1 $bus_x0 $rail_y0 [expr {$bus_x0 + 0.6}] $rail_y1 7
 
 write_block antenna_switch
 quit -noprompt

@@ -16,6 +16,7 @@ PATTERNS = (
     re.compile(r"^onoise_r\.(?P<device>.+)\.x0\.(?P<part>r(body|head))(_thermal|_1overf)?$"),
     re.compile(r"^onoise_r\.(?P<device>.+)\.(?P<part>r0)(_thermal|_1overf)?$"),
     re.compile(r"^onoise_d\.(?P<device>.+)\.(?P<part>xd\d+\.d\w+?)(_id|_rs|_1overf)?$"),
+    re.compile(r"^onoise_d\.(?P<device>.+)\.(?P<part>dsky130_fd_pr__\w+?)(_id|_rs|_1overf)?$"),
     re.compile(r"^onoise_r\.(?P<device>.+?)(?P<part>)(_thermal|_1overf)?$"),
     re.compile(r"^onoise_(?P<device>[^.]+?)(?P<part>)(_thermal|_1overf)?$"),
 )

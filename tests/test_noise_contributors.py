@@ -49,6 +49,15 @@ class Shares(unittest.TestCase):
         self.assertAlmostEqual(ranked["xlna.x152"], 3.0, places=6)
         self.assertNotIn("xlna.x152.r0", ranked)
 
+    def test_kit_diode(self):
+        lines = [
+            "onoise_d.xsw.xdn.dsky130_fd_pr__diode_pw2nd_05v5 = 1.000000e-09",
+            "onoise_d.xsw.xdn.dsky130_fd_pr__diode_pw2nd_05v5_id = 1.000000e-09",
+            "onoise_d.xsw.xdn.dsky130_fd_pr__diode_pw2nd_05v5_rs = 1.000000e-09",
+        ]
+        ranked = dict(noise_contributors.shares(PLOT + "\n".join(lines) + "\n", 16.85))
+        self.assertAlmostEqual(ranked["xsw.xdn"], 1.0, places=6)
+
     def test_missing_source_fails(self):
         text = "\n".join(line for line in PLOT.splitlines() if not line.startswith("onoise_rs"))
         with self.assertRaises(measure.MeasureError):

@@ -18,8 +18,8 @@ Xsel_a low 0 0 vdd vdd sel_cal_a sky130_fd_sc_hd__buf_2
 Xinv_a low 0 0 vdd vdd sel_ant_a sky130_fd_sc_hd__inv_2
 Vant ant_source 0 dc 0 ac 1
 Rant ant_source ant_a 50
-Xswitch_a ant_a pad_out_a rf_a sel_ant_a sel_cal_a 0 antenna_switch
-Xpad_a cal_a pad_out_a 0 cal_pad
+Xswitch_a ant_a pad_out_a rf_a sel_ant_a sel_cal_a vdd 0 antenna_switch
+Xpad_a cal_a pad_out_a vdd 0 cal_pad
 Rcal_a cal_a 0 50
 Cw_rf_a rf_a 0 {cw_rf}
 Cw_pad_a pad_out_a 0 {cw_pad_out}
@@ -31,8 +31,8 @@ Xsel_c en 0 0 vdd vdd sel_cal_c sky130_fd_sc_hd__buf_2
 Xinv_c en 0 0 vdd vdd sel_ant_c sky130_fd_sc_hd__inv_2
 Vcal cal_source 0 dc 0 ac 1
 Rcal cal_source cal_c 50
-Xswitch_c ant_c pad_out_c rf_c sel_ant_c sel_cal_c 0 antenna_switch
-Xpad_c cal_c pad_out_c 0 cal_pad
+Xswitch_c ant_c pad_out_c rf_c sel_ant_c sel_cal_c vdd 0 antenna_switch
+Xpad_c cal_c pad_out_c vdd 0 cal_pad
 Rant_c ant_c 0 50
 Cw_rf_c rf_c 0 {cw_rf}
 Cw_pad_c pad_out_c 0 {cw_pad_out}
