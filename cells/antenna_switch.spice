@@ -1,17 +1,25 @@
 .subckt antenna_switch ant pad_out rf sel_ant sel_cal vdd vss
 
-* The series gates are fed through resistors. A gate that a select driver holds through a few
-* hundred ohm couples drain to source through Cgd and Cgs, and that path alone held ant to rf at
-* 37 dB in calibration mode. With the gate floating at RF the shunt of the off arm sets the isolation.
+* The series gates are fed through resistors, and the gate of the series switch that is off is
+* held at vss by a small switch of its own. A gate that a select driver holds through a few hundred
+* ohm couples drain to source through Cgd and Cgs, and that path alone held ant to rf at 37 dB in
+* calibration mode. The gate of the series switch that is on floats at RF, which lowers its loss.
 
 * SERIES SWITCHES
 xsant ant ga rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=33 ad=33 ps=206.6 pd=206.6    ; 200 um, Ron near 3.9 ohm
 xscal pad_out gc rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=33 ad=33 ps=206.6 pd=206.6
 
 * SHUNT SWITCHES
-* 400 um, about 2 ohm on, for 67 dB from ant to rf in calibration mode at tt
-xhant ant sel_cal vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 as=66 ad=66 ps=413.2 pd=413.2
-xhcal pad_out sel_ant vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 as=66 ad=66 ps=413.2 pd=413.2
+* 600 um, about 1.3 ohm on. About 35 fF of wiring between the series switch's strips couples
+* ant to rf, and this shunt sets how much of the antenna's signal is left on ant to reach it.
+* Each 100 um more costs about 0.05 dB of available loss in antenna mode.
+xhant ant sel_cal vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 as=99 ad=99 ps=619.8 pd=619.8
+xhcal pad_out sel_ant vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 as=99 ad=99 ps=619.8 pd=619.8
+
+* GATE SHUNTS
+* 40 um, about 20 ohm on, far under the 0.4 kohm of the series gate's capacitance at 2.44 GHz
+xga ga sel_cal vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 as=6.6 ad=6.6 ps=41.3 pd=41.3
+xgc gc sel_ant vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 as=6.6 ad=6.6 ps=41.3 pd=41.3
 
 * GATE FEEDS
 * 21 kohm against about 0.35 pF of gate, so a series gate settles within 25 ns of its select.

@@ -1,11 +1,14 @@
 set series_w 200    ;# xsant, xscal
 set series_nf 20
-set shunt_w 400     ;# xhant, xhcal
-set shunt_nf 40
+set shunt_w 600     ;# xhant, xhcal
+set shunt_nf 60
+set gate_shunt_w 40       ;# xga, xgc
+set gate_shunt_nf 4
 set gate_l 0.15
 set spacing 2.0     ;# between guard rings
+set series_split 6.0
 set feed_l 20       ;# xrga, xrgc
-set hold_l 40       ;# xrdc
+set path_l 40       ;# xrdc
 set diode_w 4       ;# xdn, xdp, xdnc, xdpc
 set diode_l 10
 set mim_side 8.6    ;# xcpad
@@ -15,12 +18,16 @@ cellname rename (UNNAMED) antenna_switch
 load antenna_switch
 
 # DEVICES, LEFT TO RIGHT
+# The series devices' bands are short: every source strip runs on metal1 under the drain
+# band and every drain strip under the source band, and with full bands that overlap put
+# 39 fF from ant to rf, which held the isolation in calibration mode near 56 dB.
+array set split [list xhant 1.2 xsant $series_split xscal $series_split xhcal 1.2]
 set x 0
 foreach {name w nf} [list xhant $shunt_w $shunt_nf xsant $series_w $series_nf \
                          xscal $series_w $series_nf xhcal $shunt_w $shunt_nf] {
     set dev($name) [mos $name nfet_01v8 $w $gate_l $nf $x 0]
     set strap($name) [mos_gate $dev($name)]
-    set band($name) [mos_bands $dev($name)]
+    set band($name) [mos_bands $dev($name) $split($name)]
     ring_tie $dev($name)
     set x [expr {[dict get $dev($name) x1] + $spacing}]
 }
@@ -104,8 +111,8 @@ via_stack $strap(xhant) $via_y 4
 rise $strap(xhant) $via_y $cal_bus_y metal4
 
 # PARTS BELOW THE RAIL
-# The diodes, the DC path and the MIM stand under the shunts and the calibration series
-# device, and each reaches its band on a metal2 column.
+# The diodes, the DC path and the MIM stand under the shunts, and each reaches its band on a
+# metal2 column.
 set low_top -1.2
 proc up_to_band {x y device} {
     global band
@@ -117,8 +124,8 @@ proc up_to_band {x y device} {
 # the n+ diode and the guard of the p+ diode tie up to the rail along their top sides. The
 # p+ diode's well tap ties down to the vdd line, which runs under the DC path.
 set diode_y [expr {$low_top - 0.7 - $diode_l - 0.925}]
-set hold_y [expr {$diode_y - 2.0 - $hold_l - 4.16}]
-set vdd_y [expr {$hold_y - 1.5}]
+set path_y [expr {$diode_y - 2.0 - $path_l - 4.16}]
+set vdd_y [expr {$path_y - 1.5}]
 proc diode {name type x device} {
     global diode_w diode_l diode_y vdd_y rail_y0
     box $x $diode_y $x $diode_y
@@ -154,17 +161,55 @@ paint_box metal1 $vdd_x0 [expr {$vdd_y - 0.3}] $vdd_x1 [expr {$vdd_y + 0.3}]
 
 # The DC path hangs under xhant below the diodes: its upper head rises to the rail on
 # metal1 and its lower head reaches ant on metal2.
-set hold_x [expr {[dict get $dev(xhant) x0] + 16.0}]
-box $hold_x $hold_y $hold_x $hold_y
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrdc l $hold_l guard 0
-set hold_center [expr {$hold_x + 0.175}]
-paint_box metal1 [expr {$hold_center - 0.15}] [expr {$hold_y + $hold_l + 2.2}] [expr {$hold_center + 0.15}] $rail_y0
-via_stack $hold_center [expr {$hold_y + 1.08}] 2
-up_to_band $hold_center [expr {$hold_y + 1.08}] xhant
+set path_x [expr {[dict get $dev(xhant) x0] + 16.0}]
+box $path_x $path_y $path_x $path_y
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrdc l $path_l guard 0
+set path_center [expr {$path_x + 0.175}]
+paint_box metal1 [expr {$path_center - 0.15}] [expr {$path_y + $path_l + 2.2}] [expr {$path_center + 0.15}] $rail_y0
+via_stack $path_center [expr {$path_y + 1.08}] 2
+up_to_band $path_center [expr {$path_y + 1.08}] xhant
 
-# The MIM stands under xscal. Its top plate leaves on metal4 to the left and comes down to
-# metal2 beside the plate, and its bottom plate's metal4 strip drops to the rail.
-set mim_x [expr {[dict get $dev(xscal) x0] + 3.0}]
+# The gate shunts stand under their series devices, rings tied up to the rail along their
+# top sides. Each drain band reaches its series gate on metal3 at the strap, and each gate
+# rises to its select bus.
+proc gate_shunt {name series bus} {
+    global gate_shunt_w gate_shunt_nf gate_l dev strap top low_top rail_y0 via_y ant_bus_y cal_bus_y
+    set x [expr {[dict get $dev($series) x0] + 1.5}]
+    set y [expr {$low_top - 0.3 - $top}]
+    set shunt [mos $name nfet_01v8 $gate_shunt_w $gate_l $gate_shunt_nf $x $y]
+    set shunt_strap [mos_gate $shunt]
+    lassign [mos_bands $shunt] low0 low1 high0 high1 x0 x1
+    set ring_y [dict get $shunt y1]
+    set ring_x0 [dict get $shunt x0]
+    set ring_x1 [dict get $shunt x1]
+    via mcon [expr {$ring_x0 + 0.4}] [expr {$ring_y - 0.085}] [expr {$ring_x1 - 0.4}] [expr {$ring_y + 0.085}]
+    paint_box metal1 [expr {$ring_x0 + 0.3}] [expr {$ring_y - 0.145}] [expr {$ring_x1 - 0.3}] $rail_y0
+    set tie_x [expr {($x0 + $x1) / 2.0}]
+    paint_box metal2 [expr {$tie_x - 0.25}] $high0 [expr {$tie_x + 0.25}] [expr {$ring_y + 0.45}]
+    via via1 [expr {$tie_x - 0.2}] [expr {$ring_y + 0.05}] [expr {$tie_x + 0.2}] [expr {$ring_y + 0.45}]
+    set drain_x [expr {$x0 + 0.6}]
+    set drain_y [expr {($low0 + $low1) / 2.0}]
+    via_stack $drain_x $drain_y 3 2
+    set gate_x $strap($series)
+    paint_box metal3 [expr {$gate_x - 0.2}] [expr {$drain_y - 0.25}] [expr {$drain_x + 0.25}] [expr {$drain_y + 0.25}]
+    paint_box metal3 [expr {$gate_x - 0.2}] [expr {$drain_y - 0.25}] [expr {$gate_x + 0.2}] [expr {$via_y + 0.25}]
+    via_stack $gate_x $via_y 3
+    set middle [expr {($low1 + $high0) / 2.0}]
+    if {$bus eq "cal"} {
+        via_stack $shunt_strap $middle 4
+        rise $shunt_strap $middle $cal_bus_y metal4
+    } else {
+        via_stack $shunt_strap $middle 3
+        rise $shunt_strap $middle $ant_bus_y metal3
+    }
+}
+gate_shunt xga xsant cal
+gate_shunt xgc xscal ant
+
+# The MIM stands under xhcal beside the diodes. Its top plate leaves on metal4 to the left
+# and comes down to metal2 beside the plate, and its bottom plate's metal4 strip drops to
+# the rail.
+set mim_x [expr {[dict get $dev(xhcal) x0] + 2.5}]
 set mim_y [expr {$low_top - $mim_side - 0.4}]
 box $mim_x $mim_y $mim_x $mim_y
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpad w $mim_side l $mim_side
@@ -172,7 +217,7 @@ set plate_x [expr {$mim_x - 1.5}]
 set plate_y [expr {$mim_y + $mim_side / 2.0 + 0.2}]
 paint_box metal4 [expr {$plate_x - 0.3}] [expr {$plate_y - 0.6}] [expr {$mim_x + 1.0}] [expr {$plate_y + 0.6}]
 via_stack $plate_x $plate_y 4 2
-paint_box metal2 [expr {$plate_x - 0.25}] [expr {$plate_y - 0.25}] [expr {$plate_x + 0.25}] [expr {[lindex $band(xscal) 0] + 0.5}]
+paint_box metal2 [expr {$plate_x - 0.25}] [expr {$plate_y - 0.25}] [expr {$plate_x + 0.25}] [expr {[lindex $band(xhcal) 0] + 0.5}]
 set strip_x [expr {$mim_x + $mim_side + 1.6}]
 set strip_y [expr {$mim_y + $mim_side / 2.0}]
 via_stack $strip_x $strip_y 4
