@@ -5,6 +5,8 @@ set series_l 5.03   ;# xse, res_generic_nd
 set output_l 5.05   ;# xso, res_generic_nd
 set diff_w 6
 set spacing 2.0     ;# between guard rings
+set diode_w 4       ;# xdn, xdp
+set diode_l 10
 
 source [file dirname [info script]]/common.tcl
 cellname rename (UNNAMED) cal_pad
@@ -82,10 +84,47 @@ foreach arm [list $input $output] {
     paint_box metal1 [dict get $arm first] $rail_y0 [dict get $arm last] [lindex [dict get $arm low] 1]
 }
 
+# ESD DIODES
+# Left of the input shunt. Both rings of the n+ diode and the guard of the p+ diode tie
+# down to the rail along their lower sides, the p+ diode's well tap ties to vdd along its
+# top side, and the centres reach cal on metal2.
+set diode_y 1.5
+proc diode {name type x} {
+    global diode_w diode_l diode_y rail_y0
+    box $x $diode_y $x $diode_y
+    magic::gencell sky130::sky130_fd_pr__diode_$type $name w $diode_w l $diode_l guard 1
+    set ring_x1 [expr {$x + $diode_w + 0.85}]
+    set outer_bottom [expr {$diode_y - 0.69}]
+    via mcon [expr {$x - 0.2}] [expr {$outer_bottom - 0.085}] [expr {$ring_x1 + 0.3}] [expr {$outer_bottom + 0.085}]
+    if {$type eq "pw2nd_05v5"} {
+        via mcon [expr {$x + 0.4}] [expr {$diode_y - 0.085}] [expr {$ring_x1 - 0.4}] [expr {$diode_y + 0.085}]
+        paint_box metal1 [expr {$x - 0.3}] $rail_y0 [expr {$ring_x1 + 0.4}] [expr {$diode_y + 0.145}]
+    } else {
+        paint_box metal1 [expr {$x - 0.3}] $rail_y0 [expr {$ring_x1 + 0.4}] [expr {$outer_bottom + 0.145}]
+        set inner_top [expr {$diode_y + $diode_l + 0.85}]
+        via mcon [expr {$x + 0.4}] [expr {$inner_top - 0.085}] [expr {$ring_x1 - 0.4}] [expr {$inner_top + 0.085}]
+        paint_box metal1 [expr {$x + 0.34}] [expr {$inner_top - 0.145}] [expr {$ring_x1 - 0.34}] [expr {$inner_top + 0.145}]
+    }
+    set center [expr {$x + $diode_w / 2.0 + 0.425}]
+    via_stack $center [expr {$diode_y + $diode_l / 2.0 + 0.425}] 2
+    return $center
+}
+set diode_x [expr {-$diode_w - 3.625}]
+set center_n [diode xdn pw2nd_05v5 $diode_x]
+set center_p [diode xdp pd2nw_05v5 [expr {$diode_x - 7.5}]]
+set diode_mid [expr {$diode_y + $diode_l / 2.0 + 0.425}]
+set cal_x [expr {[dict get $input first] + 0.5}]
+paint_box metal2 [expr {$center_p - 0.25}] [expr {$diode_mid - 0.25}] [expr {$cal_x + 0.25}] [expr {$diode_mid + 0.25}]
+via_stack $cal_x $diode_mid 2
+paint_box metal1 [expr {$diode_x - 7.5 - 1.0}] $rail_y0 -1.0 $rail_y1
+set vdd_x [expr {$diode_x - 7.5 + 0.34}]
+set vdd_y [expr {$diode_y + $diode_l + 0.85}]
+
 # PORTS
 port_label cal metal1 [dict get $input first] $cal_y0 [expr {[dict get $input first] + 1.0}] $cal_y1 1
 port_label pad_out metal2 [dict get $output last] $high0 [expr {[dict get $output last] - 1.0}] $high1 2
-port_label vss metal1 -1.0 $rail_y0 0 $rail_y1 3
+port_label vdd metal1 $vdd_x [expr {$vdd_y - 0.145}] [expr {$vdd_x + 0.6}] [expr {$vdd_y + 0.145}] 3
+port_label vss metal1 -1.0 $rail_y0 0 $rail_y1 4
 
 write_block cal_pad
 quit -noprompt
