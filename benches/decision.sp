@@ -2,6 +2,7 @@ open-loop decisions of the detectors and comparator at the state machine's caden
 
 .include $ROOT/tb/coil.spice
 .include $ROOT/tb/mixer_quad.spice
+.include $ROOT/tb/bond_pads.spice
 
 .param freq=2.44g phase=0 strobe_on=1
 .param amp_cal=112.5m drive=1m
@@ -44,6 +45,8 @@ xsw ant pad_out rf sel_ant sel_cal vdd 0 antenna_switch
 vselcal sel_cal 0 {vdd}
 vselant sel_ant 0 0
 rant ant 0 50
+xbond_ant ant 0 bond_pad
+xbond_cal cal 0 bond_pad
 rlna rf 0 50
 cwcal cal 0 40f
 cwpad pad_out 0 25f

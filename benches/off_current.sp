@@ -3,6 +3,7 @@ Supply current of the whole front end with en and every logic input low
 .include $ROOT/tb/coil.spice
 .include $ROOT/tb/mixer_quad.spice
 .include $ROOT/tb/rf_loads.spice
+.include $ROOT/tb/bond_pads.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/rx_frontend.spice
 
@@ -14,6 +15,8 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 xfe ant cal rf lg src drain mix en_logic sel_cal_logic det_en_logic strobe_logic
 + code0_logic code1_logic code2_logic code3_logic code4_logic decision vdd 0 rx_frontend
 xloads rf lg src drain mix vdd 0 rf_loads
+xbond_ant ant 0 bond_pad
+xbond_cal cal 0 bond_pad
 
 * ANTENNA AND CALIBRATION PORTS
 vant ant_src 0 0

@@ -3,6 +3,7 @@ terminal voltages of the front end's devices under a stepped tone at the antenna
 .include $ROOT/tb/coil.spice
 .include $ROOT/tb/mixer_quad.spice
 .include $ROOT/tb/rf_loads.spice
+.include $ROOT/tb/bond_pads.spice
 .include $ROOT/cells/rx_frontend.spice
 
 .param b0=0 b1=0 b2=0 b3=0 b4=1
@@ -11,6 +12,8 @@ terminal voltages of the front end's devices under a stepped tone at the antenna
 xfe ant cal rf lg src drain mix en_logic sel_cal_logic det_en_logic strobe_logic
 + code0_logic code1_logic code2_logic code3_logic code4_logic decision vdd 0 rx_frontend
 xloads rf lg src drain mix vdd 0 rf_loads
+xbond_ant ant 0 bond_pad
+xbond_cal cal 0 bond_pad
 vdd vdd 0 {vdd}
 
 * LOGIC HELD IN ANTENNA MODE

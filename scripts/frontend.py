@@ -76,6 +76,7 @@ def includes(corner):
 .include {ROOT}/tb/coil.spice
 .include {ROOT}/tb/mixer_quad.spice
 .include {ROOT}/tb/rf_loads.spice
+.include {ROOT}/tb/bond_pads.spice
 """
 
 
@@ -87,6 +88,8 @@ def circuit(corner, sources):
 Xfe ant cal rf lg src drain mix en_logic sel_cal_logic det_en_logic strobe_logic
 + code0_logic code1_logic code2_logic code3_logic code4_logic decision vdd 0 rx_frontend
 Xloads rf lg src drain mix vdd 0 rf_loads
+Xbond_ant ant 0 bond_pad
+Xbond_cal cal 0 bond_pad
 Vdd vdd 0 {corner.vdd}
 
 {sources}

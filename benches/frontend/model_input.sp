@@ -21,6 +21,8 @@ Rant ant_source ant_a 50
 Xswitch_a ant_a pad_out_a rf_a sel_ant_a sel_cal_a vdd 0 antenna_switch
 Xpad_a cal_a pad_out_a vdd 0 cal_pad
 Rcal_a cal_a 0 50
+Xbond_ant_a ant_a 0 bond_pad
+Xbond_cal_a cal_a 0 bond_pad
 Cw_rf_a rf_a 0 {cw_rf}
 Cw_pad_a pad_out_a 0 {cw_pad_out}
 Cw_cal_a cal_a 0 {cw_cal}
@@ -34,6 +36,8 @@ Rcal cal_source cal_c 50
 Xswitch_c ant_c pad_out_c rf_c sel_ant_c sel_cal_c vdd 0 antenna_switch
 Xpad_c cal_c pad_out_c vdd 0 cal_pad
 Rant_c ant_c 0 50
+Xbond_ant_c ant_c 0 bond_pad
+Xbond_cal_c cal_c 0 bond_pad
 Cw_rf_c rf_c 0 {cw_rf}
 Cw_pad_c pad_out_c 0 {cw_pad_out}
 Cw_cal_c cal_c 0 {cw_cal}
