@@ -10,11 +10,11 @@ xsant ant ga rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=33 ad=33 ps=20
 xscal pad_out gc rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=33 ad=33 ps=206.6 pd=206.6
 
 * SHUNT SWITCHES
-* 600 um, about 1.3 ohm on. About 35 fF of wiring between the series switch's strips couples
+* 560 um, about 1.4 ohm on. About 35 fF of wiring between the series switch's strips couples
 * ant to rf, and this shunt sets how much of the antenna's signal is left on ant to reach it.
 * Each 100 um more costs about 0.05 dB of available loss in antenna mode.
-xhant ant sel_cal vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 as=99 ad=99 ps=619.8 pd=619.8
-xhcal pad_out sel_ant vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 as=99 ad=99 ps=619.8 pd=619.8
+xhant ant sel_cal vss vss sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=56 as=92.4 ad=92.4 ps=578.5 pd=578.5
+xhcal pad_out sel_ant vss vss sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=56 as=92.4 ad=92.4 ps=578.5 pd=578.5
 
 * GATE SHUNTS
 * 40 um, about 20 ohm on, far under the 0.4 kohm of the series gate's capacitance at 2.44 GHz

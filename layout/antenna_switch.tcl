@@ -1,7 +1,7 @@
 set series_w 200    ;# xsant, xscal
 set series_nf 20
-set shunt_w 600     ;# xhant, xhcal
-set shunt_nf 60
+set shunt_w 560     ;# xhant, xhcal
+set shunt_nf 56
 set gate_shunt_w 40       ;# xga, xgc
 set gate_shunt_nf 4
 set gate_l 0.15

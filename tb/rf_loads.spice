@@ -3,7 +3,7 @@
 * COILS
 * Ld tunes the drain near 2.44 GHz, so the diffusion load in lna_core sets its
 * conductance and the temperature law of the gain.
-XLg rf lg coil l=6.5n
+XLg rf lg coil l=6.2n
 XLs src vss coil l=0.4n
 XLd vdd drain coil l=5.5n
 
