@@ -27,9 +27,10 @@ xrga sel_ant ga vss sky130_fd_pr__res_high_po_0p35 l=20
 xrgc sel_cal gc vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * DC PATH AT THE ANTENNA
-* 41 kohm holds ant, and rf through the arm, at vss. Its noise current is 0.12% of the 50 ohm
-* source's, under 0.01 dB of noise figure.
-xrdc ant vss vss sky130_fd_pr__res_high_po_0p35 l=40
+* 21 kohm holds ant, and rf through the arm, at vss. Its noise current is 0.24% of the 50 ohm
+* source's, 0.01 dB of noise figure. With 41 kohm the operating point of the RF path bench failed
+* at the fast corner at -40 C.
+xrdc ant vss vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * ESD DIODES
 * 10 by 4 um each, 28 um of junction edge. Together about 75 fF at ant (55 fF for the n+ diode at
