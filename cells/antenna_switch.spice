@@ -6,20 +6,20 @@
 * calibration mode. The gate of the series switch that is on floats at RF, which lowers its loss.
 
 * SERIES SWITCHES
-xsant ant ga rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=33 ad=33 ps=206.6 pd=206.6    ; 200 um, Ron near 3.9 ohm
-xscal pad_out gc rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=33 ad=33 ps=206.6 pd=206.6
+xsant ant ga rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=58 ad=58 ps=411.6 pd=411.6    ; 200 um, Ron near 3.9 ohm
+xscal pad_out gc rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=58 ad=58 ps=411.6 pd=411.6
 
 * SHUNT SWITCHES
 * 560 um, about 1.4 ohm on. About 35 fF of wiring between the series switch's strips couples
 * ant to rf, and this shunt sets how much of the antenna's signal is left on ant to reach it.
 * Each 100 um more costs about 0.05 dB of available loss in antenna mode.
-xhant ant sel_cal vss vss sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=56 as=92.4 ad=92.4 ps=578.5 pd=578.5
-xhcal pad_out sel_ant vss vss sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=56 as=92.4 ad=92.4 ps=578.5 pd=578.5
+xhant ant sel_cal vss vss sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=56 as=162.4 ad=162.4 ps=1152.48 pd=1152.48
+xhcal pad_out sel_ant vss vss sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=56 as=162.4 ad=162.4 ps=1152.48 pd=1152.48
 
 * GATE SHUNTS
 * 40 um, about 20 ohm on, far under the 0.4 kohm of the series gate's capacitance at 2.44 GHz
-xga ga sel_cal vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 as=6.6 ad=6.6 ps=41.3 pd=41.3
-xgc gc sel_ant vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 as=6.6 ad=6.6 ps=41.3 pd=41.3
+xga ga sel_cal vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32
+xgc gc sel_ant vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32
 
 * GATE FEEDS
 * 21 kohm against about 0.35 pF of gate, so a series gate settles within 25 ns of its select.
