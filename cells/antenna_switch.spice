@@ -13,8 +13,8 @@ xscal pad_out gc rf vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=58 ad=58 p
 * 560 um, about 1.4 ohm on. About 35 fF of wiring between the series switch's strips couples
 * ant to rf, and this shunt sets how much of the antenna's signal is left on ant to reach it.
 * Each 100 um more costs about 0.05 dB of available loss in antenna mode.
-xhant ant sel_cal vss vss sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=56 as=162.4 ad=162.4 ps=1152.48 pd=1152.48
-xhcal pad_out sel_ant vss vss sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=56 as=162.4 ad=162.4 ps=1152.48 pd=1152.48
+xhant ant gha vss vss sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=56 as=162.4 ad=162.4 ps=1152.48 pd=1152.48
+xhcal pad_out ghc vss vss sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=56 as=162.4 ad=162.4 ps=1152.48 pd=1152.48
 
 * GATE SHUNTS
 * 40 um, about 20 ohm on, far under the 0.4 kohm of the series gate's capacitance at 2.44 GHz
@@ -22,9 +22,14 @@ xga ga sel_cal vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 as=11.6 ad=11.6 
 xgc gc sel_ant vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32
 
 * GATE FEEDS
-* 21 kohm against about 0.35 pF of gate, so a series gate settles within 25 ns of its select.
+* 21 kohm against about 0.35 pF of gate, so a series gate settles within 25 ns of its select and a
+* shunt gate (about 0.9 pF) within 100 ns. The shunts are fed through them too: the antenna's
+* swing on the off shunt's drain kicked the select buffer's output through Cgd, and a transient
+* of the front end with a large tone at the antenna stalled there.
 xrga sel_ant ga vss sky130_fd_pr__res_high_po_0p35 l=20
 xrgc sel_cal gc vss sky130_fd_pr__res_high_po_0p35 l=20
+xrha sel_cal gha vss sky130_fd_pr__res_high_po_0p35 l=20
+xrhc sel_ant ghc vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * DC PATH AT THE ANTENNA
 * 21 kohm holds ant, and rf through the arm, at vss. Its noise current is 0.24% of the 50 ohm

@@ -7,7 +7,7 @@ set gate_shunt_nf 4
 set gate_l 0.15
 set spacing 2.0     ;# between guard rings
 set series_split 6.0
-set feed_l 20       ;# xrga, xrgc
+set feed_l 20       ;# xrga, xrgc, xrha, xrhc
 set path_l 20       ;# xrdc
 set diode_w 4       ;# xdn, xdp, xdnc, xdpc
 set diode_l 10
@@ -70,8 +70,8 @@ paint_box metal2 $x1 $high0 $row_x1 $high1
 via via1 [expr {$x1 + 0.4}] $rail_y0 [expr {$row_x1 - 0.1}] $rail_y1
 
 # GATES
-# Each strap rises over the top of its ring. The series gates go up on metal2 to their
-# feed resistors, which stand in a row above the devices.
+# Each strap rises over the top of its ring and goes up on metal2 to its feed resistor.
+# The feed resistors stand in a row above the devices.
 set via_y [expr {$top + 0.6}]
 foreach name {xhant xsant xscal xhcal} {
     paint_box metal1 [expr {$strap($name) - 0.15}] [expr {$top - 1.0}] [expr {$strap($name) + 0.15}] $via_y
@@ -89,6 +89,8 @@ proc feed {name device} {
 }
 set head_y [feed xrga xsant]
 feed xrgc xscal
+feed xrha xhant
+feed xrhc xhcal
 
 # SELECT BUSES
 # sel_ant on metal3 and sel_cal on metal4 above the feed resistors.
@@ -105,10 +107,10 @@ via_stack $strap(xsant) $head_y 3
 rise $strap(xsant) $head_y $ant_bus_y metal3
 via_stack $strap(xscal) $head_y 4
 rise $strap(xscal) $head_y $cal_bus_y metal4
-via_stack $strap(xhcal) $via_y 3
-rise $strap(xhcal) $via_y $ant_bus_y metal3
-via_stack $strap(xhant) $via_y 4
-rise $strap(xhant) $via_y $cal_bus_y metal4
+via_stack $strap(xhcal) $head_y 3
+rise $strap(xhcal) $head_y $ant_bus_y metal3
+via_stack $strap(xhant) $head_y 4
+rise $strap(xhant) $head_y $cal_bus_y metal4
 
 # PARTS BELOW THE RAIL
 # The diodes, the DC path and the MIM stand under the shunts, and each reaches its band on a
