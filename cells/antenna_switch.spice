@@ -32,10 +32,10 @@ xrha sel_cal gha vss sky130_fd_pr__res_high_po_0p35 l=20
 xrhc sel_ant ghc vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * DC PATH AT THE ANTENNA
-* 21 kohm holds ant, and rf through the arm, at vss. Its noise current is 0.24% of the 50 ohm
-* source's, 0.01 dB of noise figure. With 41 kohm the operating point of the RF path bench failed
-* at the fast corner at -40 C.
-xrdc ant vss vss sky130_fd_pr__res_high_po_0p35 l=20
+* 11 kohm holds ant, and rf through the arm, at vss. Its noise current is 0.45% of the 50 ohm
+* source's, 0.02 dB of noise figure. The RF path bench's operating point at ff and -40 C already
+* needs ngspice's transient start, and with 21 or 41 kohm here that start failed too.
+xrdc ant vss vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * ESD DIODES
 * 10 by 4 um each, 28 um of junction edge. Together about 75 fF at ant (55 fF for the n+ diode at

@@ -8,7 +8,7 @@ set gate_l 0.15
 set spacing 2.0     ;# between guard rings
 set series_split 6.0
 set feed_l 20       ;# xrga, xrgc, xrha, xrhc
-set path_l 20       ;# xrdc
+set path_l 10       ;# xrdc
 set diode_w 4       ;# xdn, xdp, xdnc, xdpc
 set diode_l 10
 set mim_side 8.6    ;# xcpad
