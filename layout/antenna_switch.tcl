@@ -2,7 +2,7 @@ set series_w 200    ;# xsant, xscal
 set series_nf 20
 set shunt_w 560     ;# xhant, xhcal
 set shunt_nf 56
-set gate_shunt_w 40       ;# xga, xgc
+set gate_shunt_w 40 ;# xga, xgc
 set gate_shunt_nf 4
 set gate_l 0.15
 set spacing 2.0     ;# between guard rings
@@ -18,9 +18,9 @@ cellname rename (UNNAMED) antenna_switch
 load antenna_switch
 
 # DEVICES, LEFT TO RIGHT
-# The series devices' bands are short: every source strip runs on metal1 under the drain
-# band and every drain strip under the source band, and with full bands that overlap put
-# 39 fF from ant to rf, which held the isolation in calibration mode near 56 dB.
+# The series devices' bands are short, so less of each band lies over the other terminal's
+# strips. That took 4 fF off the 39 fF of wiring from ant to rf, most of which is metal1
+# sidewall between the strips themselves.
 array set split [list xhant 1.2 xsant $series_split xscal $series_split xhcal 1.2]
 set x 0
 foreach {name w nf} [list xhant $shunt_w $shunt_nf xsant $series_w $series_nf \
