@@ -38,16 +38,17 @@ xrhc sel_ant ghc vss sky130_fd_pr__res_high_po_0p35 l=20
 xrdc ant vss vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * ESD DIODES
-* 10 by 4 um each, 28 um of junction edge. Together about 75 fF at ant (55 fF for the n+ diode at
-* 0 V, 20 fF for the p+ diode 1.8 V reverse), half of what the pad adds, which the input match
-* takes up. They steer a discharge into vss and vdd, and the chip's rail clamp carries it.
-xdn vss ant sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=28
+* A p+ diode to vdd, 10 by 4 um, 28 um of junction edge, about 20 fF at 1.8 V reverse. Toward
+* vss, ant already carries the n+ drain of xhant, 92 um2 in p-well with 580 um of edge: the
+* junction of diode_pw2nd_05v5 at 2.3 times the area we would have drawn. A separate
+* diode_pw2nd_05v5 at ant stalled the calibration bench's stepped-tone transient at ss_cold each
+* time ant swung through -0.1 V. Both paths end on the rails, and the chip's rail clamp carries
+* the discharge.
 xdp ant vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=28
 
 * MATCHING LOAD AT PAD_OUT
-* The same diodes and a MIM for the assumed 150 fF bond pad, so the LNA sees the same source from
+* The same diode and a MIM for the assumed 150 fF bond pad, so the LNA sees the same source from
 * either arm and the calibration holds for the antenna path.
-xdnc vss pad_out sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=28
 xdpc pad_out vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=28
 xcpad pad_out vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6    ; 150 fF
 .ends antenna_switch

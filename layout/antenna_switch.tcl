@@ -9,7 +9,7 @@ set spacing 2.0     ;# between guard rings
 set series_split 6.0
 set feed_l 20       ;# xrga, xrgc, xrha, xrhc
 set path_l 10       ;# xrdc
-set diode_w 4       ;# xdn, xdp, xdnc, xdpc
+set diode_w 4       ;# xdp, xdpc
 set diode_l 10
 set mim_side 8.6    ;# xcpad
 
@@ -122,41 +122,31 @@ proc up_to_band {x y device} {
     paint_box metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$low0 + 0.5}]
 }
 
-# The kit diode's inner ring is its well tap and the outer ring its guard. Both rings of
-# the n+ diode and the guard of the p+ diode tie up to the rail along their top sides. The
-# p+ diode's well tap ties down to the vdd line, which runs under the DC path.
+# The kit diode's inner ring is its n-well tap and ties down to the vdd line, which runs
+# under the DC path. Its outer ring is the guard and ties up to the rail along its top side.
 set diode_y [expr {$low_top - 0.7 - $diode_l - 0.925}]
 set path_y [expr {$diode_y - 2.0 - $path_l - 4.16}]
 set vdd_y [expr {$path_y - 1.5}]
-proc diode {name type x device} {
+proc diode {name x device} {
     global diode_w diode_l diode_y vdd_y rail_y0
     box $x $diode_y $x $diode_y
-    magic::gencell sky130::sky130_fd_pr__diode_$type $name w $diode_w l $diode_l guard 1
-    set inner_top [expr {$diode_y + $diode_l + 0.85}]
+    magic::gencell sky130::sky130_fd_pr__diode_pd2nw_05v5 $name w $diode_w l $diode_l guard 1
     set outer_top [expr {$diode_y + $diode_l + 1.54}]
     set ring_x1 [expr {$x + $diode_w + 0.85}]
     via mcon [expr {$x - 0.2}] [expr {$outer_top - 0.085}] [expr {$ring_x1 + 0.3}] [expr {$outer_top + 0.085}]
-    if {$type eq "pw2nd_05v5"} {
-        via mcon [expr {$x + 0.4}] [expr {$inner_top - 0.085}] [expr {$ring_x1 - 0.4}] [expr {$inner_top + 0.085}]
-        paint_box metal1 [expr {$x - 0.3}] [expr {$inner_top - 0.145}] [expr {$ring_x1 + 0.4}] $rail_y0
-    } else {
-        paint_box metal1 [expr {$x - 0.3}] [expr {$outer_top - 0.145}] [expr {$ring_x1 + 0.4}] $rail_y0
-        via mcon [expr {$x + 0.4}] [expr {$diode_y - 0.085}] [expr {$ring_x1 - 0.4}] [expr {$diode_y + 0.085}]
-        paint_box metal1 [expr {$x + 0.34}] [expr {$diode_y - 0.145}] [expr {$ring_x1 - 0.34}] [expr {$diode_y + 0.145}]
-        set stub [expr {$x + $diode_w / 2.0 + 0.425}]
-        paint_box metal1 [expr {$stub - 0.3}] $vdd_y [expr {$stub + 0.3}] [expr {$diode_y + 0.085}]
-    }
+    paint_box metal1 [expr {$x - 0.3}] [expr {$outer_top - 0.145}] [expr {$ring_x1 + 0.4}] $rail_y0
+    via mcon [expr {$x + 0.4}] [expr {$diode_y - 0.085}] [expr {$ring_x1 - 0.4}] [expr {$diode_y + 0.085}]
+    paint_box metal1 [expr {$x + 0.34}] [expr {$diode_y - 0.145}] [expr {$ring_x1 - 0.34}] [expr {$diode_y + 0.145}]
     set center [expr {$x + $diode_w / 2.0 + 0.425}]
+    paint_box metal1 [expr {$center - 0.3}] $vdd_y [expr {$center + 0.3}] [expr {$diode_y + 0.085}]
     set middle [expr {$diode_y + $diode_l / 2.0 + 0.425}]
     via_stack $center $middle 2
     up_to_band $center $middle $device
 }
 set x [expr {[dict get $dev(xhant) x0] + 1.2}]
-diode xdp pd2nw_05v5 $x xhant
-diode xdn pw2nd_05v5 [expr {$x + 7.5}] xhant
+diode xdp $x xhant
 set x [expr {[dict get $dev(xhcal) x1] - 1.2 - $diode_w - 0.85}]
-diode xdpc pd2nw_05v5 $x xhcal
-diode xdnc pw2nd_05v5 [expr {$x - 7.5}] xhcal
+diode xdpc $x xhcal
 set vdd_x0 [expr {[dict get $dev(xhant) x0]}]
 set vdd_x1 [expr {[dict get $dev(xhcal) x1]}]
 paint_box metal1 $vdd_x0 [expr {$vdd_y - 0.3}] $vdd_x1 [expr {$vdd_y + 0.3}]
