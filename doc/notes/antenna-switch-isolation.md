@@ -28,8 +28,9 @@ Series-shunt-series was tried first: two 400 um series devices (3.9 ohm together
 | The same, short bands on the series devices | 57.2 | 57.8 | 55.8 | 0.454 |
 | 800 um shunts | 63.5 | 64.2 | 62.1 | 0.564 |
 | 600 um shunts and gate shunts | 63.9 | 64.5 | 62.5 | 0.510 |
-| 560 um shunts, gate shunts, fed shunt gates (kept) | 63.3 | 63.9 | 61.9 | 0.490 |
+| 560 um shunts, gate shunts, fed shunt gates | 63.3 | 63.9 | 61.9 | 0.490 |
+| The same without the n+ diodes at ant and pad_out (kept) | 63.3 | 63.8 | 61.9 | 0.481 |
 
 The figures are from `signoff sim signoff/antenna_switch.toml switch --corner tt,ss_cold,ff_hot` on 2026-12-24, with the 150 fF bond pad at every driven port. The switch bench feeds each select through 1 kohm in place of its buffer.
 
-In the front end at tt, code 16, with the detectors on and the pads in, the isolation from ant to rf in calibration mode is 63.8 dB and a -10 dBm signal at the antenna arrives at mix 44.2 dB under the -15 dBm tone, a beat of 0.053 dB at its peak (.ac deck build/fe_iso/fe_iso.sp on the netlists of `signoff sim signoff/didztc.toml calibrate --corner tt --samples 0`, 2026-12-24).
+In the front end at tt, code 16, with the detectors on and the pads in, the isolation from ant to rf in calibration mode is 64.1 dB, and from cal to rf in antenna mode 73.2 dB. A -10 dBm signal at the antenna arrives at mix 43.8 dB under the -15 dBm tone, a beat of 0.056 dB at its peak (.ac deck build/fe_iso/fe_iso.sp on the netlists of `signoff sim signoff/didztc.toml calibrate --corner tt --samples 0`, 2026-12-24).
