@@ -23,4 +23,6 @@ ant has a DC path of 11 kohm to vss in antenna_switch, so ant and rf no longer r
 (`signoff sim signoff/didztc.toml rf_path --corner tt,ss_hot`, code 16, 600 um shunts, 2026-12-24.) The noise figure of the calibrated code at ss_hot read 5.63, 5.49, 5.45 and 5.45 dB with Lg at 7.0, 6.5, 6.2 and 6.0 nH (.noise of the small-signal deck at code 23). We kept 6.2 nH, and took the shunts from 600 to 560 um for another 0.04 dB.
 - RF path operating point. With the DC path at 41 kohm the RF path bench's operating point failed at ff and -40 C in its temperature loop (singular matrix at rlr, then timestep too small), and passed with either the diodes or the DC path taken out. It passed at 21 kohm, failed again once the shunt gates were fed through resistors, and passes at 11 kohm (`signoff sim signoff/didztc.toml rf_path --corner ff_hot`, 2026-12-24). With the old switch as well, ngspice's gmin and source stepping fail at that point and its transient start carries the operating point, so the bench stays close to the edge there.
 - Stalled transient at ss_cold. With diode_pw2nd_05v5 at ant, the small-signal deck of `signoff sim signoff/didztc.toml calibrate --corner ss_cold --samples 0` stopped at 93 ns (timestep too small, trouble with node vcode4#branch, 2026-12-24), as ant swung through -0.1 V on the -8 dBm step of the stepped tone. The deck ran to its end with that one diode taken out, with a linear 55 fF capacitor in its place, and with the _lvt or _nvt model of the n+ diode. It stalled with the diode 4 times larger, with 2 ohm in series, with the diode at pad_out taken out instead, with Lg at 6.1 or 6.3 nH, with gear integration and with a 10 ps maximum step (.tran decks on the netlists of that run, -40 C). The _lvt and _nvt diodes drawn by the kit's generators extract with their cathode unconnected, so LVS fails. The separate n+ diode at ant, and its copy at pad_out, were taken out, and xhant's drain junction takes that role.
+- Gain TC. With Lg at 6.2 nH the gain TC reads 507, 826 and 247 ppm/C at tt, ss_hot and ff_hot, against 370, 613 and 294 ppm/C with 7.5 nH and the old switch (`signoff sim signoff/didztc.toml gain_tc --corner tt,ss_hot,ff_hot --samples 0`, 2026-12-24). The row's 1500 ppm/C still holds, and its 500 ppm/C stretch is now missed at tt as well as at ss_hot. The coil's loss and its temperature law weigh more against the lower source resistance. Not mended.
+- Calibration at tt. The loop picked code 15 with cal_balance_db at -0.45 dB, so the balance lies near code 17 (`signoff sim signoff/didztc.toml calibrate --corner tt --samples 0`, 2026-12-24). Detector B less detector A read +0.26 mV at the first strobe, at code 16, where the path is about 0.45 dB under balance and the later strobes read about 12 mV/dB. Earlier runs in this work landed on codes 18 and 17 with -0.22 mV at that strobe. The first strobe does not yet follow the trim, so the MSB falls either way when the balance lies near code 16 to 18. Not mended here, since it sits in the detectors' settling at the first strobe.
 - Noise ranking. The RF path's post script stopped on the kit diode's noise generators (onoise_d.xsw.xdn.dsky130_fd_pr__diode_pw2nd_05v5), which its patterns did not know. It now reads them as a part of the diode.
