@@ -2,6 +2,7 @@ open-loop decisions of the detectors and comparator at the state machine's caden
 
 .include $ROOT/tb/coil.spice
 .include $ROOT/tb/mixer_quad.spice
+.include $ROOT/tb/bond_pads.spice
 
 .param freq=2.44g phase=0 strobe_on=1
 .param amp_cal=112.5m drive=1m
@@ -39,11 +40,13 @@ cwnbias nbias 0 40f
 vramp ramp 0 pwl(0 0 20n 1)
 bcal cal_src 0 v = {amp_cal}*v(ramp)*sin(2*pi*freq*time + {phase}*pi/180)
 rcal cal_src cal 50
-xpad cal pad_out 0 cal_pad
-xsw ant pad_out rf sel_ant sel_cal 0 antenna_switch
+xpad cal pad_out vdd 0 cal_pad
+xsw ant pad_out rf sel_ant sel_cal vdd 0 antenna_switch
 vselcal sel_cal 0 {vdd}
 vselant sel_ant 0 0
 rant ant 0 50
+xbond_ant ant 0 bond_pad
+xbond_cal cal 0 bond_pad
 rlna rf 0 50
 cwcal cal 0 40f
 cwpad pad_out 0 25f

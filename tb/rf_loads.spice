@@ -7,7 +7,8 @@
 * return, the ground bonds and the package. The default assumes four ground bonds in
 * parallel to the package's exposed pad, with their mutual coupling. Like Lg and Ld it
 * is the coil model of this folder, a Q of 10 at 2.44 GHz with a top-metal TC.
-XLg rf lg coil l=7.5n
+* Lg is re-centred for the pad, diode and shunt capacitance at ant.
+XLg rf lg coil l=6.2n
 XLs src vss coil l={ls}
 XLd vdd drain coil l=5.5n
 
