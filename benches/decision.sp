@@ -10,8 +10,8 @@ open-loop decisions of the detectors and comparator at the state machine's caden
 
 * SUPPLY, CLOCK TIMES AND ENABLE
 * Clock edges fall at 10 ns + k*20 ns. en rises at 25 ns, so det_en follows on the 30 ns edge, as the
-* state machine raises it on the first edge after en. With WAIT_CYCLES = 24 and BIT_CYCLES = 14 the
-* strobes rise 37 cycles after that edge and every 14 cycles after, and each decision is read on the
+* state machine raises it on the first edge after en. With WAIT_CYCLES = 27 and BIT_CYCLES = 14 the
+* strobes rise 40 cycles after that edge and every 14 cycles after, and each decision is read on the
 * edge that ends the strobe, where the trim steps the gain.
 vsup vdd 0 {vdd}
 ven en_src 0 pwl(0 0 25n 0 25.1n {vdd})
@@ -21,11 +21,11 @@ rdet det_en_src det_en 100
 
 * STROBE
 * A 100 ohm source with 100 ps edges stands in for the kit buffer.
-vstb strobe_src 0 pwl(0 0 770n 0 770.1n {vdd*strobe_on} 790n {vdd*strobe_on} 790.1n 0
-+ 1050n 0 1050.1n {vdd*strobe_on} 1070n {vdd*strobe_on} 1070.1n 0
-+ 1330n 0 1330.1n {vdd*strobe_on} 1350n {vdd*strobe_on} 1350.1n 0
-+ 1610n 0 1610.1n {vdd*strobe_on} 1630n {vdd*strobe_on} 1630.1n 0
-+ 1890n 0 1890.1n {vdd*strobe_on} 1910n {vdd*strobe_on} 1910.1n 0)
+vstb strobe_src 0 pwl(0 0 830n 0 830.1n {vdd*strobe_on} 850n {vdd*strobe_on} 850.1n 0
++ 1110n 0 1110.1n {vdd*strobe_on} 1130n {vdd*strobe_on} 1130.1n 0
++ 1390n 0 1390.1n {vdd*strobe_on} 1410n {vdd*strobe_on} 1410.1n 0
++ 1670n 0 1670.1n {vdd*strobe_on} 1690n {vdd*strobe_on} 1690.1n 0
++ 1950n 0 1950.1n {vdd*strobe_on} 1970n {vdd*strobe_on} 1970.1n 0)
 rstb strobe_src strobe 100
 
 * REFERENCE
@@ -58,8 +58,8 @@ cwrf rf 0 30f
 * capacitance, about 0.19 pF from the front end's drain admittance at code 16, tt.
 * Cout couples to mix, which carries the mixer quad. The amplitude steps by the levels d1 to d6, each
 * taking 1 ns, as a code change does, at the edge that ends each strobe.
-vamp amp 0 pwl(0 {d1} 790n {d1} 791n {d2} 1070n {d2} 1071n {d3} 1350n {d3} 1351n {d4}
-+ 1630n {d4} 1631n {d5} 1910n {d5} 1911n {d6})
+vamp amp 0 pwl(0 {d1} 850n {d1} 851n {d2} 1130n {d2} 1131n {d3} 1410n {d3} 1411n {d4}
++ 1690n {d4} 1691n {d5} 1970n {d5} 1971n {d6})
 bdrive drain 0 i = {drive}*v(amp)*v(ramp)*sin(2*pi*freq*time + {phase}*pi/180)
 xrl drain vdd 0 sky130_fd_pr__res_generic_nd w=6 l=7
 xld vdd drain coil l=5.5n
@@ -106,11 +106,11 @@ let level6 = 10^(steps[5]/20)
 
 * STROBE TIMES
 let strobes = vector(5)
-let strobes[0] = 770n
-let strobes[1] = 1050n
-let strobes[2] = 1330n
-let strobes[3] = 1610n
-let strobes[4] = 1890n
+let strobes[0] = 830n
+let strobes[1] = 1110n
+let strobes[2] = 1390n
+let strobes[3] = 1670n
+let strobes[4] = 1950n
 let tick = 20p
 
 * Levels are means over the 2 ns before each strobe, on a 20 ps grid.
@@ -134,21 +134,21 @@ let first_level_max = 0
 * BALANCE
 * A run with the detectors on sets the drive that puts equal tones at cal and mix. The
 * detectors load both nodes differently on and off at this amplitude, so an off-state run would
-* miss balance by about 0.4 dB. The tones are read at 680 to 697 ns, just before the first
+* miss balance by about 0.4 dB. The tones are read at 740 to 757 ns, just before the first
 * strobe: read at 250 ns, while detector B's load on mix still settled from enable, the balance
 * was 0.2 dB off at the strobes at ss_cold and the +0.2 dB step arrived at -0.006 dB.
 alterparam strobe_on = 0
 reset
 save cal mix vdd
-tran 20p 700n 0 20p
+tran 20p 760n 0 20p
 rusage tranpoints accept rejected traniter trantime
 linearize cal mix vdd
 let half = 0.5*v(vdd)[0]
 let carrier = 2*pi*2.44g*time
-let ci = mean(v(cal)[34000,34839]*sin(carrier[34000,34839]))
-let cq = mean(v(cal)[34000,34839]*cos(carrier[34000,34839]))
-let mi = mean(v(mix)[34000,34839]*sin(carrier[34000,34839]))
-let mq = mean(v(mix)[34000,34839]*cos(carrier[34000,34839]))
+let ci = mean(v(cal)[37000,37839]*sin(carrier[37000,37839]))
+let cq = mean(v(cal)[37000,37839]*cos(carrier[37000,37839]))
+let mi = mean(v(mix)[37000,37839]*sin(carrier[37000,37839]))
+let mq = mean(v(mix)[37000,37839]*cos(carrier[37000,37839]))
 let cal_amp = 2*sqrt(ci^2 + cq^2)
 let mix_amp = 2*sqrt(mi^2 + mq^2)
 let drive_bal = 1m*cal_amp/mix_amp
@@ -159,14 +159,14 @@ echo balance drive $&drive_bal A, tones at cal $&cal_amp V and at mix $&mix_amp 
 set drive_first = "$&drive_bal"
 alterparam drive = $&drive_bal
 reset
-tran 20p 700n 0 20p
+tran 20p 760n 0 20p
 rusage tranpoints accept rejected traniter trantime
 linearize cal mix vdd
 let carrier = 2*pi*2.44g*time
-let ci = mean(v(cal)[34000,34839]*sin(carrier[34000,34839]))
-let cq = mean(v(cal)[34000,34839]*cos(carrier[34000,34839]))
-let mi = mean(v(mix)[34000,34839]*sin(carrier[34000,34839]))
-let mq = mean(v(mix)[34000,34839]*cos(carrier[34000,34839]))
+let ci = mean(v(cal)[37000,37839]*sin(carrier[37000,37839]))
+let cq = mean(v(cal)[37000,37839]*cos(carrier[37000,37839]))
+let mi = mean(v(mix)[37000,37839]*sin(carrier[37000,37839]))
+let mq = mean(v(mix)[37000,37839]*cos(carrier[37000,37839]))
 let cal_amp = 2*sqrt(ci^2 + cq^2)
 let mix_amp = 2*sqrt(mi^2 + mq^2)
 let drive_bal = $drive_first*cal_amp/mix_amp
@@ -188,7 +188,7 @@ alterparam strobe_on = 0
 alterparam phase = 0
 reset
 save xdet.filt_a xdet.filt_b
-tran 20p 2510n 0 20p
+tran 20p 2570n 0 20p
 rusage tranpoints accept rejected traniter trantime
 linearize xdet.filt_a xdet.filt_b
 let fa = v(xdet.filt_a)
@@ -218,7 +218,7 @@ while p < 3
   alterparam phase = $&phase_now
   reset
   save xdet.filt_a xdet.filt_b det_a det_b decision cal mix
-  tran 20p 1920n 0 20p
+  tran 20p 1980n 0 20p
   rusage tranpoints accept rejected traniter trantime
   linearize xdet.filt_a xdet.filt_b det_a det_b decision cal mix
   let fa = v(xdet.filt_a)

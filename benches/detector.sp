@@ -110,7 +110,7 @@ echo hold node ripple $&hold_ripple mV, step $&step_mv mV, final level $&level_f
 
 * ENABLE
 * en rises at 45 ns, det_en at 50 ns, and det_en falls at 1650 ns with both tones on. The first strobe
-* comes 740 ns after det_en rises. The step is sampled 20 times a carrier period, so 20 samples
+* comes 800 ns after det_en rises. The step is sampled 20 times a carrier period, so 20 samples
 * average one period. The pair is read at the detector outputs, ahead of the preamplifier.
 alterparam amp_start = $&amp0
 alterparam amp_end = $&amp0
@@ -127,7 +127,7 @@ rusage tranpoints accept rejected traniter trantime
 linearize cal mix xdet.filt_a xdet.filt_b
 let tick = 1/2.44g/20
 let diff = v(xdet.filt_b) - v(xdet.filt_a)
-let k_strobe = floor(790n/tick)
+let k_strobe = floor(850n/tick)
 let k_settled = floor(1600n/tick)
 let settled = mean(diff[k_settled-2000,k_settled])
 let enable_err = 1000*(diff[k_strobe] - settled)

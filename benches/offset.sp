@@ -2,6 +2,7 @@ detector pair and comparator offset referred to the detector inputs
 
 .include $ROOT/tb/coil.spice
 .include $ROOT/tb/mixer_quad.spice
+.include $ROOT/tb/bond_pads.spice
 
 .param freq=2.44g
 .param amp_cal=112.5m drive=0.752m
@@ -15,9 +16,9 @@ vdet det_en_src 0 pwl(0 0 10n 0 10.1n {vdd})
 rdet det_en_src det_en 100
 
 * STROBES
-* The state machine's cadence: the first strobe 740 ns after det_en, then one every 14 cycles
+* The state machine's cadence: the first strobe 800 ns after det_en, then one every 14 cycles
 * of 20 ns, each 20 ns wide. A 100 ohm source with 100 ps edges stands in for the kit buffer.
-vstb strobe_src 0 pulse(0 {vdd} 750n 100p 100p 20n 280n)
+vstb strobe_src 0 pulse(0 {vdd} 810n 100p 100p 20n 280n)
 rstb strobe_src strobe 100
 
 * REFERENCE
@@ -32,8 +33,10 @@ cwnbias nbias 0 40f
 vramp ramp 0 pwl(0 0 20n 1)
 bcal cal_src 0 v = {amp_cal}*v(ramp)*sin(2*pi*freq*time)
 rcal cal_src cal 50
-xpad cal pad_out 0 cal_pad
-xsw ant pad_out rf sel_ant sel_cal 0 antenna_switch
+xpad cal pad_out vdd 0 cal_pad
+xsw ant pad_out rf sel_ant sel_cal vdd 0 antenna_switch
+xbond_ant ant 0 bond_pad
+xbond_cal cal 0 bond_pad
 vselcal sel_cal 0 {vdd}
 vselant sel_ant 0 0
 rant ant 0 50
@@ -78,7 +81,7 @@ let period = 1/2.44g
 let tick = period/20
 set tick_value = $&tick
 let steps = 6
-let strobes = vector(steps)*280n + 750n
+let strobes = vector(steps)*280n + 810n
 
 * SEARCH STATE
 let level_try = 1
@@ -98,7 +101,7 @@ let n = 0
 option trtol=20
 let t_stop = strobes[0] + 20.2n
 stop when time > $&t_stop
-tran $tick_value 2171n 0 20p
+tran $tick_value 2231n 0 20p
 while n < steps
   let index = vector(length(time))
   let t_read = strobes[n] + 19n

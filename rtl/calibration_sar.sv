@@ -10,9 +10,11 @@ module calibration_sar (
     output logic       done
 );
 
-    // The first strobe waits 37 cycles after det_en, because the detector gates settle from
-    // enable with a time constant near 250 ns; later bits see smaller steps and get 13 cycles.
-    localparam int WAIT_CYCLES = 24;
+    // The first strobe comes 40 cycles after det_en. The detector pair swings by tens of mV as the
+    // arms change over and recovers over about 600 ns, and at 37 cycles it still read 2 mV high,
+    // which put the MSB at the mercy of a 0.5 mV beat from the antenna. Later bits see smaller
+    // steps and get 13 cycles.
+    localparam int WAIT_CYCLES = 27;
     localparam int BIT_CYCLES  = 14;
     localparam int COUNT_BITS  = $clog2(BIT_CYCLES > WAIT_CYCLES ? BIT_CYCLES : WAIT_CYCLES);
 

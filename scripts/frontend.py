@@ -16,7 +16,7 @@ CLOCK_PERIOD = 20e-9
 CAL_TONE_DBM = -15.0
 ANTENNA_TONE_DBM = -40.0
 ENABLE_TIME = 105e-9
-CAL_CYCLES = 97    # en to done at most: one to the first edge, one through the synchroniser, one to det_en, 24 waiting, 14 a bit
+CAL_CYCLES = 100    # en to done at most: one to the first edge, one through the synchroniser, one to det_en, 27 waiting, 14 a bit
 SUPPLY_RANGE = (1.62, 1.98)
 
 # grid of benches/frontend/frozen_sweep.sp, which prints gain_at_K with K = 10*supply + temperature index

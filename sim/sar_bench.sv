@@ -11,7 +11,7 @@ module sar_bench;
     localparam int  PRINTED_FAILURES = 40;
 
     // EXPECTED TIMING, IN CLOCK EDGES AFTER EN RISES
-    localparam int WAIT_CYCLES = 24;
+    localparam int WAIT_CYCLES = 27;
     localparam int BIT_CYCLES = 14;
     localparam int BITS = 5;
     localparam int RELEASE_EDGE = 2;

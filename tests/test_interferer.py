@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import calibrate  # noqa: E402
+import frontend  # noqa: E402
 import interferer  # noqa: E402
 import measure  # noqa: E402
 
@@ -53,7 +54,7 @@ class Deck(unittest.TestCase):
         self.assertAlmostEqual(values["int_amp"], measure.source_amplitude(-10.0))
         self.assertEqual(values["int_offset"], 5e6)
         self.assertAlmostEqual(values["int_amp"] / values["ant_amp"], 10 ** (30 / 20))
-        self.assertLess(stop, 2.1e-6)
+        self.assertAlmostEqual(stop, frontend.ENABLE_TIME + frontend.CAL_CYCLES * frontend.CLOCK_PERIOD + 20e-9)
 
 
 class StrobePairs(unittest.TestCase):

@@ -9,6 +9,8 @@ Gain at a trim code and isolation from the antenna in calibration mode, from .ac
 Xfe ant cal rf lg src drain mix en_logic sel_cal_logic det_en_logic strobe_logic
 + code0_logic code1_logic code2_logic code3_logic code4_logic decision vdd 0 rx_frontend
 Xloads rf lg src drain mix vdd 0 rf_loads
+Xbond_ant ant 0 bond_pad
+Xbond_cal cal 0 bond_pad
 Vdd vdd 0 {supply}
 
 * LOGIC HELD AT THE TRIMMED STATE

@@ -7,6 +7,8 @@ Slow supply ramp and wait of the whole front end with en low, ahead of a calibra
 Xfe ant cal rf lg src drain mix en_logic sel_cal_logic det_en_logic strobe_logic
 + code0_logic code1_logic code2_logic code3_logic code4_logic decision vdd 0 rx_frontend
 Xloads rf lg src drain mix vdd 0 rf_loads
+Xbond_ant ant 0 bond_pad
+Xbond_cal cal 0 bond_pad
 Vdd vdd 0 pwl(0 0 {ramp_time} {supply})
 
 * LOGIC AT RESET

@@ -38,8 +38,8 @@ test in Icarus and a script that takes it through the stock sky130hd OpenROAD fl
 
 | Block | File | Contents |
 |---|---|---|
-| antenna_switch | cells/antenna_switch.spice, layout/antenna_switch.tcl | series-shunt nfet_01v8 switch, 200 um series and 50 um shunt devices |
-| cal_pad | cells/cal_pad.spice, layout/cal_pad.tcl | matched 12 dB pi pad, an input shunt of three res_high_po legs, series and output arms of n+ diffusion near 100 ohm each |
+| antenna_switch | cells/antenna_switch.spice, layout/antenna_switch.tcl | series-shunt nfet_01v8 switch, 200 um series and 560 um shunt devices, every gate fed through 21 kohm and the off series gate held at vss by a 40 um gate shunt, a p+ ESD diode to vdd at ant, an 11 kohm DC path from ant to vss, and at pad_out the same diode and 150 fF so that both arms load rf alike |
+| cal_pad | cells/cal_pad.spice, layout/cal_pad.tcl | matched 12 dB pi pad, an input shunt of three res_high_po legs, series and output arms of n+ diffusion near 100 ohm each, ESD diodes at cal to vss and to vdd |
 | lna_core | cells/lna_core.spice, layout/lna_core.tcl | M1 (312.5/0.15 um, 125 fingers, 4.4 mA at tt) at the Gg zero-TC point, Cex 0.35 pF, Cdc 3 pF, gate bias from a five-finger replica held at five times ibias by a loop that tracks the supply, gate clamps for en low, 24 fixed and 31 steered cascode units, 141 ohm n+ diffusion load, Cout |
 | ptat_reference | cells/ptat_reference.spice | weak-inversion beta multiplier (K = 8, low-Vt pair) with cascoded core and output, start-up, enable with ibias clamped and the output cascode parked off, ibias, nbias and pbias outputs |
 | envelope_detectors | cells/envelope_detectors.spice, layout/envelope_detectors.tcl | twin body-tied NMOS followers, coupling and hold capacitors, output RC filters, tails from nbias, rest level preset by a replica, a static preamplifier (gain near 6) ahead of the comparator, and a gate divider cut with en low while a 20 Mohm keeper holds its level |
@@ -47,8 +47,11 @@ test in Icarus and a script that takes it through the stock sky130hd OpenROAD fl
 | rx_frontend | cells/rx_frontend.spice | the assembled front end with kit buffers, the trim drivers' park rail and the switch selects' rail under vdd (both cut with en low), and wire loads |
 | calibration_sar | rtl/calibration_sar.sv | the trim state machine, co-simulated in ngspice through d_cosim and Verilator |
 
-The coils (Q = 10 at 2.44 GHz and 27 C, with the top-metal TC) and the mixer quad are
-bench models in tb/. Their values are in tb/rf_loads.spice.
+The coils (Q = 10 at 2.44 GHz and 27 C, with the top-metal TC), the mixer quad and the bond
+pads (150 fF to substrate at ant and at cal, tb/bond_pads.spice) are bench models in tb/. The
+coils' values are in tb/rf_loads.spice. Ls there, 0.4 nH, is the whole return from M1's
+source to the board's ground, with about four ground bonds in parallel to the package's
+exposed pad.
 
 ## Operation
 
@@ -100,6 +103,8 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | `make flow` | runs the state machine through the stock sky130hd OpenROAD flow into build/flow/ and prints its slack, violations and power (the sar_flow bench; note on the state machine's flow) |
 | `make crossings` | block benches at the crossing corners of crossings/crossings.toml, outside CI |
 | `make retrim-ends` | one calibration at each end of the temperature and supply ranges and at 27 C and 1.8 V, each read over both ranges with its code frozen, at tt, ss_hot and ff_hot, outside CI (note on one trim over the ranges) |
+| `make interferer-levels` | the calibration with a signal at the antenna at lower levels and at a second tone phase, outside CI (note on calibration with a signal at the antenna) |
+| `make ramp-cal` | the calibration at ss_cold after a 100 us supply ramp and 300 us with en low, against one from a steady supply, outside CI (note on the start-up bench's loads) |
 | `make cal-phases` | the calibration at tt with the calibration tone at 0, 120 and 240 degrees against the clock, outside CI |
 | `make offset-48` | 48 offset samples at 27 and at 85 C, outside CI (note on the detector offset budget) |
 | `make layout-png` | the layout pictures in doc/layout/ |
