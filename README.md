@@ -59,15 +59,17 @@ While en is low the trim holds code 16. en is asynchronous to the clock, so it r
 state machine through a two-flop synchroniser: its fall resets the state machine at once,
 and its rise releases it on the second clock edge. When en rises the reference starts, and
 on the edge after the release the switch selects the calibration arm and the detectors are
-enabled. After 24 cycles of the 50 MHz clock (WAIT_CYCLES), each bit from the MSB gets 14
+enabled. After 27 cycles of the 50 MHz clock (WAIT_CYCLES), each bit from the MSB gets 14
 cycles (BIT_CYCLES): the comparator is strobed in the last cycle, and on the edge that ends
 it the bit is cleared when the LNA output reads larger than the port. The first strobe comes
-37 cycles (740 ns) after det_en rises, and the code settles for 13 cycles (260 ns) before
-each later strobe. The wait is long and the bits short because the detector gates settle
-from enable with a time constant near 250 ns, which the MSB decision sees, while each later
-bit follows a smaller step (note on the detector level at the first strobe).
-done rises 95 cycles after the release, 96 cycles after the first edge that sees en high,
-so at most 97 cycles (1.94 us) after en whatever its phase against the clock. The switch
+40 cycles (800 ns) after det_en rises, and the code settles for 13 cycles (260 ns) before
+each later strobe. The wait is long and the bits short because the detector pair swings as
+the arms change over and recovers over about 600 ns, which the MSB decision sees, while each
+later bit follows a smaller step (notes on the detector level at the first strobe and on
+calibration with a signal at the antenna). done rises 98 cycles after the release, 99 cycles
+after the first edge that sees en high, so at most 100 cycles (2.00 us) after en whatever its
+phase against the clock. The 2 us limit therefore holds only with the clock at 50 MHz or
+faster. The switch
 then returns to the antenna, the detectors turn off, and the code is held until en falls.
 
 While en is low the front end draws under 1 uA: the reference, lna_core's bias, the

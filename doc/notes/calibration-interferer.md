@@ -68,3 +68,19 @@ Nothing useful within 2 us, and the logic is left as it is.
 - Reading detector B with the tone off can detect the interferer but not remove it. The tone comes from the tester, and a second calibration after a disturbed one cannot fit in 2 us.
 
 The fix therefore lies in the switch's isolation in the antenna arm.
+
+## With the new switch, and the MSB's margin
+
+The antenna switch now isolates ant from rf by 64.0 dB as loaded at tt (note on the antenna switch's isolation). With it the 1 MHz run kept the clean code, but the 5 MHz run did not: `signoff sim signoff/didztc.toml interferer --corner tt --samples 0` at f402f02 (2026-12-24) gave code 15 clean and 17 at 5 MHz, a shift of +0.36 dB, with the pair at the first strobe +0.26 mV clean and -0.26 mV at 5 MHz.
+
+The beat had become small, and the clean run had lost its margin instead. The re-centred Lg moved the balance at tt to about code 16.6, just above the MSB's threshold, and the first strobe read the pair about 2.3 mV high. Read every 50 ns in the loop nodes of the clean run, the pair swings to -43 mV as the arms change over and the detectors start, crosses zero near 600 ns, overshoots to +2.7 mV at 700 ns and is still falling by 2.5 mV each 100 ns at the first strobe (892 ns). So the MSB read +0.26 mV where its settled value was near -2 mV, and a 0.5 mV beat flipped it. The tt calibration then landed on code 15, 0.62 dB under 12 dB.
+
+The state machine now waits 27 cycles before the MSB's bit, not 24, so the first strobe comes 800 ns after det_en. The calibration takes at most 100 cycles, 2.00 us at 50 MHz (1.987 us in the bench's phase). The benches that follow the loop's cadence (decision, offset and the detector's enable case) moved with it. With the wait (signoff sim at tt on the tree committed as c879910, 2026-12-24, run before the bond pads went into the bench's .ac deck, which the codes do not depend on):
+
+| Run | Code | Pair at the first strobe (mV) | Shift (dB) |
+|---|---|---|---|
+| clean | 17 | -1.10 | |
+| -10 dBm, 1 MHz | 17 | -0.94 | 0.00 |
+| -10 dBm, 5 MHz | 17 | -1.32 | 0.00 |
+
+The clean calibration at tt lands at -0.26 dB with the balance at -0.10 dB, and ff_hot keeps code 17 with its first strobe at -1.40 mV. The smallest margin left in the clean run is 0.35 mV, at the fourth strobe, which both interferer runs kept.
