@@ -357,8 +357,19 @@ note names another run; the sign-off run's figures are in the README.
    * - P4
      - A -10 dBm signal at the antenna during calibration moved the trim by up to four codes.
      - serious
-     - Open, not built in this landing, and listed (cal_interferer).
-     - To come: calibrate with an interferer at the antenna.
+     - The off series gates were the leak: the select buffer held them through a few hundred
+       ohm, so drain and source coupled through the gate. Every switch gate is now fed through
+       21 kohm, a 40 um gate shunt holds the off series gate at vss, and the shunts are 560 um.
+       ant to rf in calibration mode reads 61.9 to 63.8 dB between 50 ohm ports at the switch's
+       three corners and 64.0 dB as loaded at tt. A state machine that votes or repeats cannot
+       remove a 1 MHz beat within 2 us, so the logic only waits three cycles longer before the
+       MSB, where the detector pair was still recovering from the arms' change-over and read
+       2.3 mV high. With -10 dBm at the antenna 1 and 5 MHz from the tone the code stays 17,
+       0.00 dB from the clean run (notes on the antenna switch's isolation and on calibration
+       with a signal at the antenna).
+     - ``interferer`` row cal_interferer_db at tt; ``switch`` iso_ant_db and iso_cal_db at its
+       corners; ``make interferer-levels``. Other corners not run on the present switch (listed,
+       cal_interferer_corners).
    * - P5
      - Off steering legs held their gates at 0 V under a drain that swings above vdd, and the
        series switch's gate sat at vdd over a channel that swings below 0 V.
@@ -375,38 +386,57 @@ note names another run; the sign-off run's figures are in the README.
    * - P6
      - No ESD diodes or pad capacitance at ant and cal.
      - serious
-     - Open, not built in this landing, and listed (esd_pads).
-     - To come: rf_path and calibrate with the pad model, LVS of the switch with its diodes.
+     - cal carries the kit's n+ and p+ diodes (10 by 4 um) in cal_pad, ant a p+ diode to vdd
+       in antenna_switch, and toward vss the 92 um2 n+ drain of the 560 um shunt, because a
+       separate n+ diode stalled the calibrate transient at ss_cold (listed, esd_ant_vss_diode).
+       Every RF bench has 150 fF of bond pad at ant and cal, pad_out carries a copy of the pad
+       and diode load so that both arms load rf alike, and Lg is re-centred to 6.2 nH. NF, S11
+       and the gain rows hold at every corner; the gain TC stretch is now missed at tt as well
+       (note on the ESD diodes, bond pads and input match). No discharge was simulated; the rail
+       clamp is the chip's.
+     - ``switch`` and ``pad`` LVS and DRC with the diodes; bond pads in every RF bench.
    * - P7
      - The design hung on 0.4 nH of source inductance to an ideal ground.
      - serious
-     - Open, not built in this landing, and listed (ground_inductance).
-     - To come: rf_path's sensitivity to Ls at every corner.
+     - Ls in tb/rf_loads.spice is the whole source return with about four ground bonds in
+       parallel. rf_path prints the change of gain and NF for 0.1 and 0.2 nH either way and the
+       code that gives 12 dB for each. 0.2 nH more needs code 24.6 at ss_hot and 0.2 nH less
+       code 11.8 at tt, and NF with 0.2 nH more is 5.32 dB at ss_hot (``signoff sim`` of the
+       merged tree, 2026-12-24; note on the source return inductance). The datasheet states
+       the range allowed.
+     - ``rf_path`` rows ls_trim_plus, ls_trim_minus and ls_noise_plus at every corner.
    * - P8
      - The startup bench loaded ibias with a small diode and left nbias unloaded, and its
        settling figure read 0 by construction.
      - minor
-     - Open and listed (startup_bench_loads). The off current is now read on the whole front
-       end by its own bench.
-     - ``off_current``.
+     - ibias feeds a copy of lna_core's mirror input devices and nbias the detectors, with
+       det_en following en; the settling figure is read from the real 95% crossing of a 100 ns
+       ramp and reads 0.03 to 0.07 us. ``make ramp-cal`` calibrates at ss_cold after a 100 us
+       ramp and 300 us with en low, and picks the same code as from a steady supply (note on
+       the start-up bench's loads).
+     - ``startup``; ``off_current``; ``make ramp-cal``.
    * - P9
      - In antenna mode ant and rf have no DC path but the off calibration switch's leakage.
      - minor
-     - Open and listed with the pads (esd_pads).
-     - To come with the pad model.
+     - 11 kohm from ant to vss holds ant, and rf through the arm, at vss; its noise is about
+       0.02 dB of NF.
+     - ``rf_path`` nf_db.
    * - P10
      - The calibration takes 97 cycles (1.94 us) at exactly 50 MHz, so a clock 3% slow fails
        the 2 us row.
      - minor
-     - Not changed. The detectors still settle too slowly for the sixteen cycles a bit that
-       the specification allows (detector_settling is open).
+     - Worse: the wait before the MSB grew by three cycles for P4, so the calibration takes
+       at most 100 cycles, 2.00 us at 50 MHz (listed, calibration_clock_margin). The detectors
+       still settle too slowly for shorter bits (detector_settling is open).
      - ``calibrate`` cal_time_us.
    * - P11
      - The offset bench strobed once, 290 ns after det_en, with cal from 50 ohm without the
        pad and mix from 80 ohm, while the loop's first strobe comes at 740 ns.
      - minor
-     - Open and listed (offset_bench_timing).
-     - ``offset``.
+     - The offset bench runs the search in one transient at the loop's cadence, its first
+       strobe now 800 ns after det_en, with cal from 50 ohm through the pad and the switch and
+       mix from the decision bench's drain stand-in (note on the offset bench's timing).
+     - ``offset`` rows detector_offset and detector_offset_hot.
    * - P12
      - The datasheet's first paragraph claimed that the gain holds within 10 to 14 dB after
        one trim, which P1 showed broken.

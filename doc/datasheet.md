@@ -32,12 +32,24 @@ The state machine (calibration_sar) also drives code[4:0], sel_cal, det_en and s
 | Least delay from vdd at its level to en rising | 300 us (the detectors' 20 Mohm keeper settles the follower gates in about that time) |
 | Largest input at the antenna with every device within 1.98 V | -3 dBm at ff_hot, 1.98 V (the input 1 dB compression point is -4.2 to -1.9 dBm) |
 | Supply current with en low | 0.85 uA at most (ff_hot) |
-| Coils, outside the core | Lg 7.5 nH, Ls 0.4 nH, Ld 5.5 nH, Q 10 at 2.44 GHz and 27 C |
+| Coils, outside the core | Lg 6.2 nH, Ls 0.4 nH, Ld 5.5 nH, Q 10 at 2.44 GHz and 27 C |
+| Source return of M1 (Ls), from the die's ground pads through the ground bonds and package to the board | 0.2 to 0.6 nH, 0.4 nH nominal (about four ground bonds in parallel to the package's exposed pad) |
+| Bond pad at ant and at cal | 150 fF to substrate assumed (an 80 um pad on metal5 stacked to metal2, with its lead) |
 | Load | biased passive mixer switch quad, about 233 ohm in parallel with 0.09 pF |
 
 ## Operation
 
 While en is low the trim holds code 16, the detectors are off and the front end draws under 1 uA. When en rises the reference starts, and after its release is synchronised to clk the state machine selects the calibration arm and enables the detectors. It waits for the detectors to reach their working level, then tries each bit from the MSB, strobes the comparator once a bit and clears the bit when the LNA output reads larger than the calibration port. After the LSB the switch returns to the antenna, the detectors turn off, done rises and the code is held until en falls. The cycle counts are in the README, section Operation.
+
+A signal at the antenna during calibration reaches rf through the off antenna arm, which isolates ant from rf by 61.9 to 63.8 dB between 50 ohm ports at tt, ss_cold and ff_hot (switch bench) and by 64.0 dB with the LNA loading rf at tt. With -10 dBm at the antenna 1 or 5 MHz from the calibration tone the calibration at tt picks the same code as without it. In antenna mode cal is isolated from rf by at least 74.6 dB, the pad included.
+
+## Pads, ESD and the package
+
+cal carries an n+ diode to vss (sky130_fd_pr__diode_pw2nd_05v5) and a p+ diode to vdd (sky130_fd_pr__diode_pd2nw_05v5), 10 by 4 um each, drawn in cal_pad. ant carries the same p+ diode to vdd, drawn in the antenna switch, and toward vss the n+ drain of the 560 um shunt switch, 92 um2 in p-well. The diodes steer a discharge into vdd and vss, and the chip's rail clamp, which is not part of this IP, must carry it. No discharge was simulated and no ESD rating is claimed. The diodes were sized by the capacitance that the input match can take, about 75 fF for the pair.
+
+Every figure assumes 150 fF of bond pad at ant and at cal. The calibration arm carries a matching 150 fF and p+ diode at pad_out, so a pad of another capacitance at ant unbalances the arms by about 0.13 dB per 100 fF. ant is held at vss on chip by 11 kohm, so ant and rf have a DC path in antenna mode.
+
+The gain hangs on M1's source return. Over 0.2 to 0.6 nH the trim restores 12 dB at every corner (codes 11.8 to 24.6 in rf_path), and the noise figure with 0.6 nH at the code nearest 12 dB is at most 5.32 dB (ss_hot).
 
 ## Results
 
@@ -69,7 +81,7 @@ Mismatch, 5 fixed-seed samples at tt: calibrated gain 11.91, 11.89, 11.97, 12.05
 
 The state machine meets timing after routing with the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty and a 5% derate, with a worst slack of 0.283 and 0.122 ns (hold), no routing or DRC violation, and about 0.1 mW at the slow corner by the flow's estimate with default activity.
 
-Gate-source, gate-drain and drain-source voltages are held within 1.98 V up to the largest safe input. Gate-bulk and junction voltages are not: the drains sit at vdd, so drain-bulk reaches 2.52 V at -10 dBm at ff_hot. The rail clamp and ESD protection are not part of this IP yet, and no discharge was simulated.
+Gate-source, gate-drain and drain-source voltages are held within 1.98 V up to the largest safe input. Gate-bulk and junction voltages are not: the drains sit at vdd, so drain-bulk reaches 2.52 V at -10 dBm at ff_hot. The rail clamp is the chip's, and no discharge was simulated.
 
 Rows still missed, with their best figures and the attempts made, are listed in signoff/pending: the detector's settling error 260 ns after an 8-step change (0.019 to 0.105 dB against 0.01 dB), the offset at 85 C, the landing at ss_cold (0.66 dB under 12 dB), and the open findings of the review (an interferer at the antenna during calibration, ESD diodes and pads, the package ground). The stretch rows for gain TC (613 ppm/C at ss_hot), S11 (-9.6 dB at ss_cold) and balance (-0.36 dB at ss_cold) are missed.
 
