@@ -436,7 +436,8 @@ note names another run; the sign-off run's figures are in the README.
      - The offset bench runs the search in one transient at the loop's cadence, its first
        strobe now 800 ns after det_en, with cal from 50 ohm through the pad and the switch and
        mix from the decision bench's drain stand-in (note on the offset bench's timing).
-     - ``offset`` rows detector_offset and detector_offset_hot.
+     - ``offset`` rows detector_offset and detector_offset_hot, both now missed on this bench
+       (1.76 and 2.00 mV in the .ci/run of d34f2c3) and listed.
    * - P12
      - The datasheet's first paragraph claimed that the gain holds within 10 to 14 dB after
        one trim, which P1 showed broken.

@@ -116,70 +116,46 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 
 ## Results
 
-Every figure below comes from one `make test` in the work tree at d215909 on 2026-12-24 (the sign-off run here, 39.9 minutes on the eight cores of this machine while `make retrim-ends` ran beside it), which runs `signoff run` on every configuration in signoff/. Every block configuration ended SIGNOFF PASS. The models configuration ended with every failing row on the pending list except decision_errors at ss_cold, a fault of the bench that is mended below. In the models configuration the antenna switch, the calibration pad, lna_core, the detectors and the comparator are simulated from their extracted netlists (capacitance only, parallel fingers merged, see `make merged`), and the reference as its schematic, with estimated loads on the wires between blocks, so signoff labels these figures as schematic. The calibration figures come from the whole circuit on transistors with the state machine co-simulated in the loop, and the calibration transient runs at reltol 1e-3 (note on the calibration run time). The rows marked "model" come from the real-number model, fitted at each corner from block simulations in the same run (note on the model). The Gg zero-TC rows and the comparator row are device and block benches on the kit's models. Single .ac figures carry about 0.03 dB of solver spread between equivalent decks (note on the spread of the .ac solution).
+Every figure below comes from the `.ci/run` of d34f2c3 in a fresh clone with an empty HOME on 2026-12-24 (the sign-off run, 37.1 minutes on the eight cores of this machine), which runs `signoff run` on every configuration in signoff/. The five block configurations ended SIGNOFF PASS. The models configuration ended SIGNOFF FAIL: besides the listed detector settling row, the offset rows failed on the offset bench at the loop's cadence (sigma 1.76 mV at 27 C and 2.00 mV at 85 C against 1.5 mV), and both were then added to signoff/pending, so a run of the same circuit would end SIGNOFF OPEN. That last change was not run through `.ci/run`. "Extracted" means the whole front end with the drawn blocks from their extracted netlists and the reference as its schematic.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Gain after calibration, transient (dB) | 10 to 14 | 11.79 | 11.40 | 12.23 | 11.82 |
-| Calibrated small-signal gain (dB) | 10 to 14 | 11.78 | 11.34 | 12.28 | 11.82 |
-| Gain at code 16, untrimmed (dB) | printed | 11.34 | 11.50 | 10.83 | 11.59 |
-| Trim code chosen | printed | 18 | 15 | 23 | 17 |
-| Landing against 12 dB: pad, arms, balance (dB) | printed | -0.85, +0.65, -0.01 | -1.46, +1.16, -0.36 | -0.78, +1.22, -0.15 | -0.52, +0.27, +0.06 |
-| Balance at the chosen code, .ac (dB) | stretch 0 +/- 0.3 | -0.01 | -0.36 | -0.15 | +0.06 |
-| Pad attenuation as loaded (dB) | printed | 11.15 | 10.54 | 11.22 | 11.48 |
-| Noise figure at the chosen code (dB) | at most 5.5 | 4.14 | 3.81 | 5.24 | 4.55 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 (stretch -10) | -12.5 | -9.6 | -11.6 | -16.2 |
-| Input 1 dB compression (dBm) | at least -20 | -1.9 | -2.5 | -4.2 | -2.1 |
-| Least stability factor mu, 0.1 to 10 GHz | at least 1 | 1.13 | 1.11 | 1.11 | 1.15 |
-| Calibration time after enable (us) | at most 2 | 1.927 | 1.927 | 1.927 | 1.927 |
-| Supply power, detectors off (mW) | at most 10 at tt | 8.65 | 5.63 | 7.84 | 12.78 |
-| Supply current with en low (uA) | at most 1 | 0.29 | 0.22 | 0.24 | 0.85 |
-| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 (stretch 500) | 370 |  | 613 | 294 |
-| Gain, -40 to 85 C and 1.62 to 1.98 V, code frozen at 27 C (dB) | 10 to 14 | 11.46 to 12.11 |  | 11.48 to 12.37 | 10.66 to 11.26 |
-| Trim at -40 C and 1.98 V: code, landing, lowest over the ranges (dB) | at least 10 | 14, 11.33, 10.66 |  | 15, 11.57, 10.68 | 13, 10.93, 10.42 |
-| Trim at 85 C and 1.62 V: code, landing, highest over the ranges (dB) | at most 14 | 21, 12.09, 12.75 |  | 23, 12.28, 13.18 | 18, 11.83, 12.05 |
-| Model's window against the same two trims (dB) | at most 0.5 | 0.15 |  | 0.31 | 0.28 |
-| Model against transistors, worst of codes 4, 16, 28 (dB) | at most 0.5 | 0.18 | 0.16 | 0.16 | 0.19 |
-| Lowest gain after one trim at a range end, model (dB) | at least 10 | 10.77 | 10.99 | 10.99 | 10.70 |
-| Highest gain after one trim at a range end, model (dB) | at most 14 | 12.86 | 13.27 | 13.27 | 12.01 |
-| Largest Vgs, Vgd or Vds of the switch and LNA at -10 dBm (V) | at most 1.98 |  |  |  | 1.895 |
-| Largest input with every device within 1.98 V (dBm) | printed |  |  |  | -3 |
-| M1's current from 1.62 to 1.98 V (%) | printed | +1.16 | +1.31 | +1.15 | +1.38 |
-| Reference current after a 100 us ramp (uA) | at least 1 | 35.8 | 25.4 | 36.2 | 49.8 |
-| Reference start after en (ns) | at most 150 | 71 | 95 | 84 | 60 |
-| M1 gate bias time constant (ns) | at most 20 | 12.7 | 15.2 | 17.6 | 10.8 |
-| Gg zero-TC VGS of nfet_01v8 (V) | printed | 0.809 | 0.872 | 0.872 | 0.773 |
-| Gg zero-TC VGS less the UICM expression (mV) | printed | 77 | 133 | 133 | 49 |
-| Comparator errors at +/-0.5 mV, both orders | 0 | 0 | 0 | 0 | 0 |
-| Detector error after an 8-step change (dB) | within 0.01 | 0.055 | 0.105 | 0.102 | 0.019 |
-| Detector balance error at the first strobe (mV) | within 0.5 | 0.015 | 0.019 | 0.012 | 0.014 |
-| Open-loop wrong decisions, three tone phases | 0 | 0 | 2 | 0 | 0 |
-| What a strobe leaves at the next strobe, pair (mV) | at most 0.1 | 0.0056 | 0.0067 | 0.0054 | 0.0050 |
+| Parameter | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| Calibrated small-signal gain (dB) | 10 to 14 | extracted | 11.74 | 11.57 | 12.52 | 11.79 |
+| Gain after calibration, transient (dB) | 10 to 14 | extracted | 11.79 | 11.67 | 12.50 | 11.84 |
+| Gain at code 16, untrimmed (dB) | printed | extracted | 11.51 | 11.96 | 11.06 | 11.56 |
+| Trim code chosen | printed | extracted | 17 | 14 | 23 | 17 |
+| Noise figure (dB) | at most 5.5 | extracted | 4.26 | 3.77 | 5.33 | 4.71 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 | extracted | -11.7 | -13.8 | -13.5 | -10.2 |
+| Input 1 dB compression (dBm) | at least -20 | extracted | -2.5 | -3.5 | -4.7 | -2.5 |
+| Least stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.13 | 1.11 | 1.11 | 1.15 |
+| Calibration time after en (us) | at most 2 | extracted | 1.987 | 1.987 | 1.987 | 1.987 |
+| Supply power, detectors off (mW) | at most 10 at tt | extracted | 8.65 |  |  |  |
+| Supply current with en low (uA) | at most 1 | extracted | 0.29 | 0.22 | 0.24 | 0.85 |
+| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 | extracted | 515 |  | 826 | 247 |
+| Gain, -40 to 85 C and 1.62 to 1.98 V, code frozen at 27 C (dB) | 10 to 14 | extracted | 11.35 to 12.16 |  | 11.73 to 12.89 | 10.68 to 11.23 |
+| Gain over both ranges after one calibration at -40 C, 1.98 V or at 85 C, 1.62 V (dB) | 10 to 14 | extracted | 10.28 to 13.01 |  | 10.47 to 13.71 | 10.19 to 12.03 |
+| Gain after one trim at an end of the ranges, held over both (dB) | 10 to 14 | model | 10.65 to 13.13 | 10.59 to 13.95 | 10.59 to 13.95 | 10.49 to 11.96 |
+| Model against transistors, codes 4, 16, 28 (dB) | at most 0.5 | model | 0.17 | 0.17 | 0.18 | 0.19 |
+| Gain shift after calibration with -10 dBm at the antenna 1 or 5 MHz from the tone (dB) | -0.2 to 0.2 | extracted | 0.00 |  |  |  |
+| Trim code for 12 dB with the source return 0.2 nH over nominal | at most 31 | extracted | 22.8 | 20.4 | 24.6 | 22.9 |
+| Trim code for 12 dB with the source return 0.2 nH under nominal | at least 0 | extracted | 11.8 | 10.3 | 13.9 | 11.3 |
+| Noise figure with the source return 0.2 nH over nominal (dB) | at most 5.5 | extracted | 4.06 | 3.56 | 5.32 | 4.53 |
+| Largest Vgs, Vgd or Vds at -10 dBm at the antenna (V) | at most 1.98 | extracted |  |  |  | 1.893 |
+| Reference start after en (ns) | at most 150 | extracted | 64 | 114 | 78 | 53 |
+| Reference current after a 100 us supply ramp (uA) | at least 1 | extracted | 35.9 | 25.5 | 36.5 | 49.9 |
 
-Mismatch rows run at tt with fixed seeds:
+Mismatch rows run at tt with fixed seeds: calibrated gain 11.86, 11.61, 11.76, 11.97 and 11.91 dB in the five samples, and offset sigma 1.76 mV at 27 C and 2.00 mV at 85 C from 12 samples (both missed, listed). Other rows of the same run: detector error 260 ns after an 8-step change 0.055, 0.105, 0.102 and 0.019 dB (missed, listed), detector balance at the first strobe within 0.016 mV, no wrong open-loop decision at any corner, no comparator error at 0.5 mV, and the state machine's testbench and reset test without failure, with a routed worst slack of 0.253 ns (slow) and 0.108 ns (fast).
 
-| Row | Limit | Figure |
-|---|---|---|
-| Calibrated gain, 5 samples (dB) | 10 to 14 | 11.91, 11.89, 11.97, 12.05, 11.49 |
-| Trim code, 5 samples | printed | 19, 19, 19, 19, 17 |
-| Balance at the chosen code, 5 samples (dB) | stretch 0 +/- 0.3 | +0.12, +0.10, +0.18, +0.24, -0.28 |
-| Detector and comparator offset, 12 samples at 27 C (mV) | sigma at most 1.5 | sigma 1.44 |
-| The same at 85 C (mV) | sigma at most 1.5 | sigma 1.57 (missed, listed) |
-
-The state machine, in the same run: its self-checking testbench around the model (sar_bench) and its reset test (sar_reset) have no failure and no unknown output, and after routing on the stock sky130hd flow the worst slack is 0.283 ns at ss_100C_1v60 and 0.122 ns at ff_n40C_1v95 with a 5% derate (hold), with no routing or DRC violation.
-
-One trim holds the gain. Calibrated at -40 C and 1.98 V or at 85 C and 1.62 V and read with the code frozen over both ranges, the front end stays within 10.42 to 13.18 dB at tt, ss_hot and ff_hot, where it fell to 9.52 dB and rose to 14.04 dB before this landing's mends (note on one trim over the ranges). The three causes were mended as follows. The load is n+ diffusion on a tuned drain, so the gain's TC is 294 to 613 ppm/C instead of about 1000 (note on the gain temperature law). lna_core's replica loop holds M1's current within 1.4% over the supply range instead of 6 to 8% (note on the replica loop). The pad's series and output arms are n+ diffusion, so the point where the loop lands spreads less over the resistor corners (note on the calibration pad in n+ diffusion). The ss_cold calibration still lands 0.66 dB under 12 dB, with the pad's attenuation as loaded at 10.54 dB, and sample 5 lands 0.51 dB under it; both are listed. The gain TC stretch row misses at ss_hot (613 ppm/C), because the supply-tracking loop removed a falling ratio that had helped the temperature law at the cold end. The input compression point fell by about 3 dB with the tuned drain, and the largest input that keeps every device within its rating (-3 dBm at ff_hot) now lies near it.
-
-The decision bench's two wrong decisions at ss_cold in that run were at the +0.2 dB step, which reached the detectors at -0.006 dB: the bench scaled its balance drive linearly from a 1 mA run, while detector B's load on mix depends on the tone's amplitude, and read it 250 ns into the run, while that load still settled from enable. It now reads the balance just before the first strobe and refines the drive with a second run, so every step arrives within 0.05 dB of its size at ss_cold, and it reads no wrong decision at any corner in the `.ci/run` of e36adc6 (2026-12-24).
+One trim holds the gain. Calibrated at -40 C and 1.98 V or at 85 C and 1.62 V and read with the code frozen over both ranges, the front end stays within 10.19 to 13.71 dB at tt, ss_hot and ff_hot (retrim), and the model's window after a trim at any end of the ranges reaches 13.95 dB at ss_cold and ss_hot, 0.05 dB under its limit.
 
 ## Drawn blocks
 
-Figures from the same sign-off run, each block's own configuration, extracted:
+Figures from the same sign-off run, each block's own configuration, extracted (the rows of the other three blocks were not changed by it and keep the figures of the run of d215909):
 
 | Block | Area (um2) | DRC | LVS | Own row | tt, ss_cold, ff_hot |
 |---|---|---|---|---|---|
-| antenna_switch | 557 | clean | match | arm asymmetry within 0.1 dB | 0.000 dB at each |
-| cal_pad | 350 | clean | match | attenuation 11.4 to 12.6 dB | 11.93, 11.64, 12.23 dB |
+| antenna_switch | 6159 | clean | match | arm asymmetry within 0.1 dB | -0.033 dB worst |
+| cal_pad | 736 | clean | match | attenuation 11.4 to 12.6 dB | 11.69 dB worst |
 | strongarm_comparator | 6164 | clean | match | errors at 0.5 mV, at most 0 | 0, 0, 0 |
 | lna_core | 46181 | clean | match | code 31 over code 0, 7.003 to 7.403 dB | 7.19 to 7.20 dB |
 | envelope_detectors | 210520 | clean | match | pair balance within 0.5 mV | -0.11, -0.13, -0.10 mV |
@@ -188,7 +164,7 @@ The planted layout fault (one follower gate wired to the other input) fails LVS 
 
 ## Run times
 
-The sign-off run took 39.9 minutes on the eight cores of this machine with `make retrim-ends` (three more simulations) running beside it. `.ci/run` in a fresh clone of e36adc6 with an empty HOME took 36.9 minutes on the same eight cores (91 unit tests OK, the five block configurations SIGNOFF PASS, the models configuration SIGNOFF OPEN with detector_settling and detector_offset_hot as its only failures, both listed, and the planted faults caught). The retrim bench runs two whole calibrations a corner at three corners. The whole `.ci/run` took 26.0 minutes at def8186, before that bench.
+`.ci/run` in a fresh clone of d34f2c3 with an empty HOME took 37.1 minutes on the eight cores of this machine (2227 s, 102 unit tests OK, the five block configurations SIGNOFF PASS, the models configuration SIGNOFF FAIL on the offset rows as above, the three planted faults caught). The interferer bench's three calibrations take 13 to 14 minutes on one core. The specification aims at 30 minutes, which is listed (calibrate_run_time).
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # didztc datasheet
 
-didztc is a 2.4 GHz receive front end on SKY130 for the radio of a wearable patient monitor. It carries the signal from the antenna pad to the input of a passive mixer with a voltage gain of 11.3 to 12.3 dB after calibration at the four corners, referred to half the open-circuit voltage of the 50 ohm source. Calibrated once at either end of -40 to 85 C and 1.62 to 1.98 V and held, it read 10.4 to 13.2 dB over both ranges at tt, ss_hot and ff_hot in the sign-off run. The input device of the inductively degenerated cascode LNA is biased at the zero-temperature-coefficient point of Gg = phiT*gm/ID with a PTAT current, so gm holds over temperature without a running loop. At power-up a state machine compares a -15 dBm calibration tone ahead of a matched 12 dB pad with the LNA output through twin source-follower envelope detectors and a StrongARM comparator, and sets a 5-bit steering trim of the cascode by successive approximation. The trim changes only the share of the signal current that reaches the load, so the bias, the input match and the noise figure stay where the zero-TC design put them.
+didztc is a 2.4 GHz receive front end on SKY130 for the radio of a wearable patient monitor. It carries the signal from the antenna pad to the input of a passive mixer with a voltage gain of 11.6 to 12.5 dB after calibration at the four corners, referred to half the open-circuit voltage of the 50 ohm source. Calibrated once at either end of -40 to 85 C and 1.62 to 1.98 V and held, it read 10.2 to 13.7 dB over both ranges at tt, ss_hot and ff_hot in the sign-off run. The input device of the inductively degenerated cascode LNA is biased at the zero-temperature-coefficient point of Gg = phiT*gm/ID with a PTAT current, so gm holds over temperature without a running loop. At power-up a state machine compares a -15 dBm calibration tone ahead of a matched 12 dB pad with the LNA output through twin source-follower envelope detectors and a StrongARM comparator, and sets a 5-bit steering trim of the cascode by successive approximation. The trim changes only the share of the signal current that reaches the load, so the bias, the input match and the noise figure stay where the zero-TC design put them.
 
 ## Pins
 
@@ -49,41 +49,45 @@ cal carries an n+ diode to vss (sky130_fd_pr__diode_pw2nd_05v5) and a p+ diode t
 
 Every figure assumes 150 fF of bond pad at ant and at cal. The calibration arm carries a matching 150 fF and p+ diode at pad_out, so a pad of another capacitance at ant unbalances the arms by about 0.13 dB per 100 fF. ant is held at vss on chip by 11 kohm, so ant and rf have a DC path in antenna mode.
 
-The gain hangs on M1's source return. Over 0.2 to 0.6 nH the trim restores 12 dB at every corner (codes 11.8 to 24.6 in rf_path), and the noise figure with 0.6 nH at the code nearest 12 dB is at most 5.32 dB (ss_hot).
+The gain hangs on M1's source return. Over 0.2 to 0.6 nH the trim restores 12 dB at every corner (codes 10.3 to 24.6 in rf_path, sign-off run), and the noise figure with 0.6 nH at the code nearest 12 dB is at most 5.32 dB (ss_hot).
 
 ## Results
 
-All figures come from one `make test` in the work tree at commit d215909 on 2026-12-24 (the sign-off run), at 2.44 GHz. "Extracted" means the whole front end with the switch, pad, lna_core, detectors and comparator from their extracted netlists (capacitance only) and the reference as its schematic, "model" the real-number model fitted at that corner from block simulations in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high res and cap), ss_hot (ss, 1.62 V, 85 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
+All figures come from the `.ci/run` of commit d34f2c3 in a fresh clone on 2026-12-24 (the sign-off run, which ended SIGNOFF FAIL on the two offset rows), at 2.44 GHz. "Extracted" means the whole front end with the switch, pad, lna_core, detectors and comparator from their extracted netlists (capacitance only) and the reference as its schematic, "model" the real-number model fitted at that corner from block simulations in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high res and cap), ss_hot (ss, 1.62 V, 85 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 
 | Parameter | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| Calibrated small-signal gain (dB) | 10 to 14 | extracted | 11.78 | 11.34 | 12.28 | 11.82 |
-| Gain after calibration, transient (dB) | 10 to 14 | extracted | 11.79 | 11.40 | 12.23 | 11.82 |
-| Gain at code 16, untrimmed (dB) | printed | extracted | 11.34 | 11.50 | 10.83 | 11.59 |
-| Trim code chosen | printed | extracted | 18 | 15 | 23 | 17 |
-| Noise figure (dB) | at most 5.5 | extracted | 4.14 | 3.81 | 5.24 | 4.55 |
-| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 | extracted | -12.5 | -9.6 | -11.6 | -16.2 |
-| Input 1 dB compression (dBm) | at least -20 | extracted | -1.9 | -2.5 | -4.2 | -2.1 |
+| Calibrated small-signal gain (dB) | 10 to 14 | extracted | 11.74 | 11.57 | 12.52 | 11.79 |
+| Gain after calibration, transient (dB) | 10 to 14 | extracted | 11.79 | 11.67 | 12.50 | 11.84 |
+| Gain at code 16, untrimmed (dB) | printed | extracted | 11.51 | 11.96 | 11.06 | 11.56 |
+| Trim code chosen | printed | extracted | 17 | 14 | 23 | 17 |
+| Noise figure (dB) | at most 5.5 | extracted | 4.26 | 3.77 | 5.33 | 4.71 |
+| Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 | extracted | -11.7 | -13.8 | -13.5 | -10.2 |
+| Input 1 dB compression (dBm) | at least -20 | extracted | -2.5 | -3.5 | -4.7 | -2.5 |
 | Least stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.13 | 1.11 | 1.11 | 1.15 |
-| Calibration time after en (us) | at most 2 | extracted | 1.927 | 1.927 | 1.927 | 1.927 |
-| Supply power, detectors off (mW) | at most 10 at tt | extracted | 8.65 | 5.63 | 7.84 | 12.78 |
+| Calibration time after en (us) | at most 2 | extracted | 1.987 | 1.987 | 1.987 | 1.987 |
+| Supply power, detectors off (mW) | at most 10 at tt | extracted | 8.65 |  |  |  |
 | Supply current with en low (uA) | at most 1 | extracted | 0.29 | 0.22 | 0.24 | 0.85 |
-| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 | extracted | 370 | | 613 | 294 |
-| Gain, -40 to 85 C and 1.62 to 1.98 V, code frozen at 27 C (dB) | 10 to 14 | extracted | 11.46 to 12.11 | | 11.48 to 12.37 | 10.66 to 11.26 |
-| Gain over both ranges after one calibration at -40 C, 1.98 V or at 85 C, 1.62 V (dB) | 10 to 14 | extracted | 10.66 to 12.75 | | 10.68 to 13.18 | 10.42 to 12.05 |
-| Gain after one trim at an end of the ranges, held over both (dB) | 10 to 14 | model | 10.77 to 12.86 | 10.99 to 13.27 | 10.99 to 13.27 | 10.70 to 12.01 |
-| Model against transistors, codes 4, 16, 28 (dB) | at most 0.5 | model | 0.18 | 0.16 | 0.16 | 0.19 |
-| Largest Vgs, Vgd or Vds at -10 dBm at the antenna (V) | at most 1.98 | extracted | | | | 1.895 |
-| Reference start after en (ns) | at most 150 | extracted | 71 | 95 | 84 | 60 |
-| Reference current after a 100 us supply ramp (uA) | at least 1 | extracted | 35.8 | 25.4 | 36.2 | 49.8 |
+| Gain TC, code frozen at 27 C (ppm/C) | at most 1500 | extracted | 515 |  | 826 | 247 |
+| Gain, -40 to 85 C and 1.62 to 1.98 V, code frozen at 27 C (dB) | 10 to 14 | extracted | 11.35 to 12.16 |  | 11.73 to 12.89 | 10.68 to 11.23 |
+| Gain over both ranges after one calibration at -40 C, 1.98 V or at 85 C, 1.62 V (dB) | 10 to 14 | extracted | 10.28 to 13.01 |  | 10.47 to 13.71 | 10.19 to 12.03 |
+| Gain after one trim at an end of the ranges, held over both (dB) | 10 to 14 | model | 10.65 to 13.13 | 10.59 to 13.95 | 10.59 to 13.95 | 10.49 to 11.96 |
+| Model against transistors, codes 4, 16, 28 (dB) | at most 0.5 | model | 0.17 | 0.17 | 0.18 | 0.19 |
+| Gain shift after calibration with -10 dBm at the antenna 1 or 5 MHz from the tone (dB) | -0.2 to 0.2 | extracted | 0.00 |  |  |  |
+| Trim code for 12 dB with the source return 0.2 nH over nominal | at most 31 | extracted | 22.8 | 20.4 | 24.6 | 22.9 |
+| Trim code for 12 dB with the source return 0.2 nH under nominal | at least 0 | extracted | 11.8 | 10.3 | 13.9 | 11.3 |
+| Noise figure with the source return 0.2 nH over nominal (dB) | at most 5.5 | extracted | 4.06 | 3.56 | 5.32 | 4.53 |
+| Largest Vgs, Vgd or Vds at -10 dBm at the antenna (V) | at most 1.98 | extracted |  |  |  | 1.893 |
+| Reference start after en (ns) | at most 150 | extracted | 64 | 114 | 78 | 53 |
+| Reference current after a 100 us supply ramp (uA) | at least 1 | extracted | 35.9 | 25.5 | 36.5 | 49.9 |
 
-Mismatch, 5 fixed-seed samples at tt: calibrated gain 11.91, 11.89, 11.97, 12.05 and 11.49 dB. Offset of the detector pair and comparator at the detector inputs, 12 samples at tt, extracted: sigma 1.44 mV at 27 C (limit 1.5 mV) and 1.57 mV at 85 C (missed, listed).
+Mismatch, 5 fixed-seed samples at tt: calibrated gain 11.86, 11.61, 11.76, 11.97, 11.91 dB. Offset of the detector pair and comparator at the detector inputs, 12 samples at tt on the offset bench at the loop's cadence, extracted: sigma 1.76 mV at 27 C and 2.00 mV at 85 C, both missed against 1.5 mV and listed.
 
 The state machine meets timing after routing with the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty and a 5% derate, with a worst slack of 0.283 and 0.122 ns (hold), no routing or DRC violation, and about 0.1 mW at the slow corner by the flow's estimate with default activity.
 
 Gate-source, gate-drain and drain-source voltages are held within 1.98 V up to the largest safe input. Gate-bulk and junction voltages are not: the drains sit at vdd, so drain-bulk reaches 2.52 V at -10 dBm at ff_hot. The rail clamp is the chip's, and no discharge was simulated.
 
-Rows still missed, with their best figures and the attempts made, are listed in signoff/pending: the detector's settling error 260 ns after an 8-step change (0.019 to 0.105 dB against 0.01 dB), the offset at 85 C, the landing at ss_cold (0.66 dB under 12 dB), and the open findings of the review (an interferer at the antenna during calibration, ESD diodes and pads, the package ground). The stretch rows for gain TC (613 ppm/C at ss_hot), S11 (-9.6 dB at ss_cold) and balance (-0.36 dB at ss_cold) are missed.
+Rows still missed, with their best figures and the attempts made, are listed in signoff/pending: the detector's settling error 260 ns after an 8-step change (0.019 to 0.105 dB against 0.01 dB) and the offset at 27 and 85 C. The stretch row for gain TC (826 ppm/C at ss_hot) is missed; S11 (-10.2 dB at ff_hot) and balance (-0.19 dB at ss_hot) meet their stretch rows. The one-trim window from the model reaches 13.95 dB at ss_cold and ss_hot, 0.05 dB under its limit.
 
 ## Curves
 
