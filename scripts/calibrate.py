@@ -90,9 +90,9 @@ def step_gains(time, value):
     return powers, gains
 
 
-def strobe_levels(directory, vdd):
-    """Detector outputs and nbias at each strobe of the calibration, and the drift of det_a."""
-    time, values = measure.read_columns(directory / "loop_nodes.txt", list(LOOP_NODES))
+def strobe_levels(path, vdd):
+    """Detector outputs and nbias at each strobe of a calibration's loop_nodes file, and the drift of det_a."""
+    time, values = measure.read_columns(path, list(LOOP_NODES))
     names = {"det_a": "xfe.det_a", "det_b": "xfe.det_b", "nbias": "xfe.nbias"}
     events = measure.levels_at_rising_edges(time, values["strobe_logic"], vdd / 2,
                                             {name: values[node] for name, node in names.items()})
@@ -123,7 +123,7 @@ def main():
     amplitude = measure.tone_amplitude(time, values["mix"], frontend.FREQUENCY, start, min(start + GAIN_WINDOW, stop))
     gain_tran = measure.gain_db(amplitude, measure.source_amplitude(frontend.ANTENNA_TONE_DBM))
     draws_calibration = frontend.read_mismatch(log)
-    loop = strobe_levels(directory, corner.vdd)
+    loop = strobe_levels(directory / "loop_nodes.txt", corner.vdd)
 
     log = frontend.run(small_signal_deck(corner, code), "small_signal", directory)
     small = measure.read_figures(log, ["gain_mag", "pad_node_mag", "inoise_spectrum", "untrimmed_mag",

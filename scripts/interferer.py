@@ -35,12 +35,8 @@ def calibrate_once(corner, name, power_dbm=None, offset=1e6):
 
 def strobe_pairs(corner, name):
     """Detector B less detector A at each strobe, in mV."""
-    time, values = measure.read_columns(corner.directory / f"loop_nodes_{name}.txt", list(calibrate.LOOP_NODES))
-    events = measure.levels_at_rising_edges(time, values["strobe_logic"], corner.vdd / 2,
-                                            {"det_a": values["xfe.det_a"], "det_b": values["xfe.det_b"]})
-    if len(events) != calibrate.CAL_BITS:
-        raise measure.MeasureError(f"{len(events)} strobes in run {name}, not {calibrate.CAL_BITS}")
-    return [(event["det_b"] - event["det_a"]) * 1e3 for event in events]
+    levels = calibrate.strobe_levels(corner.directory / f"loop_nodes_{name}.txt", corner.vdd)
+    return [levels[f"det_diff_strobe{index}_mv"] for index in range(1, calibrate.CAL_BITS + 1)]
 
 
 def ac_figures(corner, code, draws):
