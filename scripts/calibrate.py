@@ -34,6 +34,9 @@ def calibration_deck(corner, temp=None, supply=None, gain_window=True, interfere
     initial_state holds .ic lines, written to the run folder where the deck includes them.
     """
     (corner.directory / "initial_state.ic").write_text(initial_state)
+    run_temp = corner.temp if temp is None else temp
+    run_vdd = corner.vdd if supply is None else supply
+    clock_to_q = frontend.clock_to_output(frontend.liberty_path(corner.process, run_vdd, run_temp))
     stop = frontend.ENABLE_TIME + frontend.CAL_CYCLES * frontend.CLOCK_PERIOD
     stop += SETTLE_AFTER_DONE + GAIN_WINDOW if gain_window else 20e-9
     # make cal-phases moves the tone against the clock (--at tone_phase=DEGREES)
@@ -48,6 +51,7 @@ def calibration_deck(corner, temp=None, supply=None, gain_window=True, interfere
         "stop": stop,
         "settle_after_done": SETTLE_AFTER_DONE,
         "max_step": TRANSIENT_MAX_STEP,
+        "clock_to_q": clock_to_q,
     }
     if temp is not None:
         parameters["run_temp"] = temp

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,9 +17,22 @@ FREQUENCY = 2.44e9
 CLOCK_PERIOD = 20e-9
 CAL_TONE_DBM = -15.0
 ANTENNA_TONE_DBM = -40.0
-ENABLE_TIME = 105e-9
+# en's 100 ps rise starts at 110.1 ns and crosses half-supply at 110.15 ns, 100 ps after the clock's
+# rising edge (110.05 ns), its worst phase: that edge just misses en, so the synchroniser first sees
+# it a whole period later.
+ENABLE_TIME = 110.1e-9
 CAL_CYCLES = 100    # en to done at most: one to the first edge, one through the synchroniser, one to det_en, 27 waiting, 14 a bit
 SUPPLY_RANGE = (1.62, 1.98)
+
+# CLOCK TO OUTPUT OF THE STATE MACHINE
+# The flow maps done, strobe, det_en, sel_cal and code[3:0] to sky130_fd_sc_hd__dfrtp_1 (code[4] to
+# dfstp_1). The co-simulated logic delays its outputs by that flop's CLK to Q delay from the kit's
+# Liberty nearest the run's process, supply and temperature, the slower of rise and fall, at the
+# clock transition and output load of the flow's constraints. The clock tree and the output
+# buffers that the flow adds are not counted.
+OUTPUT_FLOP = "sky130_fd_sc_hd__dfrtp_1"
+CLOCK_TRANSITION_NS = 0.15    # set_clock_transition in flow/constraint.sdc
+OUTPUT_LOAD_PF = 0.02         # set_load in flow/constraint.sdc
 
 # grid of benches/frontend/frozen_sweep.sp, which prints gain_at_K with K = 10*supply + temperature index
 SWEEP_SUPPLIES = (1.62, 1.8, 1.98)
@@ -43,6 +58,7 @@ class Corner:
             self.directory = Path(environ["SIGNOFF_DIR"])
             self.vdd = float(environ["SIGNOFF_VDD"])
             self.temp = float(environ["SIGNOFF_TEMP"])
+            self.process = environ["SIGNOFF_PROCESS"]
         except (KeyError, ValueError) as error:
             raise SystemExit(f"not run by signoff: {error}")
         self.seed = environ.get("SIGNOFF_SEED", "")
@@ -157,6 +173,59 @@ def read_sweep(text):
 def code_levels(code, vdd):
     """Logic level of each trim bit, LSB first."""
     return [vdd if code >> bit & 1 else 0 for bit in range(5)]
+
+
+def liberty_path(process, vdd, temp):
+    """The kit's sky130_fd_sc_hd Liberty of a process nearest a supply and then a temperature."""
+    directory = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+    choices = []
+    for path in directory.glob(f"sky130_fd_sc_hd__{process}_*.lib"):
+        match = re.fullmatch(rf"sky130_fd_sc_hd__{process}_(n?)(\d+)C_(\d)v(\d\d)\.lib", path.name)
+        if match:
+            lib_temp = -int(match.group(2)) if match.group(1) else int(match.group(2))
+            lib_vdd = int(match.group(3)) + int(match.group(4)) / 100
+            choices.append((abs(lib_vdd - vdd), abs(lib_temp - temp), path))
+    if not choices:
+        raise SystemExit(f"no Liberty of process {process} in {directory}")
+    return min(choices)[2]
+
+
+def interpolate(table, x, y):
+    """Bilinear value of a Liberty table (index_1, index_2, values) at index_1 = x and index_2 = y."""
+    rows, columns, values = table
+    i = min(max(int(np.searchsorted(rows, x)) - 1, 0), len(rows) - 2)
+    j = min(max(int(np.searchsorted(columns, y)) - 1, 0), len(columns) - 2)
+    u = (x - rows[i]) / (rows[i + 1] - rows[i])
+    v = (y - columns[j]) / (columns[j + 1] - columns[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def clock_to_output(path, cell=OUTPUT_FLOP, transition_ns=CLOCK_TRANSITION_NS, load_pf=OUTPUT_LOAD_PF):
+    """CLK to Q delay in seconds of a flop in a Liberty file, the slower of its rise and fall."""
+    text = Path(path).read_text()
+    start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise SystemExit(f"{cell} not in {path}")
+    end = text.find('cell ("', start + 1)
+    body = text[start:end if end > 0 else len(text)]
+    pin = body.find('pin ("Q")')
+    delays = []
+    for timing in re.findall(r"timing \(\) \{(.*?)timing_type : \"(\w+)\";", body[pin:], re.S):
+        if 'related_pin : "CLK"' not in timing[0] or timing[1] != "rising_edge":
+            continue
+        for kind in ("cell_rise", "cell_fall"):
+            match = re.search(kind + r' \("\w+"\) \{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\((.*?)\);',
+                              timing[0], re.S)
+            if not match:
+                raise SystemExit(f"no {kind} table from CLK to Q of {cell} in {path}")
+            rows = [float(value) for value in match.group(1).split(",")]
+            columns = [float(value) for value in match.group(2).split(",")]
+            values = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', match.group(3))]
+            delays.append(interpolate((rows, columns, values), transition_ns, load_pf))
+    if len(delays) != 2:
+        raise SystemExit(f"{len(delays)} CLK to Q tables of {cell} in {path}, not 2")
+    return max(delays) * 1e-9
 
 
 def read_mismatch(text):

@@ -138,5 +138,82 @@ class SteppedPower(unittest.TestCase):
         self.assertAlmostEqual(measure.input_compression_dbm(powers, gains), -6.0, delta=0.1)
 
 
+LIBERTY = """library ("sample") {
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        pin ("Q") {
+            timing () {
+                cell_fall ("del_1_2_2") {
+                    index_1("0.1, 0.2");
+                    index_2("0.01, 0.03");
+                    values("0.30, 0.50", \\
+                        "0.40, 0.60");
+                }
+                cell_rise ("del_1_2_2") {
+                    index_1("0.1, 0.2");
+                    index_2("0.01, 0.03");
+                    values("0.20, 0.40", \\
+                        "0.30, 0.50");
+                }
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+            }
+            timing () {
+                cell_fall ("del_1_2_2") {
+                    index_1("0.1, 0.2");
+                    index_2("0.01, 0.03");
+                    values("0.90, 0.90", \\
+                        "0.90, 0.90");
+                }
+                related_pin : "RESET_B";
+                timing_type : "clear";
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__dfstp_1") {
+    }
+}
+"""
+
+
+class ClockToOutput(unittest.TestCase):
+    def liberty(self, directory, text=LIBERTY):
+        path = Path(directory) / "sample.lib"
+        path.write_text(text)
+        return path
+
+    def test_slower_edge_interpolated_at_slew_and_load(self):
+        with tempfile.TemporaryDirectory() as directory:
+            delay = frontend.clock_to_output(self.liberty(directory), transition_ns=0.15, load_pf=0.02)
+        self.assertAlmostEqual(delay, 0.45e-9)    # fall: 0.35 at 0.1 ns, 0.55 at 0.2 ns
+
+    def test_reset_arc_is_not_counted(self):
+        with tempfile.TemporaryDirectory() as directory:
+            delay = frontend.clock_to_output(self.liberty(directory), transition_ns=0.2, load_pf=0.03)
+        self.assertAlmostEqual(delay, 0.60e-9)
+
+    def test_cell_without_clock_arcs_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            with self.assertRaises(SystemExit):
+                frontend.clock_to_output(self.liberty(directory), cell="sky130_fd_sc_hd__dfstp_1")
+            with self.assertRaises(SystemExit):
+                frontend.clock_to_output(self.liberty(directory), cell="sky130_fd_sc_hd__nocell")
+
+    def test_nearest_supply_then_temperature(self):
+        self.assertEqual(frontend.liberty_path("ss", 1.62, -40).name, "sky130_fd_sc_hd__ss_n40C_1v60.lib")
+        self.assertEqual(frontend.liberty_path("ss", 1.62, 85).name, "sky130_fd_sc_hd__ss_100C_1v60.lib")
+        self.assertEqual(frontend.liberty_path("ff", 1.98, 85).name, "sky130_fd_sc_hd__ff_100C_1v95.lib")
+        self.assertEqual(frontend.liberty_path("tt", 1.8, 27).name, "sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+    def test_process_without_liberty_fails(self):
+        with self.assertRaises(SystemExit):
+            frontend.liberty_path("zz", 1.8, 27)
+
+    def test_kit_flop_at_the_corners(self):
+        delays = [frontend.clock_to_output(frontend.liberty_path(process, vdd, temp))
+                  for process, vdd, temp in (("ff", 1.98, 85), ("tt", 1.8, 27), ("ss", 1.62, 85))]
+        self.assertEqual(delays, sorted(delays))
+        self.assertTrue(0.2e-9 < delays[0] and delays[-1] < 1.5e-9)
+
+
 if __name__ == "__main__":
     unittest.main()

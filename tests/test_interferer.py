@@ -33,7 +33,7 @@ class WorstShift(unittest.TestCase):
 
 class Corner:
     def __init__(self, directory):
-        self.vdd, self.temp, self.header, self.netlist = 1.8, 27.0, "h", "n"
+        self.vdd, self.temp, self.header, self.netlist, self.process = 1.8, 27.0, "h", "n", "tt"
         self.directory = Path(directory)
 
 

@@ -2,7 +2,7 @@ Calibration of the whole front end with its state machine in the loop
 
 * The script puts the models, the cells and these parameters ahead of the circuit:
 * supply, run_temp, cal_amp, ant_amp, int_amp, int_offset, tone_delay, t_enable, stop,
-* settle_after_done, max_step.
+* settle_after_done, max_step, clock_to_q.
 .param freq=2.44g
 
 * FRONT END AND ITS LOADS
@@ -14,7 +14,8 @@ Xbond_cal cal 0 bond_pad
 Vdd vdd 0 {supply}
 
 * BENCH CLOCK AND ENABLE
-* 50 ohm sources with 100 ps edges.
+* 50 ohm sources with 100 ps edges. The clock crosses half-supply at 10.05 ns plus multiples of
+* 20 ns; en crosses it at t_enable + 50 ps.
 Vclk clk_source 0 PULSE(0 {supply} 10n 100p 100p 9.9n 20n)
 Rclk clk_source clk 50
 Ven en_source 0 PULSE(0 {supply} {t_enable} 100p 100p 1 2)
@@ -33,10 +34,13 @@ Bant ant_source 0 V = {ant_amp}*sin(2*pi*freq*time) + {int_amp}*sin(2*pi*(freq +
 Rant ant_source ant 50
 
 * STATE MACHINE, CO-SIMULATED
+* The input bridge passes the clock, en and decision on at their half-supply crossings with 1 ps of
+* delay, and the logic changes its outputs clock_to_q after the clock edge, the CLK to Q delay of
+* the kit flop that holds them (scripts/frontend.py, clock_to_output).
 Abridge_in [decision en_logic clk] [d_decision d_en d_clk] to_digital
-.model to_digital adc_bridge in_low={supply/2} in_high={supply/2}
+.model to_digital adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=1p fall_delay=1p
 Asar [d_decision d_en d_clk] [d_done d_strobe d_det_en d_sel_cal d_c4 d_c3 d_c2 d_c1 d_c0] sar
-.model sar d_cosim simulation="$ROOT/build/cosim/calibration_sar_cosim.so"
+.model sar d_cosim simulation="$ROOT/build/cosim/calibration_sar_cosim.so" delay={clock_to_q}
 Abridge_out [d_done d_strobe d_det_en d_sel_cal d_c4 d_c3 d_c2 d_c1 d_c0]
 + [done_logic strobe_logic det_en_logic sel_cal_logic code4_logic code3_logic code2_logic code1_logic code0_logic] to_analog
 .model to_analog dac_bridge out_low=0 out_high={supply} t_rise=100p t_fall=100p
