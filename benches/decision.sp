@@ -9,8 +9,9 @@ open-loop decisions of the detectors and comparator at the state machine's caden
 .param d1=1 d2=1 d3=1 d4=1 d5=1 d6=1
 
 * SUPPLY, CLOCK TIMES AND ENABLE
-* Clock edges fall at 10 ns + k*20 ns. en rises at 25 ns, so det_en follows on the 30 ns edge, as the
-* state machine raises it on the first edge after en. With WAIT_CYCLES = 27 and BIT_CYCLES = 14 the
+* Clock edges fall at 10 ns + k*20 ns. en rises at 25 ns and det_en follows on the 30 ns edge, sooner
+* than the state machine raises it (on its release, the second edge that sees en, 20 to 40 ns after
+* en), so the reference has less time to start than in the loop. With WAIT_CYCLES = 27 and BIT_CYCLES = 14 the
 * strobes rise 40 cycles after that edge and every 14 cycles after, and each decision is read on the
 * edge that ends the strobe, where the trim steps the gain.
 vsup vdd 0 {vdd}

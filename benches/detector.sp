@@ -10,7 +10,7 @@ ven det_en_src 0 pwl(0 {en_start} {t_rise} {en_start} {t_rise+100p} {vdd} {t_fal
 ren det_en_src det_en 100
 
 * REFERENCE
-* en rises 5 ns before det_en, as the state machine raises det_en on the first edge after en. In the
+* en rises 5 ns before det_en, sooner than the state machine raises det_en (20 to 40 ns after en). In the
 * slope and settling runs both start high and the reference starts from its transient.
 vref en_src 0 pwl(0 {ref_start} {t_rise-5n} {ref_start} {t_rise-4.9n} {vdd})
 rref en_src en 100

@@ -8,7 +8,8 @@ detector pair and comparator offset referred to the detector inputs
 .param amp_cal=112.5m drive=0.752m
 
 * SUPPLY AND ENABLE
-* en starts the reference at 5 ns and det_en follows 5 ns later, as on the first clock edge.
+* en starts the reference at 5 ns and det_en follows 5 ns later, sooner than the state machine raises
+* it (20 to 40 ns after en).
 vsup vdd 0 {vdd}
 ven en_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ren en_src en 100

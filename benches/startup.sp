@@ -4,7 +4,8 @@ PTAT reference start-up from a slow supply ramp, from en and from a fast supply 
 * The supply ramps over 100 us with en following it. en then drops for 10 us to give the
 * enable start-up and the off current with the supply steady. At 160 us the supply falls,
 * stays off for 20 us and returns over 100 ns, which gives the settling after a fast switch-on.
-* det_en follows en on both ramps, and at the enable step rises one clock period after en.
+* det_en follows en on both ramps, and at the enable step rises one clock period after en, the least
+* that the state machine leaves.
 vsup sup 0 pwl(0 0 100u {vdd} 160u {vdd} 161u 0 181u 0 181.1u {vdd})
 rsup sup vdd 1
 ven enable 0 pwl(0 0 100u {vdd} 130u {vdd} 130.0001u 0 140u 0 140.0001u {vdd}

@@ -425,10 +425,10 @@ note names another run; the sign-off run's figures are in the README.
      - The calibration takes 97 cycles (1.94 us) at exactly 50 MHz, so a clock 3% slow fails
        the 2 us row.
      - minor
-     - Worse: the wait before the MSB grew by three cycles for P4, so the calibration takes
-       at most 100 cycles, 2.00 us at 50 MHz (listed, calibration_clock_margin). The detectors
-       still settle too slowly for shorter bits (detector_settling is open).
-     - ``calibrate`` cal_time_us.
+     - det_en and sel_cal rise on the release edge; done comes at most 99 cycles and its
+       flop's delay after en, 1.9809 us at en's worst phase (calibration_clock_margin; note on
+       the calibration time at the worst phase of en).
+     - ``calibrate`` cal_time_us; ``sar_bench``.
    * - P11
      - The offset bench strobed once, 290 ns after det_en, with cal from 50 ohm without the
        pad and mix from 80 ohm, while the loop's first strobe comes at 740 ns.

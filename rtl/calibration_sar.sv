@@ -13,12 +13,13 @@ module calibration_sar (
     // The first strobe comes 40 cycles after det_en. The detector pair swings by tens of mV as the
     // arms change over and recovers over about 600 ns, and at 37 cycles it still read 2 mV high,
     // which put the MSB at the mercy of a 0.5 mV beat from the antenna. Later bits see smaller
-    // steps and get 13 cycles.
+    // steps and get 13 cycles. done rises 97 cycles after the release, 98 after the first edge
+    // that sees en high.
     localparam int WAIT_CYCLES = 27;
     localparam int BIT_CYCLES  = 14;
     localparam int COUNT_BITS  = $clog2(BIT_CYCLES > WAIT_CYCLES ? BIT_CYCLES : WAIT_CYCLES);
 
-    typedef enum logic [1:0] {IDLE, WAIT, TRIAL, FINISHED} state_t;
+    typedef enum logic [1:0] {WAIT, TRIAL, FINISHED} state_t;
 
     state_t     state;
     logic [COUNT_BITS-1:0] count;
@@ -39,26 +40,24 @@ module calibration_sar (
 
     assign run = enable_sync[1];
 
+    // CALIBRATION ARM AND DETECTORS
+    // On from the release to done. They follow run through one gate, so they change over on the
+    // edge that releases the search and the wait counts from there. run falls before done when en
+    // falls, so neither glitches high.
+    assign det_en  = run & ~done;
+    assign sel_cal = det_en;
+
     // SEARCH
     always_ff @(posedge clk or negedge run) begin
         if (!run) begin
-            state     <= IDLE;
+            state     <= WAIT;
             count     <= '0;
             bit_index <= 3'd4;
             code      <= 5'b10000;
-            sel_cal   <= 1'b0;
-            det_en    <= 1'b0;
             strobe    <= 1'b0;
             done      <= 1'b0;
         end else begin
             case (state)
-                IDLE: begin
-                    state   <= WAIT;
-                    count   <= '0;
-                    sel_cal <= 1'b1;
-                    det_en  <= 1'b1;
-                end
-
                 // bias and detector settling
                 WAIT: begin
                     if (count == COUNT_BITS'(WAIT_CYCLES - 1)) begin
@@ -78,10 +77,8 @@ module calibration_sar (
                         if (decision)
                             code[bit_index] <= 1'b0;
                         if (bit_index == 3'd0) begin
-                            state   <= FINISHED;
-                            sel_cal <= 1'b0;
-                            det_en  <= 1'b0;
-                            done    <= 1'b1;
+                            state <= FINISHED;
+                            done  <= 1'b1;
                         end else begin
                             code[bit_index - 3'd1] <= 1'b1;
                             bit_index <= bit_index - 3'd1;

@@ -37,7 +37,9 @@ def calibration_deck(corner, temp=None, supply=None, gain_window=True, interfere
     run_temp = corner.temp if temp is None else temp
     run_vdd = corner.vdd if supply is None else supply
     clock_to_q = frontend.clock_to_output(frontend.liberty_path(corner.process, run_vdd, run_temp))
-    stop = frontend.ENABLE_TIME + frontend.CAL_CYCLES * frontend.CLOCK_PERIOD
+    # done comes at most CAL_CYCLES periods and the clock to output after en; one period more leaves
+    # room for the output bridge's edge
+    stop = frontend.ENABLE_TIME + (frontend.CAL_CYCLES + 1) * frontend.CLOCK_PERIOD + clock_to_q
     stop += SETTLE_AFTER_DONE + GAIN_WINDOW if gain_window else 20e-9
     # make cal-phases moves the tone against the clock (--at tone_phase=DEGREES)
     phase = float(os.environ.get("SIGNOFF_TONE_PHASE", "0"))

@@ -21,7 +21,7 @@ ANTENNA_TONE_DBM = -40.0
 # rising edge (110.05 ns), its worst phase: that edge just misses en, so the synchroniser first sees
 # it a whole period later.
 ENABLE_TIME = 110.1e-9
-CAL_CYCLES = 100    # en to done at most: one to the first edge, one through the synchroniser, one to det_en, 27 waiting, 14 a bit
+CAL_CYCLES = 99    # en to done at most: one to the first edge, one to the release, 27 waiting, 14 a bit
 SUPPLY_RANGE = (1.62, 1.98)
 
 # CLOCK TO OUTPUT OF THE STATE MACHINE

@@ -15,9 +15,12 @@ module sar_bench;
     localparam int BIT_CYCLES = 14;
     localparam int BITS = 5;
     localparam int RELEASE_EDGE = 2;
-    localparam int DET_EN_EDGE = RELEASE_EDGE + 1;
+    localparam int DET_EN_EDGE = RELEASE_EDGE;
     localparam int FIRST_STROBE_EDGE = DET_EN_EDGE + WAIT_CYCLES + BIT_CYCLES - 1;
     localparam int DONE_EDGE = DET_EN_EDGE + WAIT_CYCLES + BITS * BIT_CYCLES;
+    // done's edge at most this long after en: the specification's 2 us, less 1 ns for the clock to
+    // output of the flop that holds done (0.92 ns in the kit's slow Liberty, scripts/frontend.py)
+    localparam real DONE_LIMIT_NS = 1999.0;
 
     logic clk = 1'b0;
     logic en = 1'b0;
@@ -38,6 +41,8 @@ module sar_bench;
     int     found [CASES];
 
     int     failures = 0;
+    realtime en_rise_ns = 0.0;                 // when en last rose
+    realtime longest_done_ns = 0.0;            // longest en to done of the searches followed to done
     int     toggles = 0;
     integer seed = 7;
 
@@ -128,6 +133,7 @@ module sar_bench;
     task automatic release_en(input real phase_ns);
         @(posedge clk);
         #(phase_ns) en = 1'b1;
+        en_rise_ns = $realtime;
     endtask
 
     task automatic drop_en();
@@ -167,6 +173,12 @@ module sar_bench;
 
         for (int n = 1; n <= stop; n++) begin
             @(posedge clk);
+            if (n == DONE_EDGE && last_edge == 0) begin
+                if ($realtime - en_rise_ns > longest_done_ns)
+                    longest_done_ns = $realtime - en_rise_ns;
+                if ($realtime - en_rise_ns > DONE_LIMIT_NS)
+                    fail($sformatf("%s: done's edge %.2f ns after en", run_name, $realtime - en_rise_ns));
+            end
             #0.5;
             strobe_edge = n >= FIRST_STROBE_EDGE && n < DONE_EDGE && (n - FIRST_STROBE_EDGE) % BIT_CYCLES == 0;
             read_edge = n > FIRST_STROBE_EDGE && n <= DONE_EDGE && (n - FIRST_STROBE_EDGE) % BIT_CYCLES == 1;
@@ -252,7 +264,7 @@ module sar_bench;
     endtask
 
     // SEQUENCE
-    real phases_ns [5] = '{0.4, 5.0, 10.0, 15.0, 19.6};
+    real phases_ns [6] = '{0.1, 0.4, 5.0, 10.0, 15.0, 19.6};
 
     initial begin
         int lowest, highest;
@@ -277,6 +289,7 @@ module sar_bench;
         #0.2 check_reset_state("en falling in mid-search");
         repeat (3) @(posedge clk);
         #13 en = 1'b1;
+        en_rise_ns = $realtime;
         check_search("search restarted", 0);
         check_hold("search restarted");
 
@@ -287,6 +300,7 @@ module sar_bench;
         #3 en = 1'b0;
         #0.2 check_reset_state("en pulsed low during a strobe");
         #1.8 en = 1'b1;
+        en_rise_ns = $realtime;
         check_search("search restarted after a pulse", 0);
         check_hold("search restarted after a pulse");
 
@@ -307,6 +321,7 @@ module sar_bench;
             $display("spread %+.2f dB, untrimmed %.2f dB, code/turn at offsets -4.5 to 4.5 mV:%s",
                      spread_db[p * OFFSETS], untrimmed_db[p * OFFSETS], codes);
         end
+        $display("longest en to done edge %.2f ns", longest_done_ns);
         $display("decision toggled %0d times while the code was held", toggles);
         $display("failures = %0d", failures);
         $finish;

@@ -54,7 +54,11 @@ class Deck(unittest.TestCase):
         self.assertAlmostEqual(values["int_amp"], measure.source_amplitude(-10.0))
         self.assertEqual(values["int_offset"], 5e6)
         self.assertAlmostEqual(values["int_amp"] / values["ant_amp"], 10 ** (30 / 20))
-        self.assertAlmostEqual(stop, frontend.ENABLE_TIME + frontend.CAL_CYCLES * frontend.CLOCK_PERIOD + 20e-9)
+        clock_to_q = values["clock_to_q"]
+        self.assertGreater(clock_to_q, 0.1e-9)
+        self.assertLess(clock_to_q, 2e-9)
+        self.assertAlmostEqual(stop, frontend.ENABLE_TIME + (frontend.CAL_CYCLES + 1) * frontend.CLOCK_PERIOD
+                               + clock_to_q + 20e-9)
 
 
 class StrobePairs(unittest.TestCase):

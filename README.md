@@ -58,19 +58,24 @@ exposed pad.
 While en is low the trim holds code 16. en is asynchronous to the clock, so it reaches the
 state machine through a two-flop synchroniser: its fall resets the state machine at once,
 and its rise releases it on the second clock edge. When en rises the reference starts, and
-on the edge after the release the switch selects the calibration arm and the detectors are
-enabled. After 27 cycles of the 50 MHz clock (WAIT_CYCLES), each bit from the MSB gets 14
+on the edge that releases the state machine the switch selects the calibration arm and the
+detectors are enabled (sel_cal and det_en follow the synchroniser's output through one
+gate). After 27 cycles of the 50 MHz clock (WAIT_CYCLES), each bit from the MSB gets 14
 cycles (BIT_CYCLES): the comparator is strobed in the last cycle, and on the edge that ends
 it the bit is cleared when the LNA output reads larger than the port. The first strobe comes
 40 cycles (800 ns) after det_en rises, and the code settles for 13 cycles (260 ns) before
 each later strobe. The wait is long and the bits short because the detector pair swings as
 the arms change over and recovers over about 600 ns, which the MSB decision sees, while each
 later bit follows a smaller step (notes on the detector level at the first strobe and on
-calibration with a signal at the antenna). done rises 98 cycles after the release, 99 cycles
-after the first edge that sees en high, so at most 100 cycles (2.00 us) after en whatever its
-phase against the clock. The 2 us limit therefore holds only with the clock at 50 MHz or
-faster. The switch
-then returns to the antenna, the detectors turn off, and the code is held until en falls.
+calibration with a signal at the antenna). done rises 97 cycles after the release, 98 cycles
+after the first edge that sees en high, so at most 99 cycles (1.98 us) after en whatever its
+phase against the clock, plus the clock-to-output delay of done's flop. The calibration bench
+raises en 100 ps after a clock edge, its worst phase, and delays the state machine's outputs
+by the CLK to Q delay of the kit flop from the Liberty of the corner (0.32 to 0.92 ns); done
+then comes 1.9804 us after en at tt and at most 1.9809 us at the other corners (signoff sim
+calibrate at each corner, 2026-12-24; note on the calibration time at the worst phase of
+en). The 2 us limit holds with the clock down to about 49.5 MHz. The switch then returns to
+the antenna, the detectors turn off, and the code is held until en falls.
 
 While en is low the front end draws under 1 uA: the reference, lna_core's bias, the
 detectors' gate divider and the drivers' rails are cut or clamped, and only the detectors'
@@ -116,7 +121,7 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of d34f2c3 in a fresh clone with an empty HOME on 2026-12-24 (the sign-off run, 37.1 minutes on the eight cores of this machine), which runs `signoff run` on every configuration in signoff/. The five block configurations ended SIGNOFF PASS. The models configuration ended SIGNOFF FAIL: besides the listed detector settling row, the offset rows failed on the offset bench at the loop's cadence (sigma 1.76 mV at 27 C and 2.00 mV at 85 C against 1.5 mV), and both were then added to signoff/pending, so a run of the same circuit would end SIGNOFF OPEN. That last change was not run through `.ci/run`. "Extracted" means the whole front end with the drawn blocks from their extracted netlists and the reference as its schematic.
+Every figure below comes from the `.ci/run` of d34f2c3 in a fresh clone with an empty HOME on 2026-12-24 (the sign-off run, 37.1 minutes on the eight cores of this machine), which runs `signoff run` on every configuration in signoff/. The five block configurations ended SIGNOFF PASS. The models configuration ended SIGNOFF FAIL: besides the listed detector settling row, the offset rows failed on the offset bench at the loop's cadence (sigma 1.76 mV at 27 C and 2.00 mV at 85 C against 1.5 mV), and both were then added to signoff/pending, so a run of the same circuit would end SIGNOFF OPEN. That last change was not run through `.ci/run`. The calibration time comes instead from `signoff sim signoff/didztc.toml calibrate` at each corner on 2026-12-24, with en at its worst phase and the state machine that now raises det_en on its release; those runs pick the same codes, and give the same gains, as the sign-off run. "Extracted" means the whole front end with the drawn blocks from their extracted netlists and the reference as its schematic.
 
 | Parameter | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -128,7 +133,7 @@ Every figure below comes from the `.ci/run` of d34f2c3 in a fresh clone with an 
 | Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 | extracted | -11.7 | -13.8 | -13.5 | -10.2 |
 | Input 1 dB compression (dBm) | at least -20 | extracted | -2.5 | -3.5 | -4.7 | -2.5 |
 | Least stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.13 | 1.11 | 1.11 | 1.15 |
-| Calibration time after en (us) | at most 2 | extracted | 1.987 | 1.987 | 1.987 | 1.987 |
+| Calibration time after en, en 100 ps after a clock edge (us) | at most 2 | extracted | 1.9804 | 1.9809 | 1.9809 | 1.9803 |
 | Supply power, detectors off (mW) | at most 10 at tt | extracted | 8.65 |  |  |  |
 | Supply current with en low (uA) | at most 1 | extracted | 0.29 | 0.22 | 0.24 | 0.85 |
 | Gain TC, code frozen at 27 C (ppm/C) | at most 1500 | extracted | 515 |  | 826 | 247 |

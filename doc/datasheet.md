@@ -53,7 +53,7 @@ The gain hangs on M1's source return. Over 0.2 to 0.6 nH the trim restores 12 dB
 
 ## Results
 
-All figures come from the `.ci/run` of commit d34f2c3 in a fresh clone on 2026-12-24 (the sign-off run, which ended SIGNOFF FAIL on the two offset rows), at 2.44 GHz. "Extracted" means the whole front end with the switch, pad, lna_core, detectors and comparator from their extracted netlists (capacitance only) and the reference as its schematic, "model" the real-number model fitted at that corner from block simulations in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high res and cap), ss_hot (ss, 1.62 V, 85 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
+All figures come from the `.ci/run` of commit d34f2c3 in a fresh clone on 2026-12-24 (the sign-off run, which ended SIGNOFF FAIL on the two offset rows), at 2.44 GHz, except the calibration time, which comes from `signoff sim signoff/didztc.toml calibrate` at each corner on 2026-12-24 with en at its worst phase and the state machine that now raises det_en on its release; those runs pick the same codes, and give the same gains, as the sign-off run. "Extracted" means the whole front end with the switch, pad, lna_core, detectors and comparator from their extracted netlists (capacitance only) and the reference as its schematic, "model" the real-number model fitted at that corner from block simulations in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high res and cap), ss_hot (ss, 1.62 V, 85 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap).
 
 | Parameter | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ All figures come from the `.ci/run` of commit d34f2c3 in a fresh clone on 2026-1
 | Worst S11, 2.40 to 2.48 GHz (dB) | at most -7 | extracted | -11.7 | -13.8 | -13.5 | -10.2 |
 | Input 1 dB compression (dBm) | at least -20 | extracted | -2.5 | -3.5 | -4.7 | -2.5 |
 | Least stability factor mu, 0.1 to 10 GHz | at least 1 | extracted | 1.13 | 1.11 | 1.11 | 1.15 |
-| Calibration time after en (us) | at most 2 | extracted | 1.987 | 1.987 | 1.987 | 1.987 |
+| Calibration time after en, en 100 ps after a clock edge (us) | at most 2 | extracted | 1.9804 | 1.9809 | 1.9809 | 1.9803 |
 | Supply power, detectors off (mW) | at most 10 at tt | extracted | 8.65 |  |  |  |
 | Supply current with en low (uA) | at most 1 | extracted | 0.29 | 0.22 | 0.24 | 0.85 |
 | Gain TC, code frozen at 27 C (ppm/C) | at most 1500 | extracted | 515 |  | 826 | 247 |
