@@ -35,9 +35,10 @@ class Corner(unittest.TestCase):
     def test_missing_header_fails(self):
         environ = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "/nonexistent/header.spice",
                    "SIGNOFF_NETLIST": "/nonexistent/cells.spice", "SIGNOFF_DIR": "/tmp",
-                   "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
-        with self.assertRaises(SystemExit):
+                   "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_PROCESS": "tt"}
+        with self.assertRaises(SystemExit) as raised:
             frontend.Corner(environ)
+        self.assertIn("/nonexistent/header.spice", str(raised.exception))
 
 
 class KitCells(unittest.TestCase):
