@@ -35,13 +35,13 @@ The state machine (calibration_sar) also drives code[4:0], sel_cal, det_en and s
 | Coils, outside the core | Lg 6.2 nH, Ls 0.4 nH, Ld 5.5 nH, Q 10 at 2.44 GHz and 27 C |
 | Source return of M1 (Ls), from the die's ground pads through the ground bonds and package to the board | 0.2 to 0.6 nH, 0.4 nH nominal (about four ground bonds in parallel to the package's exposed pad) |
 | Bond pad at ant and at cal | 150 fF to substrate assumed (an 80 um pad on metal5 stacked to metal2, with its lead) |
-| Load | biased passive mixer switch quad, about 233 ohm in parallel with 0.09 pF |
+| Load | biased passive mixer switch quad, about 233 ohm in parallel with 0.09 pF, present and biased as in reception while the calibration runs, because the trim corrects the gain into the load that mix sees then |
 
 ## Operation
 
 While en is low the trim holds code 16, the detectors are off and the front end draws under 1 uA. When en rises the reference starts, and after its release is synchronised to clk the state machine selects the calibration arm and enables the detectors. It waits for the detectors to reach their working level, then tries each bit from the MSB, strobes the comparator once a bit and clears the bit when the LNA output reads larger than the calibration port. After the LSB the switch returns to the antenna, the detectors turn off, done rises and the code is held until en falls. The cycle counts are in the README, section Operation.
 
-A signal at the antenna during calibration reaches rf through the off antenna arm, which isolates ant from rf by 61.9 to 63.8 dB between 50 ohm ports at tt, ss_cold and ff_hot (switch bench) and by 64.0 dB with the LNA loading rf at tt. With -10 dBm at the antenna 1 or 5 MHz from the calibration tone the calibration at tt picks the same code as without it. In antenna mode cal is isolated from rf by at least 74.6 dB, the pad included.
+A signal at the antenna during calibration reaches rf through the off antenna arm, which isolates ant from rf by 61.9 to 63.8 dB between 50 ohm ports at tt, ss_cold and ff_hot (switch bench) and by 64.0 dB with the LNA loading rf at tt. With -10 dBm at the antenna 1 or 5 MHz from the calibration tone the calibration at tt picks the same code as without it. In antenna mode cal is isolated from rf by at least 74.6 dB at tt, ss_cold and ff_hot (switch bench), the pad included, and by less at ss_hot.
 
 ## Pads, ESD and the package
 
