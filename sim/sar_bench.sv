@@ -130,10 +130,11 @@ module sar_bench;
     endtask
 
     // EN CONTROL
+    always @(posedge en) en_rise_ns = $realtime;
+
     task automatic release_en(input real phase_ns);
         @(posedge clk);
         #(phase_ns) en = 1'b1;
-        en_rise_ns = $realtime;
     endtask
 
     task automatic drop_en();
@@ -289,7 +290,6 @@ module sar_bench;
         #0.2 check_reset_state("en falling in mid-search");
         repeat (3) @(posedge clk);
         #13 en = 1'b1;
-        en_rise_ns = $realtime;
         check_search("search restarted", 0);
         check_hold("search restarted");
 
@@ -300,7 +300,6 @@ module sar_bench;
         #3 en = 1'b0;
         #0.2 check_reset_state("en pulsed low during a strobe");
         #1.8 en = 1'b1;
-        en_rise_ns = $realtime;
         check_search("search restarted after a pulse", 0);
         check_hold("search restarted after a pulse");
 
