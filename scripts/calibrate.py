@@ -54,11 +54,9 @@ def calibration_deck(corner, temp=None, supply=None, gain_window=True, interfere
         "settle_after_done": SETTLE_AFTER_DONE,
         "max_step": TRANSIENT_MAX_STEP,
         "clock_to_q": clock_to_q,
+        "run_temp": run_temp,
+        "supply": run_vdd,
     }
-    if temp is not None:
-        parameters["run_temp"] = temp
-    if supply is not None:
-        parameters["supply"] = supply
     return frontend.deck(corner, "calibration", parameters), stop
 
 
